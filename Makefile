@@ -1,0 +1,33 @@
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH ?= tclsh
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+CASES := $(wildcard tests/cases/*.case)
+CELLS := $(notdir $(basename $(CASES)))
+LIBRARY := $(wildcard lib/toroid/*.tcl)
+
+.PHONY: all primitives test signoff clean
+.DELETE_ON_ERROR:
+
+all: primitives
+
+primitives: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/spice/%.spice)
+
+build/gds/%.gds: tests/cases/%.case $(LIBRARY) scripts/build_case.tcl
+	@mkdir -p build/mag build/gds build/logs
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/build_case.tcl -- $< build/mag $@ > build/logs/$*.layout.log 2>&1 || { tail -5 build/logs/$*.layout.log; exit 1; }
+	@test -s $@
+
+build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
+	@mkdir -p build/spice
+	$(TCLSH) scripts/netlist_case.tcl $< $@
+
+test: primitives
+	$(TCLSH) tests/run.tcl
+
+signoff: primitives
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

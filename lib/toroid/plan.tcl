@@ -1,0 +1,141 @@
+package provide toroid::plan 0.1
+
+namespace eval toroid {
+    # model bins of the native device, used to keep W and L off their edges
+    variable devices {
+        nfet_01v8_lvt {polarity n wmin 0.42 lmin 0.35 lmax 20.0 lbins {} wbins {}}
+        pfet_01v8_lvt {polarity p wmin 0.42 lmin 0.35 lmax 20.0 lbins {} wbins {}}
+        nfet_03v3_nvt {polarity n wmin 0.42 lmin 0.6 lmax 0.908 lbins {0.5 0.6 0.908} wbins {0.42 0.7 1.0 4.0}}
+    }
+}
+
+proc toroid::fail {message} {
+    return -code error -errorcode {TOROID PARAMS} $message
+}
+
+proc toroid::number {params key} {
+    if {![dict exists $params $key]} {
+        toroid::fail "parameter $key is missing"
+    }
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        toroid::fail "parameter $key is not a number: $value"
+    }
+    return $value
+}
+
+proc toroid::count {params key {least 1}} {
+    if {![dict exists $params $key]} {
+        toroid::fail "parameter $key is missing"
+    }
+    set value [dict get $params $key]
+    if {![string is integer -strict $value] || $value < $least} {
+        toroid::fail "parameter $key must be a whole number of at least $least: $value"
+    }
+    return $value
+}
+
+proc toroid::on_grid {value} {
+    return [expr {abs($value * 200.0 - round($value * 200.0)) < 1e-6}]
+}
+
+proc toroid::device_info {params} {
+    variable devices
+    if {![dict exists $params device]} {
+        toroid::fail "parameter device is missing"
+    }
+    set device [dict get $params device]
+    if {![dict exists $devices $device]} {
+        toroid::fail "parameter device: unknown device $device (allowed: [join [dict keys $devices] {, }])"
+    }
+    set info [dict get $devices $device]
+    set w [toroid::number $params w]
+    set l [toroid::number $params l]
+
+    if {$w < [dict get $info wmin] - 1e-9} {
+        toroid::fail "parameter w: $w um is under the minimum [dict get $info wmin] um of $device"
+    }
+    if {$l < [dict get $info lmin] - 1e-9 || $l > [dict get $info lmax] + 1e-9} {
+        toroid::fail "parameter l: $l um is outside [dict get $info lmin] to [dict get $info lmax] um for $device"
+    }
+    foreach edge [dict get $info lbins] {
+        if {abs($l - $edge) < 1e-6} {
+            toroid::fail "parameter l: $l um is on a model bin edge of $device"
+        }
+    }
+    foreach edge [dict get $info wbins] {
+        if {abs($w - $edge) < 1e-6 && $edge > [dict get $info wmin]} {
+            toroid::fail "parameter w: $w um is on a model bin edge of $device"
+        }
+    }
+    if {![toroid::on_grid $w] || ![toroid::on_grid $l]} {
+        toroid::fail "parameter w or l is off the 5 nm grid: w $w l $l"
+    }
+    return $info
+}
+
+# rows of A, B and D (dummy) for a common-centroid pair
+proc toroid::ccpair_plan {params} {
+    toroid::device_info $params
+    set segments [toroid::count $params segments]
+    set rows [toroid::count $params rows 2]
+    set dummies [toroid::count $params dummies]
+
+    if {$segments % $rows != 0} {
+        toroid::fail "parameter segments: $segments segments per device do not split evenly over $rows rows"
+    }
+    set per_row [expr {$segments / $rows}]
+    if {$rows % 2 != 0 && $per_row % 2 != 0} {
+        toroid::fail "parameter rows: $rows rows of $per_row segments per device cannot be placed in common centroid"
+    }
+
+    # ABBA ABBA ..., with a trailing AB when the count per row is odd
+    set base {}
+    for {set i 0} {$i < $per_row / 2} {incr i} {
+        lappend base A B B A
+    }
+    if {$per_row % 2} {
+        lappend base A B
+    }
+
+    # odd rows are swapped, which pairs an odd count with its mirror
+    set plan {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line [lrepeat $dummies D]
+        foreach unit $base {
+            if {$row % 2} {
+                set unit [string map {A B B A} $unit]
+            }
+            lappend line $unit
+        }
+        lappend line {*}[lrepeat $dummies D]
+        lappend plan $line
+    }
+    return $plan
+}
+
+proc toroid::read_case {path} {
+    if {![file readable $path]} {
+        toroid::fail "case file $path cannot be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set params {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            toroid::fail "case file $path: line is not a key and a value: $line"
+        }
+        dict set params {*}$line
+    }
+    foreach key {cell generator} {
+        if {![dict exists $params $key]} {
+            toroid::fail "case file $path has no $key"
+        }
+    }
+    return $params
+}

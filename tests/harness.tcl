@@ -1,0 +1,59 @@
+namespace eval harness {
+    variable results {}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# a case passes when its body returns without error
+proc case {name body} {
+    variable harness::results
+    if {[catch {uplevel 1 $body} message]} {
+        lappend harness::results $name fail $message
+    } else {
+        lappend harness::results $name pass ""
+    }
+}
+
+proc expect {actual expected {what ""}} {
+    if {$actual ne $expected} {
+        error "$what: expected '$expected', got '$actual'"
+    }
+}
+
+proc expect_near {actual expected tolerance {what ""}} {
+    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
+        error "$what: expected $expected within $tolerance, got '$actual'"
+    }
+}
+
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, expected one matching '$pattern'"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+# run a program, return {exit-code output}
+proc run {args} {
+    set code [catch {exec {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+# "name = value" lines of a program's output
+proc figures {output name} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+            lappend found $value
+        }
+    }
+    return $found
+}
