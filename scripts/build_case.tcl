@@ -12,7 +12,6 @@ if {[catch {
     toroid::build [dict get $params cell] $params $folder $gds
 } message]} {
     puts stderr "error: $message"
-    quit -noprompt
     exit 1
 }
 quit -noprompt

@@ -253,7 +253,7 @@ proc toroid::ccpair {name params} {
         toroid::rect nwell [expr {$ring_left - 0.50}] [expr {$ring_bottom - 0.50}] [expr {$ring_right + 0.50}] [expr {$ring_top + 0.50}]
     }
     set body_label [lindex $body_levels 0]
-    toroid::label_port B metal1 [expr {$ring_left - 0.05}] [expr {$body_label - 0.05}] [expr {$ring_left + 0.05}] [expr {$body_label + 0.05}] 6 0
+    toroid::label_port B metal1 [expr {$ring_left - 0.19}] [expr {$body_label - 0.05}] [expr {$ring_left - 0.14}] [expr {$body_label + 0.05}] 6 0
 
     select top cell
     return [box values]

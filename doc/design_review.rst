@@ -1,0 +1,107 @@
+Design review
+=============
+
+The lane plan was reviewed before any design work by reviewers who saw only the requirements and the plan. Their figures came from hand work and short ngspice runs of their own sizing, not from a drawn circuit. Each finding below is kept with the change it caused and the test or run that now covers it. Where that test is not built yet, the row names the open item in ``signoff/pending`` that holds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With no tail device the pair drains sit at ground in reset while the latch NMOS sources float near VDD less a threshold. At the clock edge this charge reaches the received node through the native gates, 13 to 42 mV with three amplifiers. No isolation width alone met both 10 mV and 1.5 ns.
+     - high
+     - A cancelling measure (drain precharge, inverted-clock dummies or neutralising capacitors) is chosen on the cell bench. The kickback bench also prints received minus reference at the decision instant.
+     - Not built. Kickback and decision benches with three amplifiers on the real load, five corners and four levels (``lane:spec:kickback*``, ``lane:spec:decision_delay*``, ``toroid:bench:kickback``, ``toroid:bench:decision``).
+   * - R2
+     - Gating the mirror gates pumps about 30 fC per edge into a bias line shared with the replicas, so levels and references move with the data pattern.
+     - high
+     - Mirror gates stay on a static bias. Each gated branch steers its current with two antiphase cascodes, to the wire or to a dump on VSS. The replicas have their own PMOS bias diode.
+     - Not built. prbs at five corners with the eight-symbol 11 to 00 runs (``lane:spec:symbol_errors*``, ``toroid:cell:tx``, ``toroid:bench:prbs``). The steered option of the mirror generator is the next primitive (``toroid:primitive:mirror``).
+   * - R3
+     - A single native diode against its replica gave 7 to 15 mV sigma, and half-width replicas fell into another W bin. The prbs rows run without mismatch, so none of this would show.
+     - high
+     - Receiver diode and replicas are arrays of one unit device in one common-centroid block, and a replica uses fewer units. The row ``threshold_margin_mismatch`` holds the margin with mismatch.
+     - Not built (``lane:spec:threshold_margin_mismatch*``, ``toroid:cell:rx``, ``toroid:make:mc``). The pair generator keeps native W and L off every model bin edge, which ``tests/unit/test_plan.tcl`` checks.
+   * - R4
+     - The pair runs near triode while deciding, so the latch devices set most of the input offset (13 to 53 mV for a 10 mV latch shift).
+     - high
+     - The pair is kept in saturation by series segments at the same area, and the latch share is budgeted at 3.5 mV or less at each common mode.
+     - Not built. Offset bench, 30 samples, at each threshold's common mode (``lane:spec:offset_sa1*`` to ``offset_band_sa3*``, ``toroid:bench:offset``).
+   * - R5
+     - About 175 fF on the received node takes 5.3 to 6.8 ns to settle at ss, 85 C, which a falling-edge launch cannot give, and a rising-edge launch races the decision.
+     - medium
+     - The transmitter launches on a delayed copy of the rising edge, leaving about 7.5 ns to settle. The wire is held to 100 fF by its shield spacing.
+     - Not built. prbs at ss_hot_low with the residual at the sampling instant and a launch-delay sweep (``toroid:bench:prbs``).
+   * - R6
+     - Five corners of prbs and ripple with fault reruns come to 60 to 75 minutes on two cores.
+     - medium
+     - The time of each bench is measured as it is built and kept in ``doc/ci_time.rst``. Benches use explicit maximum steps, and the lane uses "c" parasitics only if that table shows the need.
+     - ``doc/ci_time.rst`` holds the primitives run. The lane benches are not built.
+   * - R7
+     - Bypassing one isolation device lowered kickback in the uncancelled cell, so this fault may not fail the kickback row.
+     - medium
+     - The fault is simulated on each side once R1's measure is chosen. If it still passes it stays a listed miss, and the design is not weakened.
+     - Not built (``toroid:fault:bypassed_isolation``).
+   * - R8
+     - An aggressor at 100 MHz tests one phase of the symbol, and shields strapped to substrate taps would carry a substrate jump onto the wire.
+     - medium
+     - The aggressor runs at 71 MHz. Shields are strapped to VSS in metal, and the layout check confirms the shield net.
+     - Not built (``lane:spec:ripple_errors*``, ``lane:spec:floating_shields*``, ``toroid:bench:ripple``, ``toroid:primitive:shield``).
+   * - R9
+     - At ss, -20 C, 1.08 V the PMOS bias needs 0.84 to 0.92 V of Vsg, which puts the cascode gate near ground and an IREF pin drawn to ground too low for a real sink.
+     - medium
+     - PMOS units are sized for 0.12 V of overdrive or less. IREF flows into an lvt NMOS diode near 0.5 V and is mirrored to the PMOS bias diodes.
+     - Not built. The headroom study of the steered mirror belongs to the mirror primitive (``toroid:primitive:mirror``, ``toroid:cell:tx``).
+   * - R10
+     - A native L of 0.6 um sits on a model bin edge, where ngspice takes the lower bin and L4 moves by 70 to 85 mV.
+     - low
+     - The native unit uses L = 0.8 um. The generators refuse a native L or W on a bin edge.
+     - ``tests/unit/test_plan.tcl`` (plan/bad_parameters_name_the_parameter). The levels bench at L plus and minus 0.02 um is not built (``toroid:bench:levels``).
+   * - R11
+     - Trapezoidal integration gave kickback 2 to 4 times off in either direction.
+     - medium
+     - Every sense-amplifier and lane bench sets ``.option method=gear`` and an explicit maximum step.
+     - The pair bench uses gear. Kickback at tt with the step halved is not built (``toroid:bench:kickback``).
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated, gave four more cases. Each held for the plan as written. None of the parts they concern is built yet, so each rule is written into the reason of the open item that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - D0 and D1 are captured on the delayed clock, about 1 to 2 ns after CLK. A user's register clocked by CLK changes D within that window, so the lane takes the new symbol at one corner and the old one at another, while a bench that changes D late passes.
+     - high
+     - D0 and D1 are registered on the undelayed rising edge and relaunched from a second register on the delayed edge. Setup and hold are stated against CLK, and the prbs bench changes D just after CLK.
+     - Not built (``toroid:cell:tx``, ``toroid:bench:prbs``, ``toroid:view:verilog``).
+   * - S2
+     - Each data edge connects a cascode gate charged to VDD onto the cascode bias, always with the same sign. Alternating 00 and 11 could put several microamperes into a line with no budgeted sink, and the mirrors would leave saturation.
+     - high
+     - The cascode bias gets a branch sized for both bits toggling every symbol, counted in the energy budget. Idle followed by a long alternating run is simulated at ss_cold_low.
+     - Not built (``toroid:cell:tx``, ``toroid:bench:prbs``).
+   * - S3
+     - With no tail both outputs discharge together, so the first output at half supply can come before the latch has regenerated, or be the wrong one. The delay figure and the launch delay set from it would then be too short.
+     - medium
+     - The decision time is taken when the outputs differ by half the supply with the correct sign, and the bench fails if that never happens. The launch delay is set from that figure.
+     - Not built (``toroid:bench:decision``).
+   * - S4
+     - The met3 wire has side shields only. A router may run logic on met2 or met4 over it, and 8 fF of overlap with a 1.2 V edge moves the received node by about 50 mV.
+     - medium
+     - The LEF blocks met2 and met4 over the wire and its shields, and the datasheet states the keep-out.
+     - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``).

@@ -1,0 +1,36 @@
+set magic_command [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+
+foreach bad {bad_width bad_device} {
+    case generator/$bad/draws_nothing [string map [list @bad@ $bad] {
+        set folder [file join $harness::root build tests generator @bad@]
+        file delete -force $folder
+        file mkdir $folder
+        set gds [file join $folder @bad@.gds]
+        lassign [run {*}$magic_command scripts/build_case.tcl -- tests/cases/bad/@bad@.case $folder $gds] code output
+        expect [expr {$code != 0}] 1 "exit code"
+        expect [regexp {error: parameter (w|device)} $output] 1 "message names the parameter"
+        expect [file exists $gds] 0 "gds written"
+        expect [glob -nocomplain -directory $folder *.mag] {} "cells saved"
+    }]
+}
+
+case generator/netlister_refuses_bad_case {
+    set out [file join $harness::root build tests generator bad.spice]
+    lassign [run tclsh scripts/netlist_case.tcl tests/cases/bad/bad_width.case $out] code output
+    expect [expr {$code != 0}] 1 "exit code"
+    expect [file exists $out] 0 "netlist written"
+}
+
+case generator/built_cells_have_labelled_ports {
+    foreach path [glob -directory build/mag ccpair_*.mag] {
+        if {[string match *_seg.mag $path]} {
+            continue
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach port {DA GA DB GB S B} {
+            expect [regexp "\n\[rf\]label metal\\d \[^\n\]* $port\nport " $text] 1 "$port in [file tail $path]"
+        }
+    }
+}
