@@ -23,7 +23,11 @@ build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
 	@mkdir -p build/spice
 	$(TCLSH) scripts/netlist_case.tcl $< $@
 
-test: primitives
+# the tests read signoff's own extraction of one cell
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	signoff extract signoff/primitives.toml $*
+
+test: primitives build/extracted/ccpair_nlvt_small.spice
 	$(TCLSH) tests/run.tcl
 
 signoff: primitives
