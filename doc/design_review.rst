@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification, with nothing simulated, gave four more cases. Each held for the plan as written. None of the parts they concern is built yet, so each rule is written into the reason of the open item that will build it.
+A second reading of the plan and the specification, with nothing simulated, gave four more cases. Each was worked through the plan by reading, and each holds for the plan as written. None of the parts they concern is built yet, so nothing was simulated here either, and each rule is written into the reason of the open item that will build it.
 
 .. list-table::
    :header-rows: 1

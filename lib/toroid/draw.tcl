@@ -229,8 +229,10 @@ proc toroid::ccpair {name params} {
 
     # straps join the rows, the common source runs up the centre
     set strap_half [expr {$strap_width / 2.0}]
-    # the A and B straps span the same height to load both sides alike
-    foreach {net x index partner} [list GA $strap_gate_left 2 GB DA $strap_drain_left 1 DB S $middle 5 S DB $strap_drain_right 3 DA GB $strap_gate_right 4 GA] {
+    # the A and B straps span the same height to load both sides alike, and
+    # the source spine passes every row, where it lies beside an A drain in
+    # some rows and a B drain in the others
+    foreach {net x index partner} [list GA $strap_gate_left 2 GB DA $strap_drain_left 1 DB S $middle 5 B DB $strap_drain_right 3 DA GB $strap_gate_right 4 GA] {
         set span [lsort -real [concat [dict get $tracks $net] [dict get $tracks $partner]]]
         set low [expr {[lindex $span 0] - $strap_half}]
         set high [expr {[lindex $span end] + $strap_half}]

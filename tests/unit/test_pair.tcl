@@ -188,5 +188,5 @@ case pair/ac_capacitance_matches_gate_charge {
     set step [dict get $found charge GA]
     expect_near [expr {$ac * 1e15}] 6.94 0.5 "AC gate capacitance in fF"
     expect_near [expr {$step / $ac}] 1.0 0.02 "charge over AC"
-    expect_near [pair::cap_mismatch_pct [dict get $found ccpair_nlvt_small]] 2.47 0.01 "figure"
+    expect_near [pair::cap_mismatch_pct [dict get $found ccpair_nlvt_small]] 0.21 0.01 "figure"
 }
