@@ -105,3 +105,38 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - medium
      - The LEF blocks met2 and met4 over the wire and its shields, and the datasheet states the keep-out.
      - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``).
+
+Review of the second review's changes
+-------------------------------------
+
+The four changes above alter the architecture, so they were reviewed once more by a reviewer who saw only the requirements, the plan, the first review and the section above. Its figures come from short ngspice runs of its own sizing (sky130A combined models, gear), not from a drawn lane, and are indicative. It found no fault in S3: with a native pair of four W 2 um, L 0.8 um segments and no kickback measure, the half-supply split came at 0.73 to 1.21 ns at ss, -20 C, 1.08 V with 10 mV of overdrive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S2a
+     - A cascode bias branch of 12 uA absorbs the injected charge (about 2 uA on average for alternating 00 and 11 at ss, -20 C, 1.08 V) and still lets the line rise by 42 mV. Mirror margin falls to about 15 mV, and L4 arrives 9.5 mV low. More decoupling only delays the shift, because it is the injected current over the branch's gm.
+     - medium
+     - The branch is sized on the shift it allows (5 to 10 mV), which came to about 48 uA (4I) in that sizing, or about 1.35 pJ/bit for the lane. The idle-then-alternating run must keep 50 mV of margin throughout and each level within 3 mV of a run with an ideal bias.
+     - Not built (``toroid:cell:tx``, ``toroid:bench:prbs``, ``lane:spec:energy*``).
+   * - S4a
+     - Blocking met2 and met4 leaves met1 and met5 open, and those run along the wire. A 0.14 um met1 track under 140 um of the wire adds about 8 fF, or about 53 mV on the received node.
+     - medium
+     - The LEF carries obstructions over the wire and its shields on every routing layer from li1 to met5, and the datasheet states the keep-out. Grounded met2 and met4 planes instead would add about 85 fF and break the 100 fF budget.
+     - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``).
+   * - S1a
+     - With D registered on CLK and relaunched on the delayed edge, Q follows a change of D by two CLK edges, one more than the port table of the plan states. A model or scorer that searches for its alignment would hide an error of one symbol.
+     - low
+     - The latency is stated once, in CLK edges, in the datasheet, and the prbs scorer and the Verilog test use that fixed figure.
+     - Not built (``toroid:bench:prbs``, ``toroid:view:verilog``, ``toroid:doc:datasheet``).
+   * - S1b
+     - A prbs bench that changes D just after CLK tests hold only, because D is then stable for almost the whole period before the capture edge.
+     - low
+     - A variant changes D at CLK less the stated setup time, at ss_cold_low and at ff with low supply.
+     - Not built (``toroid:bench:prbs``).
