@@ -23,9 +23,9 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
      - 0.8 s each
    * - ``signoff run signoff/primitives.toml`` on two pinned CPUs
      - once
-     - 15 s
-   * - ``.ci/run`` on a fresh clone
+     - 19 s
+   * - ``.ci/run`` on a fresh clone, on two pinned CPUs
      - once
-     - 20 s, of which ``signoff run`` took 13 s
+     - 24 s, of which ``signoff run`` took 17 s
 
 The lane benches are not built, so the estimate of the review (prbs and ripple at five corners, about 150 CPU minutes) is still to be checked against this table.
