@@ -131,7 +131,7 @@ The four changes above alter the architecture, so they were reviewed once more b
      - The LEF carries obstructions over the wire and its shields on every routing layer from li1 to met5, and the datasheet states the keep-out. Grounded met2 and met4 planes instead would add about 85 fF and break the 100 fF budget.
      - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``).
    * - S1a
-     - With D registered on CLK and relaunched on the delayed edge, Q follows a change of D by two CLK edges, one more than the port table of the plan states. A model or scorer that searches for its alignment would hide an error of one symbol.
+     - With D registered on CLK and relaunched on the delayed edge, the symbol captured at one CLK edge appears at Q after the next edge. The ports table of the plan still describes capture on the delayed edge, so a model or scorer written from it, or one that searches for its alignment, can be one symbol off unnoticed.
      - low
      - The latency is stated once, in CLK edges, in the datasheet, and the prbs scorer and the Verilog test use that fixed figure.
      - Not built (``toroid:bench:prbs``, ``toroid:view:verilog``, ``toroid:doc:datasheet``).
