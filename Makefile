@@ -7,7 +7,7 @@ CASES := $(wildcard tests/cases/*.case)
 CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/toroid/*.tcl)
 
-.PHONY: all primitives test signoff clean
+.PHONY: all primitives test signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: primitives
@@ -32,6 +32,11 @@ test: primitives build/extracted/ccpair_nlvt_small.spice
 
 signoff: primitives
 	signoff run signoff/primitives.toml
+
+# shortest bench at the crossings of the ranges, outside CI
+crossings: primitives
+	for corner in ss_cold_low_cmin ff_hot_low_cmax; do signoff sim tests/crossings/primitives.toml pair --corner $$corner || exit 1; done
+	signoff sim signoff/primitives.toml pair --corner ff_hot_high --at vdd=1.08
 
 clean:
 	rm -rf build

@@ -49,3 +49,22 @@ Figures of ``signoff run signoff/primitives.toml`` on the design machine (the ru
      - 5 %
 
 An earlier layout stopped the source spine at the source tracks, so it passed the devices of the bottom row only. In the two smallest cells it then lay beside an A drain and beside no B drain, and the drain mismatch reached 2.47 % (``ccpair_nlvt_small``, ff_hot_high). The spine now runs the full height of the array.
+
+Crossings
+---------
+
+The pair bench was also run once outside CI at the crossings that the ranges allow, with ``make crossings``. The two extra corners are defined in ``tests/crossings/primitives.toml``. Slow and cold at 1.08 V is the locked corner ss_cold_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - worst ``cap_mismatch_pct``
+   * - ff, 85 C, 1.08 V, low R and C (ff_hot_high at 1.08 V)
+     - 0.210 %
+   * - ss, -20 C, 1.08 V, low R and C
+     - 0.207 %
+   * - ff, 85 C, 1.08 V, high R and C
+     - 0.210 %
+
+Every cell held the row at each crossing.
