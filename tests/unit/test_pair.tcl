@@ -74,7 +74,7 @@ proc pair_test::score {name lines} {
 }
 
 proc pair_test::header {} {
-    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set lines {"* tt" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
         ".param process_mc_factor=1" ".param mismatch_factor=1"}
     foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
