@@ -7,7 +7,7 @@ set arguments [lrange $argv [expr {[lsearch $argv --] + 1}] end]
 lassign $arguments case folder gds
 if {[catch {
     set params [toroid::read_case $case]
-    toroid::ccpair_plan $params
+    toroid::plan $params
     file mkdir $folder [file dirname $gds]
     toroid::build [dict get $params cell] $params $folder $gds
 } message]} {

@@ -134,7 +134,6 @@ proc toroid::drop {x from track} {
 }
 
 proc toroid::ccpair {name params} {
-    variable ring_types
     variable track_width
     variable track_pitch
     variable strap_width
@@ -242,8 +241,17 @@ proc toroid::ccpair {name params} {
         toroid::label_port $net metal3 [expr {$x - $strap_half}] $low [expr {$x + $strap_half}] $high $index
     }
 
-    # body ring from the PDK's own guard ring procedure
-    set body_levels [lsort -real [dict get $tracks B]]
+    toroid::body_ring $device $ring_left $ring_right [dict get $tracks B] 6
+
+    select top cell
+    return [box values]
+}
+
+# body ring from the PDK's own guard ring procedure, through the end of every
+# body track, labelled B on the first
+proc toroid::body_ring {device ring_left ring_right body_tracks index} {
+    variable ring_types
+    set body_levels [lsort -real $body_tracks]
     set ring_bottom [expr {[lindex $body_levels 0] - 0.80}]
     set ring_top [expr {[lindex $body_levels end] + 0.80}]
     set ring_params [dict merge $sky130::ruleset [dict get $ring_types $device] {full_metal 1 rlcov 100 tbcov 100 grc 1 glc 1 gtc 1 gbc 1}]
@@ -255,10 +263,8 @@ proc toroid::ccpair {name params} {
         toroid::rect nwell [expr {$ring_left - 0.50}] [expr {$ring_bottom - 0.50}] [expr {$ring_right + 0.50}] [expr {$ring_top + 0.50}]
     }
     set body_label [lindex $body_levels 0]
-    toroid::label_port B metal1 [expr {$ring_left - 0.19}] [expr {$body_label - 0.05}] [expr {$ring_left - 0.14}] [expr {$body_label + 0.05}] 6 0
-
-    select top cell
-    return [box values]
+    toroid::label_port B metal1 [expr {$ring_left - 0.19}] [expr {$body_label - 0.05}] [expr {$ring_left - 0.14}] [expr {$body_label + 0.05}] $index 0
+    return [list $ring_left $ring_bottom $ring_right $ring_top]
 }
 
 # magic names a saved cell after its file, so work inside the folder
@@ -269,6 +275,7 @@ proc toroid::build {name params folder gds} {
     try {
         switch [dict get $params generator] {
             ccpair { toroid::ccpair $name $params }
+            mirror { toroid::mirror $name $params }
             default { toroid::fail "unknown generator [dict get $params generator]" }
         }
         save $name

@@ -139,3 +139,118 @@ proc toroid::read_case {path} {
     }
     return $params
 }
+
+# sizes of one mirror segment, checked like a pair's
+proc toroid::mirror_devices {params} {
+    set device [dict get $params device]
+    if {$device ni {nfet_01v8_lvt pfet_01v8_lvt}} {
+        toroid::fail "parameter device: a mirror takes nfet_01v8_lvt or pfet_01v8_lvt, not $device"
+    }
+    set info [toroid::device_info $params]
+    foreach key {cascode_w cascode_l} {
+        toroid::number $params $key
+    }
+    if {[catch {toroid::device_info [dict create device $device \
+            w [dict get $params cascode_w] l [dict get $params cascode_l]]} message]} {
+        toroid::fail [string map {{parameter w or l} {parameter cascode_w or cascode_l} {parameter w:} {parameter cascode_w:} {parameter l:} {parameter cascode_l:}} $message]
+    }
+    return $info
+}
+
+# groups of a binary mirror: R for the reference, then 1, 2, 4 ... units
+proc toroid::mirror_groups {params} {
+    set bits [toroid::count $params bits]
+    if {$bits > 4} {
+        toroid::fail "parameter bits: at most 4 binary branches, not $bits"
+    }
+    set reference [toroid::count $params reference]
+    set groups [list R $reference]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend groups [expr {1 << $bit}] [expr {1 << $bit}]
+    }
+    return $groups
+}
+
+# rows of R, 1, 2, 4 and D (dummy) segments, point-symmetric about the
+# array centre, so every group's centroid sits on it
+proc toroid::mirror_plan {params} {
+    toroid::mirror_devices $params
+    set groups [toroid::mirror_groups $params]
+    set segments [toroid::count $params segments 2]
+    set rows [toroid::count $params rows 2]
+    set dummies [toroid::count $params dummies]
+    if {![dict exists $params steered] || [dict get $params steered] ni {0 1}} {
+        toroid::fail "parameter steered must be 0 or 1"
+    }
+    if {$segments % 2} {
+        toroid::fail "parameter segments: $segments segments per unit cannot be split about the centre; use an even count"
+    }
+
+    set total 0
+    dict for {group units} $groups {
+        incr total [expr {$units * $segments}]
+    }
+    if {$total % $rows} {
+        toroid::fail "parameter rows: $total segments do not split evenly over $rows rows"
+    }
+    set columns [expr {$total / $rows}]
+
+    # the first half in raster order takes groups by largest deficit, and
+    # each position's mirror image about the centre takes the same group
+    set half [expr {$total / 2}]
+    set taken [dict map {group units} $groups {expr 0}]
+    set order {}
+    for {set step 1} {$step <= $half} {incr step} {
+        set best ""
+        set most -1e9
+        dict for {group units} $groups {
+            set deficit [expr {$units * $segments / 2.0 * $step / $half - [dict get $taken $group]}]
+            if {$deficit > $most + 1e-9} {
+                set most $deficit
+                set best $group
+            }
+        }
+        dict incr taken $best
+        lappend order $best
+    }
+    set cells [concat $order [lreverse $order]]
+
+    set plan {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line [lrepeat $dummies D]
+        lappend line {*}[lrange $cells [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+        lappend line {*}[lrepeat $dummies D]
+        lappend plan $line
+    }
+    return $plan
+}
+
+# ports of a mirror, in the order of its schematic
+proc toroid::mirror_ports {params} {
+    set ports {G VC}
+    dict for {group units} [toroid::mirror_groups $params] {
+        if {$group eq "R"} {
+            continue
+        }
+        lappend ports O$group
+        if {[dict get $params steered]} {
+            lappend ports GO$group GD$group
+        }
+    }
+    if {[dict get $params steered]} {
+        lappend ports DUMP
+    }
+    lappend ports S B
+    return $ports
+}
+
+proc toroid::plan {params} {
+    if {![dict exists $params generator]} {
+        toroid::fail "parameter generator is missing"
+    }
+    switch -- [dict get $params generator] {
+        ccpair { return [toroid::ccpair_plan $params] }
+        mirror { return [toroid::mirror_plan $params] }
+        default { toroid::fail "parameter generator: unknown generator [dict get $params generator]" }
+    }
+}
