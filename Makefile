@@ -7,7 +7,7 @@ CASES := $(wildcard tests/cases/*.case)
 CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/toroid/*.tcl)
 
-.PHONY: all primitives test signoff crossings clean
+.PHONY: all primitives test signoff crossings headroom clean
 .DELETE_ON_ERROR:
 
 all: primitives
@@ -27,7 +27,7 @@ build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract signoff/primitives.toml $*
 
-test: primitives build/extracted/ccpair_nlvt_small.spice
+test: primitives build/extracted/ccpair_nlvt_small.spice build/extracted/mirror_plvt_tx.spice
 	$(TCLSH) tests/run.tcl
 
 signoff: primitives
@@ -37,6 +37,10 @@ signoff: primitives
 crossings: primitives
 	for corner in ss_cold_low_cmin ff_hot_low_cmax; do signoff sim tests/crossings/primitives.toml pair --corner $$corner || exit 1; done
 	signoff sim signoff/primitives.toml pair --corner ff_hot_high --at vdd=1.08
+
+# saturation margins and output currents of the extracted tx mirror at two corners, outside signoff
+headroom: build/extracted/mirror_plvt_tx.spice
+	$(TCLSH) scripts/headroom.tcl
 
 clean:
 	rm -rf build

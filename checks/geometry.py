@@ -15,6 +15,7 @@ stack = [("licon", "tap"), ("licon", "poly"), ("licon", "li"), ("li", "mcon"), (
 label_layers = {"li": 67, "met1": 68, "met2": 69, "met3": 70}
 label_purposes = (5, 16)
 case_keys = {"cell", "generator", "device", "w", "l", "segments", "rows", "dummies"}
+mirror_keys = {"cascode_w", "cascode_l", "bits", "reference", "steered"}
 ports = ("DA", "GA", "DB", "GB", "S", "B")
 
 
@@ -37,21 +38,40 @@ def read_case(path, name):
         if len(words) != 2:
             raise CheckError(f"{path}:{number}: not a key and a value: {line}")
         params[words[0]] = words[1]
-    absent = sorted(case_keys - params.keys())
+    mirror = params.get("generator") == "mirror"
+    absent = sorted((case_keys | mirror_keys if mirror else case_keys) - params.keys())
     if absent:
         raise CheckError(f"case file {path} lacks {', '.join(absent)}")
     if params["cell"] != name:
         raise CheckError(f"case file {path} names cell {params['cell']}, not {name}")
-    if params["generator"] != "ccpair":
+    if params["generator"] not in ("ccpair", "mirror"):
         raise CheckError(f"case file {path}: generator {params['generator']} has no geometry check")
-    for key in ("w", "l"):
+    sizes = ("w", "l", "cascode_w", "cascode_l") if mirror else ("w", "l")
+    counts = ("segments", "rows", "dummies", "bits", "reference") if mirror else ("segments", "rows", "dummies")
+    for key in sizes:
         if not re.fullmatch(r"\d+(\.\d*)?|\.\d+", params[key]) or float(params[key]) <= 0:
             raise CheckError(f"case file {path}: {key} is not a positive number: {params[key]}")
-    for key in ("segments", "rows", "dummies"):
+    for key in counts:
         if not re.fullmatch(r"[1-9]\d*", params[key]):
             raise CheckError(f"case file {path}: {key} is not a positive whole number: {params[key]}")
         params[key] = int(params[key])
+    if mirror:
+        if params["steered"] not in ("0", "1"):
+            raise CheckError(f"case file {path}: steered is not 0 or 1: {params['steered']}")
+        params["steered"] = params["steered"] == "1"
     return params
+
+
+# ports of a mirror in the order of its schematic
+def mirror_ports(case):
+    names = ["G", "VC"]
+    for bit in range(case["bits"]):
+        names.append(f"O{1 << bit}")
+        if case["steered"]:
+            names += [f"GO{1 << bit}", f"GD{1 << bit}"]
+    if case["steered"]:
+        names.append("DUMP")
+    return tuple(names + ["S", "B"])
 
 
 # netlist
@@ -168,7 +188,7 @@ def polygon_moments(polygon):
     return -area, -sum_x, -sum_y
 
 
-def extract(path, name):
+def extract(path, name, ports):
     if not os.path.isfile(path):
         raise CheckError(f"GDS {path} does not exist")
     layout = db.Layout()
@@ -217,9 +237,11 @@ def extract(path, name):
     devices = []
     for device in circuit.each_device():
         terminals = {}
+        identities = {}
         for terminal in ("S", "G", "D"):
             net = device.net_for_terminal(device.device_class().terminal_id(terminal))
             terminals[terminal] = set(net.name.split(",")) if net is not None and net.name else set()
+            identities[terminal] = net.cluster_id if net is not None else None
         gate_net = device.net_for_terminal(device.device_class().terminal_id("G"))
         shapes = db.Region()
         for reference in gate_net.each_terminal():
@@ -237,11 +259,15 @@ def extract(path, name):
             raise CheckError(f"GDS {path}: a device of {name} has no gate area")
         box = shapes.bbox()
         devices.append({
-            "nets": terminals, "area": area * scale * scale / 2,
+            "nets": terminals, "ids": identities, "area": area * scale * scale / 2,
             "x": Fraction(sum_x, 3 * area) * scale, "y": Fraction(sum_y, 3 * area) * scale,
             "bottom": box.bottom * scale, "top": box.top * scale,
         })
     return devices
+
+
+def is_dummy(device):
+    return all(device["nets"][terminal] == {"B"} for terminal in ("S", "G", "D"))
 
 
 def role(device):
@@ -250,7 +276,7 @@ def role(device):
         return "A"
     if gate == {"GB"}:
         return "B"
-    if gate == {"B"} and device["nets"]["S"] == {"B"} and device["nets"]["D"] == {"B"}:
+    if is_dummy(device):
         return "D"
     return "other"
 
@@ -259,6 +285,11 @@ def centroid(devices):
     area = sum(device["area"] for device in devices)
     return (sum(device["area"] * device["x"] for device in devices) / area,
             sum(device["area"] * device["y"] for device in devices) / area)
+
+
+def distance(first, second):
+    (ax, ay), (bx, by) = first, second
+    return float((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5
 
 
 # gates whose heights overlap share a row
@@ -273,36 +304,126 @@ def rows_of(devices):
     return [sorted(row["devices"], key=lambda device: device["x"]) for row in rows]
 
 
-def measure(name, case, gds_path, subckts):
-    if name.lower() not in subckts:
-        raise CheckError(f"the netlist defines no .subckt {name}")
-    listed = netlist_devices(subckts, name)
-    devices = extract(gds_path, name)
-    for device in devices:
-        device["role"] = role(device)
+def pair_offset(name, gds_path, devices):
     groups = {}
     for label in ("A", "B"):
-        groups[label] = [device for device in devices if device["role"] == label]
+        groups[label] = [device for device in devices if role(device) == label]
         if not groups[label]:
             raise CheckError(f"{gds_path}: no device of {name} has its gate on G{label}")
+    return distance(centroid(groups["A"]), centroid(groups["B"]))
 
-    (ax, ay), (bx, by) = centroid(groups["A"]), centroid(groups["B"])
-    offset = float((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5
 
-    dummies = case["dummies"]
+# R for a lone G label, the branch for a lone output label
+def group_of(labels, outputs):
+    if labels == {"G"}:
+        return "R"
+    if len(labels) == 1:
+        return outputs.get(next(iter(labels)))
+    return None
+
+
+def mirror_groups(name, gds_path, case, devices):
+    outputs = {f"O{1 << bit}": str(1 << bit) for bit in range(case["bits"])}
+    groups = ["R", *outputs.values()]
+    mirrors = {group: [] for group in groups}
+    cascodes = {group: [] for group in groups}
+
+    # each net with the far terminal of every device whose source or drain is on it
+    far_ends = {}
+    for device in devices:
+        for near, far in (("S", "D"), ("D", "S")):
+            far_ends.setdefault(device["ids"][near], []).append((device, device["nets"][far]))
+
+    # a device that reaches two groups belongs to neither
+    for device in devices:
+        nets = device["nets"]
+        if nets["G"] == {"G"}:
+            found = set()
+            for terminal in ("S", "D"):
+                if nets[terminal] or device["ids"][terminal] is None:
+                    continue
+                for other, labels in far_ends[device["ids"][terminal]]:
+                    if other is not device:
+                        found.add(group_of(labels, outputs))
+            found.discard(None)
+            if len(found) == 1:
+                mirrors[found.pop()].append(device)
+        else:
+            found = {group_of(nets[terminal], outputs) for terminal in ("S", "D")}
+            if nets["G"] != {"VC"}:
+                found.discard("R")
+            found.discard(None)
+            if len(found) == 1:
+                cascodes[found.pop()].append(device)
+
+    for group in groups:
+        port = "G" if group == "R" else f"O{group}"
+        if not mirrors[group]:
+            raise CheckError(f"{gds_path}: no device of {name} with its gate on G has a cascode to {port}")
+        if not cascodes[group]:
+            gate = " and its gate on VC" if group == "R" else ""
+            raise CheckError(f"{gds_path}: no cascode of {name} has a terminal on {port}{gate}")
+    return mirrors, cascodes
+
+
+def mirror_offset(mirrors, cascodes):
+    worst = 0.0
+    details = []
+    for group in mirrors:
+        if group == "R":
+            continue
+        mirror = distance(centroid(mirrors[group]), centroid(mirrors["R"]))
+        cascode = distance(centroid(cascodes[group]), centroid(cascodes["R"]))
+        worst = max(worst, mirror, cascode)
+        details.append(f"branch {group}: mirror devices {mirror:.6f} um and cascodes {cascode:.6f} um off the reference")
+    return worst, details
+
+
+# places counts the devices of one dummy segment, tied the devices wholly on
+# B that are not dummies
+def missing_dummies(case, devices, listed, places, tied):
+    dummies = case["dummies"] * places
     expected = case["rows"] * 2 * dummies
     found = 0
     for row in rows_of(devices):
         ends = sorted({*range(min(dummies, len(row))), *range(max(len(row) - dummies, 0), len(row))})
-        found += sum(row[index]["role"] == "D" for index in ends)
+        found += sum(is_dummy(row[index]) and not row[index].get("tied") for index in ends)
     layout_short = max(expected - found, 0)
-    listed_dummies = sum(count for nets, count in listed if all(net.upper() == "B" for net in nets))
-    netlist_short = max(expected - listed_dummies, 0)
-    return offset, max(layout_short, netlist_short)
+
+    # rc extraction splits every net into pieces named NET__*
+    listed_dummies = sum(count for nets, count in listed if all(net.split("__")[0].upper() == "B" for net in nets))
+    netlist_short = max(expected - (listed_dummies - tied), 0)
+    return max(layout_short, netlist_short)
+
+
+def measure(name, case, gds_path, subckts):
+    if name.lower() not in subckts:
+        raise CheckError(f"the netlist defines no .subckt {name}")
+    listed = netlist_devices(subckts, name)
+    if case["generator"] == "mirror":
+        devices = extract(gds_path, name, mirror_ports(case))
+        mirrors, cascodes = mirror_groups(name, gds_path, case, devices)
+        offset, details = mirror_offset(mirrors, cascodes)
+        places = 3 if case["steered"] else 2
+        tied = 0
+        if case["steered"]:
+            # every segment of a steered reference has a third place tied to B,
+            # right of its cascode, which must not pass for a dummy at a row end
+            tied = case["reference"] * case["segments"]
+            references = {id(device) for device in cascodes["R"]}
+            for row in rows_of(devices):
+                for device, neighbour in zip(row, row[1:]):
+                    if id(device) in references and is_dummy(neighbour):
+                        neighbour["tied"] = True
+    else:
+        devices = extract(gds_path, name, ports)
+        offset, details = pair_offset(name, gds_path, devices), []
+        places, tied = 1, 0
+    return offset, missing_dummies(case, devices, listed, places, tied), details
 
 
 def main():
-    parser = argparse.ArgumentParser(description="centroid offset and end dummies of common-centroid pairs")
+    parser = argparse.ArgumentParser(description="centroid offset and end dummies of common-centroid pairs and binary mirrors")
     parser.add_argument("--cases", required=True)
     parser.add_argument("--gds", required=True)
     parser.add_argument("--netlist", required=True)
@@ -324,13 +445,15 @@ def main():
     for name in names:
         try:
             case = read_case(os.path.join(arguments.cases, name + ".case"), name)
-            offset, missing = measure(name, case, os.path.join(arguments.gds, name + ".gds"), subckts)
+            offset, missing, details = measure(name, case, os.path.join(arguments.gds, name + ".gds"), subckts)
         except CheckError as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             failed += 1
             continue
         print(f"cell {name}")
         print(f"centroid_offset_um = {offset:.6f}")
+        for line in details:
+            print(line)
         print(f"missing_dummies = {missing}")
         sys.stdout.flush()
     return 1 if failed else 0

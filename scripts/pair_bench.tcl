@@ -1,19 +1,16 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require toroid::plan
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval pair {
     variable ports {GA GB DA DB}
     variable frequency 1e6
 }
 
-proc pair::finite {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
-}
-
 # difference of two values in percent of their mean
 proc pair::mismatch_pct {a b} {
     foreach value [list $a $b] {
-        if {![pair::finite $value] || $value <= 0} {
+        if {![spice::finite $value] || $value <= 0} {
             error "capacitance '$value' is not a positive number"
         }
     }
@@ -32,27 +29,10 @@ proc pair::cap_mismatch_pct {caps} {
     return [expr {max($gate, $drain)}]
 }
 
-# {name ports} of every subcircuit in a netlist
-proc pair::subckts {path} {
-    if {![file readable $path]} {
-        error "netlist $path cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
-            lappend found $name [string toupper [regexp -all -inline {\S+} $ports]]
-        }
-    }
-    return $found
-}
-
 # {name polarity ports} of every cell, each checked against its case
 proc pair::cells {netlist folder} {
     set cells {}
-    foreach {name ports} [pair::subckts $netlist] {
+    foreach {name ports} [spice::subckts $netlist] {
         set path [file join $folder $name.case]
         if {![file exists $path]} {
             error "cell $name of $netlist has no case in $folder"
@@ -112,41 +92,8 @@ proc pair::deck {cells header netlist vdd {circuit {}} {control {}}} {
     return "[join $lines \n]\n"
 }
 
-# run ngspice in a folder, return its log
 proc pair::simulate {deck folder} {
-    file mkdir $folder
-    set path [file join $folder pair.sp]
-    set log [file join $folder pair.log]
-    set handle [open $path w]
-    puts -nonewline $handle $deck
-    close $handle
-
-    # outside signoff the kit models still need ngspice's hsa mode
-    set settings [list OMP_NUM_THREADS=1]
-    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-        close $handle
-        lappend settings SPICE_USERINIT_DIR=[file normalize $folder]
-    }
-    set program [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
-
-    set failed [catch {exec env {*}$settings {*}$program -b $path >& $log} message]
-    set text ""
-    if {[file readable $log]} {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-    }
-    if {$failed} {
-        error "ngspice failed ($message), see $log"
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|Unable to open} $line]} {
-            error "ngspice reported '[string trim $line]', see $log"
-        }
-    }
-    return $text
+    return [spice::run $deck $folder pair]
 }
 
 # {cell {port value ...} ...} from the echo lines of a log
@@ -187,13 +134,6 @@ proc pair::report {cells found} {
     return $failures
 }
 
-proc pair::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 proc pair::main {argv} {
     set cases tests/cases
     set log ""
@@ -207,21 +147,16 @@ proc pair::main {argv} {
             default { error "unknown option $option (allowed: --cases DIR, --log FILE)" }
         }
     }
-    set netlist [pair::setting SIGNOFF_NETLIST]
+    set netlist [spice::setting SIGNOFF_NETLIST]
     set cells [pair::cells $netlist $cases]
 
     # a saved log is scored again without running ngspice
     if {$log ne ""} {
-        if {![file readable $log]} {
-            error "ngspice log $log cannot be read"
-        }
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
+        set text [spice::read_text $log "ngspice log"]
     } else {
-        set header [file normalize [pair::setting SIGNOFF_HEADER]]
-        set vdd [pair::setting SIGNOFF_VDD]
-        if {![pair::finite $vdd] || $vdd <= 0} {
+        set header [file normalize [spice::setting SIGNOFF_HEADER]]
+        set vdd [spice::setting SIGNOFF_VDD]
+        if {![spice::finite $vdd] || $vdd <= 0} {
             error "SIGNOFF_VDD is not a supply voltage: $vdd"
         }
         if {[info exists ::env(SIGNOFF_DIR)]} {
