@@ -59,7 +59,7 @@ First review
      - At ss, -20 C, 1.08 V the PMOS bias needs 0.84 to 0.92 V of Vsg, which puts the cascode gate near ground and an IREF pin drawn to ground too low for a real sink.
      - medium
      - PMOS units are sized for 0.12 V of overdrive or less. IREF flows into an lvt NMOS diode near 0.5 V and is mirrored to the PMOS bias diodes.
-     - Not built. The headroom study of the steered mirror belongs to the mirror primitive (``toroid:primitive:mirror``, ``toroid:cell:tx``).
+     - The transmitter-size mirror case ``mirror_plvt_tx`` has a unit of W 20 um, L 1 um, which gives 0.103 V of overdrive (Vsg 0.755 V, Vth 0.651 V) at 12 uA, ss, -20 C. ``make headroom`` feeds its reference from an lvt NMOS sink. The results are under T1 below.
    * - R10
      - A native L of 0.6 um sits on a model bin edge, where ngspice takes the lower bin and L4 moves by 70 to 85 mV.
      - low
@@ -140,3 +140,58 @@ The four changes above alter the architecture, so they were reviewed once more b
      - low
      - A variant changes D at CLK less the stated setup time, at ss_cold_low and at ff with low supply.
      - Not built (``toroid:bench:prbs``).
+
+Review runs after the first landing
+-----------------------------------
+
+Two studies with short ngspice runs of their own sizing changed the transmitter and the sense amplifier. The rows that bear on the mirror primitive carry the runs of this project. The sense amplifier rows (K1 to K12 of the plan's review) are held by ``toroid:cell:sa`` and the sense amplifier benches, and none of them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A cascode bias line shared by the steering cascodes takes the charge of every gate edge, and at ss, -20 C, 1.08 V it had to sit between 0 and 0.1 V. Holding it within 10 mV cost a branch of 50 to 70 uA.
+     - high
+     - The steering cascodes' gates are driven to VSS or VDD by logic, so there is no cascode bias line, and the mirror device is 1 um long. The review's DC sweep of one unit (W 8 um mirror, W 8 um, L 0.5 um cascode) held the current within 0.8% for a wire from 0.1 to 0.5 V.
+     - ``make headroom`` on the extracted ``mirror_plvt_tx`` with an NMOS sink, wire from 0.1 to 0.5 V. At ss, -20 C, 1.08 V every device keeps 148.4 mV or more and both branches change by 0.369%. At ff, 85 C, 1.32 V the mirror devices keep 230.4 mV or more, the output cascodes are in triode (allowed) and the branches change by 0.613%, but the reference cascode fails (M1). With the issue's cascode of W 8 um, L 0.5 um per unit the branches changed by 1.087% at ff, 85 C (M3).
+   * - T2
+     - A plain PMOS diode against a unit whose cascode gate is at VSS put the unit 9% low at ss, -20 C, because the two mirror devices saw different drain voltages.
+     - low
+     - The reference uses the unit's own stack, its cascode draining into the diode node.
+     - The mirror generator draws the reference as a unit with its cascode draining into G. The mirror bench gives the branches of ``mirror_plvt_tx`` 0.015% at ss_cold_low and 0.473% at tt against their ideal ratio. At ff_hot_high see M1.
+
+Mirror primitive
+----------------
+
+Building and simulating the mirror primitive gave three more cases. They come from this project's own benches on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A steered mirror's reference cascode has its gate on the far rail, as the outputs' cascodes do, and its drain on the diode node. At ff, 85 C, 1.32 V the diode node of ``mirror_plvt_tx`` sits at 0.89 V, above the 0.55 V that the outputs' mirror drains take, so the reference cascode is in triode (-474.8 mV of margin in ``make headroom``). The reference mirror device then sees 0.40 V across it against 0.77 V in the branches, and every branch is 5.75% above its weight times the reference current (mirror bench, ff_hot_high). No cascode size helps, because the diode node always lies above the reference cascode's source. In schematic runs a mirror of L 2 um and 4 um only cut the error to 2.8% and 1.5%. The other steered cases miss in the same way (4.3 to 7.7%).
+     - medium
+     - None in the primitive. The error is common to every branch biased from such a reference, so it cancels to first order where the transmitter and the replica branches share it. A reference that holds its cascode's drain at the wire's level (an amplifier on the diode) would remove it, and belongs to the transmitter and bias design. ``primitives:spec:mirror_ratio*`` stays open, and so does the planted fault's entry, which signoff cannot judge on a row that already misses.
+     - Mirror bench at ff_hot_high, ``make headroom`` (listed miss ``headroom/extracted_tx_at_both_corners``), ``toroid:cell:tx``
+   * - M2
+     - The threshold of a small pfet_01v8_lvt falls to 0.04 V at ff, 85 C (W 1 um, L 0.35 um), so a plain PMOS mirror with its diode at the cascode drain cannot keep both the reference cascode and the mirror device saturated, whatever the cascode bias. The first plain PMOS cases gave 13 and 30% at ff_hot_high.
+     - low
+     - The plain PMOS cases use W 2 to 4 um and L 1 um per segment, where the threshold stays near 0.2 to 0.27 V at ff, 85 C, and a cascode bias 0.15 V below the diode. They still give 1.9% and 2.3% at ff_hot_high. The NMOS plain cases meet the row at every corner (0.075% or less).
+     - Mirror bench at every corner
+   * - M3
+     - With the cascode of the issue's sizing (W 8 um, L 0.5 um per unit) beside a W 20 um, L 1 um mirror, the output cascode enters triode early at ff, 85 C, and each branch changed by 1.087% over the wire's range, above the 1% of the headroom study.
+     - low
+     - The transmitter case uses a cascode of W 16 um, L 0.75 um per unit, which gives 0.613% at ff, 85 C and keeps 148 mV of mirror margin at ss, -20 C.
+     - ``make headroom``

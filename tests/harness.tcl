@@ -57,3 +57,21 @@ proc figures {output name} {
     }
     return $found
 }
+
+# the kit's typical models, as the sign-off header gives them at tt
+proc tt_header {path} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines {"* tt" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
+        ".param process_mc_factor=1" ".param mismatch_factor=1"}
+    foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
+        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
+        corners/tt.spice rescap/res_typical__cap_typical.spice} {
+        lappend lines ".include [file join $kit $file]"
+    }
+    lappend lines ".option seed=1" ".temp 27" ".param vdd=1.2" ""
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $path
+}

@@ -319,14 +319,26 @@ case headroom/failed_simulation_fails {
 }
 
 # a mirror device's margin from its terminal voltages at 0.1 V against the driver's
+# a port is read on the bench's own node, an inner net inside the instance
+proc headroom_test::node {bench net} {
+    set outside {S vdd B vdd G g DUMP dump}
+    if {$net in [dict get $bench ports]} {
+        if {![dict exists $outside $net]} {
+            error "port $net has no bench node"
+        }
+        return v([dict get $outside $net])
+    }
+    return v(xmirror.[string tolower $net])
+}
+
 case headroom/margin_agrees_with_node_voltages {
     set bench [headroom::load $headroom_test::extracted $headroom_test::case]
     set device [lindex [dict get $bench devices] 0]
     expect [dict get $device role] "reference mirror" "device"
     set name [string tolower [dict get $device name]]
     set path @m.xmirror.$name.msky130_fd_pr__pfet_01v8_lvt
-    set outer v(xmirror.[string tolower [dict get $device outer]])
-    set inner v(xmirror.[string tolower [dict get $device inner]])
+    set outer [headroom_test::node $bench [dict get $device outer]]
+    set inner [headroom_test::node $bench [dict get $device inner]]
     set control [list "save $outer $inner $path\[vdsat\] $path\[vgs\] $path\[vth\] $path\[gm\] $path\[id\]" "op" \
         "echo hand \$&$outer \$&$inner \$&$path\[vdsat\] \$&$path\[vgs\] \$&$path\[vth\] \$&$path\[gm\] \$&$path\[id\]"]
     set folder [file join $headroom_test::folder hand]

@@ -74,16 +74,8 @@ proc pair_test::score {name lines} {
 }
 
 proc pair_test::header {} {
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set lines {"* tt" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"}
-    foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
-        corners/tt.spice rescap/res_typical__cap_typical.spice} {
-        lappend lines ".include [file join $kit $file]"
-    }
-    lappend lines ".option seed=1" ".temp 27" ".param vdd=1.2" ""
-    return [pair_test::write tt.spice [join $lines \n]]
+    variable folder
+    return [tt_header [file join $folder tt.spice]]
 }
 
 case pair/limit_just_past_and_just_inside {

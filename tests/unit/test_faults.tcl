@@ -1,0 +1,67 @@
+source [file join $harness::root scripts spice.tcl]
+
+namespace eval fault_test {
+    variable folder [file join $harness::root build tests faults]
+}
+
+# the project's sources in a fresh folder, with a patch applied when given
+proc fault_test::copy {name {patch ""}} {
+    variable folder
+    set copy [file join $folder $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach part {lib scripts tests/cases} {
+        file mkdir [file dirname [file join $copy $part]]
+        file copy [file join $harness::root $part] [file join $copy $part]
+    }
+    if {$patch ne ""} {
+        lassign [run patch -p1 -d $copy -i [file join $harness::root $patch]] code output
+        if {$code} {
+            error "patch $patch does not apply: $output"
+        }
+    }
+    return $copy
+}
+
+# the mirror bench at tt on one cell's schematic, written by the copy's netlister
+proc fault_test::ratios {copy cell} {
+    set netlist [file join $copy build $cell.spice]
+    file mkdir [file dirname $netlist]
+    lassign [run tclsh [file join $copy scripts netlist_case.tcl] [file join $copy tests cases $cell.case] $netlist] code output
+    if {$code} {
+        error "netlister failed: $output"
+    }
+    set saved [array get ::env SIGNOFF_*]
+    try {
+        set ::env(SIGNOFF_NETLIST) $netlist
+        set ::env(SIGNOFF_HEADER) [tt_header [file join $copy tt.spice]]
+        set ::env(SIGNOFF_VDD) 1.2
+        set ::env(SIGNOFF_DIR) [file join $copy run]
+        lassign [run tclsh [file join $copy scripts mirror_bench.tcl] --cases [file join $copy tests cases]] code output
+    } finally {
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+    }
+    if {$code} {
+        error "mirror bench failed: $output"
+    }
+    return [figures $output ratio_error_pct]
+}
+
+# stands in for the fault entry while spec:mirror_ratio misses at ff_hot_high
+case faults/removed_mirror_unit_fails_the_ratio_at_tt {
+    set clean [fault_test::ratios [fault_test::copy clean] mirror_plvt_tx]
+    set faulty [fault_test::ratios [fault_test::copy removed_mirror_unit tests/faults/removed_mirror_unit.patch] mirror_plvt_tx]
+    expect [llength $clean] 4 "clean figures"
+    expect [llength $faulty] 4 "figures with the fault"
+    foreach value $clean {
+        expect [expr {$value < 1.0}] 1 "clean figure $value"
+    }
+
+    # O1 output and dump, then O2 output and dump: one of two units left on O2
+    expect [expr {[lindex $faulty 0] < 1.0 && [lindex $faulty 1] < 1.0}] 1 "O1 with the fault: $faulty"
+    expect_near [lindex $faulty 2] 50.0 1.0 "O2 output side with the fault"
+    expect_near [lindex $faulty 3] 50.0 1.0 "O2 dump side with the fault"
+}
