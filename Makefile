@@ -27,7 +27,7 @@ build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract signoff/primitives.toml $*
 
-test: primitives build/extracted/ccpair_nlvt_small.spice build/extracted/mirror_plvt_tx.spice
+test: primitives build/extracted/ccpair_nlvt_small.spice build/extracted/mirror_plvt_tx.spice build/extracted/mirror_nlvt_plain3.spice
 	$(TCLSH) tests/run.tcl
 
 signoff: primitives
@@ -35,8 +35,10 @@ signoff: primitives
 
 # shortest bench at the crossings of the ranges, outside CI
 crossings: primitives
-	for corner in ss_cold_low_cmin ff_hot_low_cmax; do signoff sim tests/crossings/primitives.toml pair --corner $$corner || exit 1; done
-	signoff sim signoff/primitives.toml pair --corner ff_hot_high --at vdd=1.08
+	for bench in pair mirror; do \
+	    for corner in ss_cold_low_cmin ff_hot_low_cmax; do signoff sim tests/crossings/primitives.toml $$bench --corner $$corner || exit 1; done; \
+	    signoff sim signoff/primitives.toml $$bench --corner ff_hot_high --at vdd=1.08 || exit 1; \
+	done
 
 # saturation margins and output currents of the extracted tx mirror at two corners, outside signoff
 headroom: build/extracted/mirror_plvt_tx.spice

@@ -205,6 +205,9 @@ proc mirror::parse {text} {
     set sweeps {}
     foreach line [split $text \n] {
         if {[regexp {^\s*mirror_current\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name state port value]} {
+            if {[dict exists $currents $name $state $port]} {
+                error "current for $name $state $port is given twice"
+            }
             dict set currents $name $state $port $value
         } elseif {[regexp {^\s*mirror_sweep\s} $line]} {
             if {![regexp {^\s*mirror_sweep\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name port volts amperes]} {
@@ -235,13 +238,30 @@ proc mirror::ratio_error_pct {current weight unit} {
 # where the current first leaves the band about its value at the start of
 # the sweep, interpolated between the points either side; the end of the
 # sweep when it never does
-proc mirror::compliance {voltages currents band_pct} {
+proc mirror::compliance {voltages currents band_pct {start ""} {end ""}} {
+    variable step
     if {[llength $voltages] < 2 || [llength $voltages] != [llength $currents]} {
         error "sweep has [llength $voltages] voltages and [llength $currents] currents"
     }
     foreach value [concat $voltages $currents] {
         if {![spice::finite $value]} {
             error "sweep value is not a number: '$value'"
+        }
+    }
+
+    # a sweep cut short or pasted twice must not pass for a whole one
+    if {$start ne ""} {
+        set first [lindex $voltages 0]
+        set last [lindex $voltages end]
+        if {abs($first - $start) > 1e-3 || abs($last - $end) > 1e-3} {
+            error "sweep runs from $first to $last V, not from $start to $end V"
+        }
+        set sign [expr {$end > $start ? 1 : -1}]
+        for {set k 1} {$k < [llength $voltages]} {incr k} {
+            set move [expr {$sign * ([lindex $voltages $k] - [lindex $voltages [expr {$k - 1}]])}]
+            if {$move <= 0 || $move > $step + 1e-6} {
+                error "sweep steps from [lindex $voltages [expr {$k - 1}]] to [lindex $voltages $k] V"
+            }
         }
     }
     set first [lindex $currents 0]
@@ -315,7 +335,8 @@ proc mirror::figures {cell currents sweeps} {
             lappend voltages $volts
             lappend amperes $current
         }
-        set edge [mirror::compliance $voltages $amperes $compliance_pct]
+        set end [expr {[dict get $cell polarity] eq "p" ? $supply : 0.0}]
+        set edge [mirror::compliance $voltages $amperes $compliance_pct [mirror::hold $cell $supply] $end]
         lappend lines [format "compliance_v = %.4f" $edge]
     }
     if {[llength $offside]} {
