@@ -364,18 +364,7 @@ proc mirror::report {cells text} {
 }
 
 proc mirror::main {argv} {
-    set cases tests/cases
-    set log ""
-    if {[llength $argv] % 2} {
-        error "options take a value each: $argv"
-    }
-    foreach {option value} $argv {
-        switch -- $option {
-            --cases { set cases $value }
-            --log { set log $value }
-            default { error "unknown option $option (allowed: --cases DIR, --log FILE)" }
-        }
-    }
+    lassign [spice::options $argv] cases log
     set netlist [spice::setting SIGNOFF_NETLIST]
     set cells [mirror::cells $netlist $cases]
 
@@ -383,17 +372,7 @@ proc mirror::main {argv} {
     if {$log ne ""} {
         set text [spice::read_text $log "ngspice log"]
     } else {
-        set header [file normalize [spice::setting SIGNOFF_HEADER]]
-        set vdd [spice::setting SIGNOFF_VDD]
-        if {![spice::finite $vdd] || $vdd <= 0} {
-            error "SIGNOFF_VDD is not a supply voltage: $vdd"
-        }
-        if {[info exists ::env(SIGNOFF_DIR)]} {
-            set folder $::env(SIGNOFF_DIR)
-        } else {
-            set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "local"}]
-            set folder [file join build tests mirror $corner]
-        }
+        lassign [spice::conditions mirror] header vdd folder
         # one run a cell, so that a hard operating point in one cell does
         # not slow every other cell's sweep
         set text ""

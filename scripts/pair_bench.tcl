@@ -135,18 +135,7 @@ proc pair::report {cells found} {
 }
 
 proc pair::main {argv} {
-    set cases tests/cases
-    set log ""
-    if {[llength $argv] % 2} {
-        error "options take a value each: $argv"
-    }
-    foreach {option value} $argv {
-        switch -- $option {
-            --cases { set cases $value }
-            --log { set log $value }
-            default { error "unknown option $option (allowed: --cases DIR, --log FILE)" }
-        }
-    }
+    lassign [spice::options $argv] cases log
     set netlist [spice::setting SIGNOFF_NETLIST]
     set cells [pair::cells $netlist $cases]
 
@@ -154,17 +143,7 @@ proc pair::main {argv} {
     if {$log ne ""} {
         set text [spice::read_text $log "ngspice log"]
     } else {
-        set header [file normalize [spice::setting SIGNOFF_HEADER]]
-        set vdd [spice::setting SIGNOFF_VDD]
-        if {![spice::finite $vdd] || $vdd <= 0} {
-            error "SIGNOFF_VDD is not a supply voltage: $vdd"
-        }
-        if {[info exists ::env(SIGNOFF_DIR)]} {
-            set folder $::env(SIGNOFF_DIR)
-        } else {
-            set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "local"}]
-            set folder [file join build tests pair $corner]
-        }
+        lassign [spice::conditions pair] header vdd folder
         set deck [pair::deck $cells $header [file normalize $netlist] $vdd]
         set text [pair::simulate $deck $folder]
     }

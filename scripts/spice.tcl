@@ -11,6 +11,39 @@ proc spice::setting {name} {
     return $::env($name)
 }
 
+# --cases DIR and --log FILE of a bench, as {cases log}
+proc spice::options {argv} {
+    set cases tests/cases
+    set log ""
+    if {[llength $argv] % 2} {
+        error "options take a value each: $argv"
+    }
+    foreach {option value} $argv {
+        switch -- $option {
+            --cases { set cases $value }
+            --log { set log $value }
+            default { error "unknown option $option (allowed: --cases DIR, --log FILE)" }
+        }
+    }
+    return [list $cases $log]
+}
+
+# model header, supply and run folder that signoff gives a bench
+proc spice::conditions {bench} {
+    set header [file normalize [spice::setting SIGNOFF_HEADER]]
+    set vdd [spice::setting SIGNOFF_VDD]
+    if {![spice::finite $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD is not a supply voltage: $vdd"
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "local"}]
+        set folder [file join build tests $bench $corner]
+    }
+    return [list $header $vdd $folder]
+}
+
 proc spice::read_text {path what} {
     if {![file readable $path]} {
         error "$what $path cannot be read"

@@ -58,6 +58,14 @@ proc figures {output name} {
     return $found
 }
 
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 # the kit's typical models, as the sign-off header gives them at tt
 proc tt_header {path} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
@@ -69,9 +77,5 @@ proc tt_header {path} {
         lappend lines ".include [file join $kit $file]"
     }
     lappend lines ".option seed=1" ".temp 27" ".param vdd=1.2" ""
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
-    return $path
+    return [write_text $path [join $lines \n]]
 }

@@ -57,12 +57,7 @@ namespace eval mirror_test {
 
 proc mirror_test::write {name text} {
     variable folder
-    file mkdir $folder
-    set path [file join $folder $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    return [write_text [file join $folder $name] $text]
 }
 
 proc mirror_test::bench {settings args} {

@@ -8,12 +8,7 @@ namespace eval pair_test {
 
 proc pair_test::write {name text} {
     variable folder
-    file mkdir $folder
-    set path [file join $folder $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    return [write_text [file join $folder $name] $text]
 }
 
 proc pair_test::caps {ga gb da db} {
