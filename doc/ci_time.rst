@@ -1,7 +1,7 @@
 CI time
 =======
 
-Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine. The whole run was timed on a fresh clone with an empty HOME (``.ci/run``), and ``signoff run`` was also timed alone with its processes pinned to two CPUs (``taskset -c 0,1``).
+Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine, every one with its processes pinned to two CPUs (``taskset -c 0,1``). The whole run was timed on a fresh clone of commit a35e197 with an empty HOME (``.ci/run``), and the steps on the same clone brought to commit 3e0f2c2.
 
 .. list-table::
    :header-rows: 1
@@ -9,23 +9,31 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
    * - step
      - runs
      - time
-   * - ``make -j2 primitives`` (eight pair cells, GDS and schematic)
+   * - ``make -j2 all`` (eight pair and eight mirror cells, GDS and schematic)
      - once
-     - 1.9 s
-   * - ``make test`` (36 cases, one short ngspice run)
+     - 4.8 s
+   * - ``make test`` (60 cases, with short ngspice runs, two extractions and the headroom study)
      - once
-     - 5.8 s
-   * - geometry bench (``checks/geometry.py``, eight cells)
+     - 28.6 s
+   * - ``make headroom`` (two corners, 41 points each)
+     - once, inside ``make test``
+     - 0.7 s
+   * - geometry bench (``checks/geometry.py``, sixteen cells)
      - once per corner row, no simulation
-     - 0.3 s
+     - under 1 s
    * - pair bench (``scripts/pair_bench.tcl``, eight cells in one deck)
      - three corners
      - 0.8 s each
-   * - ``signoff run signoff/primitives.toml`` on two pinned CPUs
+   * - mirror bench (``scripts/mirror_bench.tcl``, one deck per cell), with ``signoff sim``
+     - three corners
+     - 14 to 24 s each
+   * - ``signoff run signoff/primitives.toml``, including the three planted faults
      - once
-     - 19 s
-   * - ``.ci/run`` on a fresh clone, on two pinned CPUs
+     - 131 s
+   * - ``.ci/run`` on a fresh clone
      - once
-     - 24 s, of which ``signoff run`` took 17 s
+     - 169 s, of which ``signoff run`` took 131 s
+
+The mirror cells were first extracted with wiring resistance (``parasitics = "rc"``, about 44,000 resistors for the eight cells), and one corner of the mirror bench then took 6.5 minutes. The resistance moved no ratio figure by more than 0.025 percentage points against the schematic, so the mirrors are extracted with capacitance only.
 
 The lane benches are not built, so the estimate of the review (prbs and ripple at five corners, about 150 CPU minutes) is still to be checked against this table.
