@@ -70,9 +70,43 @@ The PMOS cells carry a net ``untied_substrate`` that only capacitors touch, so e
 Headroom study
 --------------
 
-``make headroom`` runs ``scripts/headroom.tcl`` on the extracted ``mirror_plvt_tx`` at 12 uA per unit, with the reference fed by an nfet_01v8_lvt sink (W 4 um, L 1 um, copying an ideal 12 uA), every on cascode gate at VSS, the dump held at 0.3 V, and both outputs swept together from 0.1 to 0.5 V in 10 mV steps, at ss, -20 C, 1.08 V and at ff, 85 C, 1.32 V. It prints the smallest saturation margin (|Vds| less |Vdsat|) of every device over the sweep and each branch's largest current change against its value at 0.1 V. It passes when every mirror, reference and sink device keeps 50 mV and every branch stays within 1%. An output cascode below 50 mV is printed as in triode and is not a failure.
+``make headroom`` runs ``scripts/headroom.tcl`` on the extracted ``mirror_plvt_tx`` at 12 uA per unit, with the reference fed by an nfet_01v8_lvt sink (W 4 um, L 1 um, copying an ideal 12 uA), every on cascode gate at VSS, the dump held at 0.3 V, and both outputs swept together from 0.1 to 0.5 V in 10 mV steps, at the five corners of the lane (ss_cold_low, ff_hot_high, tt, ss_hot_low, ff_cold_high) and at the crossing ff, 85 C, 1.08 V. It prints the smallest saturation margin (|Vds| less |Vdsat|) of every device over the sweep and each branch's largest current change against its value at 0.1 V. It passes when every mirror, reference and sink device keeps 50 mV and every branch stays within 1%. An output cascode below 50 mV is printed as in triode and is not a failure.
 
-The margin figure was compared with the node voltages of the same run. At ss, -20 C the reference mirror's source and drain sat at 1.07959 and 0.780371 V with a Vdsat of 124.60 mV, which gives 174.62 mV by hand against 174.38 mV printed, the difference being the drop across the model's own source and drain resistance (the cell then had a W 8 um, L 0.5 um cascode per unit). The test ``headroom/margin_agrees_with_node_voltages`` holds them within 1 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - smallest margin of a mirror or sink device
+     - reference cascode
+     - branch change over 0.1 to 0.5 V
+   * - ss_cold_low
+     - 131.4 mV
+     - held
+     - 0.357 %
+   * - tt
+     - 311.7 mV
+     - -53.2 mV
+     - 0.252 %
+   * - ss_hot_low
+     - 218.3 mV
+     - 11.1 mV
+     - 0.443 %
+   * - ff_cold_high
+     - 381.6 mV
+     - -149.5 mV
+     - 0.196 %
+   * - ff_hot_high
+     - 209.1 mV
+     - -483.4 mV
+     - 0.634 %
+   * - ff, 85 C, 1.08 V
+     - 184.4 mV
+     - -295.3 mV
+     - 1.157 %
+
+The figures are those of ``make headroom`` on ``mirror_plvt_tx`` as committed. The reference cascode fails everywhere but ss_cold_low, for the reason given as M1 in ``doc/design_review.rst``, and the branches exceed 1% only at the low-supply crossing, where the output cascode reaches triode before the top of the 0.1 to 0.5 V range. The case stays a listed miss (``headroom/extracted_tx_at_both_corners``).
+
+The margin figure was compared with the node voltages of the same run. At ss, -20 C the reference mirror's source and drain sat at 1.07959 and 0.780371 V with a Vdsat of 124.60 mV, which gives 174.62 mV by hand against 174.38 mV printed, the difference being the drop across the model's own source and drain resistance (the cell then had two W 10 um segments and a W 8 um, L 0.5 um cascode per unit). The test ``headroom/margin_agrees_with_node_voltages`` holds them within 1 mV.
 
 Results
 -------
@@ -95,7 +129,7 @@ Figures of ``signoff run signoff/primitives.toml`` on the design machine, from t
      - 0.21 % (ff_hot_high)
      - 5 %
    * - mirror_ratio
-     - 0.851 % at tt, 0.331 % at ss_cold_low, 7.67 % at ff_hot_high (not met)
+     - 0.851 % at tt, 0.331 % at ss_cold_low, 7.669 % at ff_hot_high (not met)
      - 1 %
 
 The worst ratio error and the compliance edge of each mirror case, from the same run, were as follows. Every compliance edge lies outside the case's stated output range at every corner.
@@ -109,10 +143,10 @@ The worst ratio error and the compliance edge of each mirror case, from the same
      - ff_hot_high
      - compliance edge, tt (V)
    * - ``mirror_plvt_tx``
-     - 0.473 %
-     - 0.015 %
-     - 5.754 %
-     - 0.667
+     - 0.610 %
+     - 0.020 %
+     - 6.719 %
+     - 0.656
    * - ``mirror_plvt_steer3``
      - 0.851 %
      - 0.031 %
@@ -151,7 +185,7 @@ The worst ratio error and the compliance edge of each mirror case, from the same
 
 Every branch of a case shows the same error to within 0.03 percentage points, so the error comes from the reference's stack and not from the layout. The steered cases and the plain PMOS cases miss at ff_hot_high for the reasons given as M1 and M2 in ``doc/design_review.rst``, and the row stays open.
 
-The planted fault ``removed_mirror_unit`` turns one unit of the two-unit branch of ``mirror_plvt_tx`` into dummies. signoff cannot judge it while the row misses without it, so the test ``faults/removed_mirror_unit_fails_the_ratio_at_tt`` stands in. It applies the patch to a copy and runs the mirror bench on the copy's schematic at tt, where branch O2 reads 49.76 % against 0.47 % clean, the hand figure for one unit of two being 50 %.
+The planted fault ``removed_mirror_unit`` turns one unit of the two-unit branch of ``mirror_plvt_tx`` into dummies. signoff cannot judge it while the row misses without it, so the test ``faults/removed_mirror_unit_fails_the_ratio_at_tt`` stands in. It applies the patch to a copy and runs the mirror bench on the copy's schematic at tt, where branch O2 reads 49.70 % against 0.61 % clean, the hand figure for one unit of two being 50 %.
 
 An earlier layout stopped the source spine at the source tracks, so it passed the devices of the bottom row only. In the two smallest cells it then lay beside an A drain and beside no B drain, and the drain mismatch reached 2.47 % (``ccpair_nlvt_small``, ff_hot_high). The spine now runs the full height of the array.
 
@@ -174,4 +208,4 @@ The pair bench was also run once outside CI at the crossings that the ranges all
 
 Every cell held the row at each crossing.
 
-The mirror bench was run the same way. Resistance and capacitance do not enter its DC figures, so the slow, cold crossing at low R and C gave the figures of ss_cold_low (worst 0.331 %, all cases within the row). At ff, 85 C and 1.08 V (ff_hot_high at 1.08 V, and ff_hot_low_cmax) the row was missed as at ff_hot_high, with 4.806 % on ``mirror_plvt_steer3``, 3.108 % on ``mirror_plvt_tx``, 1.03 and 1.21 % on the steered NMOS cases and 1.865 and 2.316 % on the plain PMOS cases, for the reasons of M1 and M2. The NMOS plain cases held the row (0.075 % or less).
+The mirror bench was run the same way. Resistance and capacitance do not enter its DC figures, so the slow, cold crossing at low R and C gave the figures of ss_cold_low (worst 0.331 %, all cases within the row). At ff, 85 C and 1.08 V (ff_hot_high at 1.08 V, and ff_hot_low_cmax) the row was missed as at ff_hot_high, with 4.806 % on ``mirror_plvt_steer3``, 3.916 % on ``mirror_plvt_tx``, 1.03 and 1.21 % on the steered NMOS cases and 1.865 and 2.316 % on the plain PMOS cases, for the reasons of M1 and M2. The NMOS plain cases held the row (0.075 % or less).

@@ -15,9 +15,9 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
    * - ``make test`` (60 cases, with short ngspice runs, two extractions and the headroom study)
      - once
      - 28.6 s
-   * - ``make headroom`` (two corners, 41 points each)
+   * - ``make headroom`` (six corners, 41 points each)
      - once, inside ``make test``
-     - 0.7 s
+     - 2.7 s
    * - geometry bench (``checks/geometry.py``, sixteen cells)
      - once per corner row, no simulation
      - under 1 s

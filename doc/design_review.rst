@@ -159,12 +159,12 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
      - A cascode bias line shared by the steering cascodes takes the charge of every gate edge, and at ss, -20 C, 1.08 V it had to sit between 0 and 0.1 V. Holding it within 10 mV cost a branch of 50 to 70 uA.
      - high
      - The steering cascodes' gates are driven to VSS or VDD by logic, so there is no cascode bias line, and the mirror device is 1 um long. The review's DC sweep of one unit (W 8 um mirror, W 8 um, L 0.5 um cascode) held the current within 0.8% for a wire from 0.1 to 0.5 V.
-     - ``make headroom`` on the extracted ``mirror_plvt_tx`` with an NMOS sink, wire from 0.1 to 0.5 V. At ss, -20 C, 1.08 V every device keeps 148.4 mV or more and both branches change by 0.369%. At ff, 85 C, 1.32 V the mirror devices keep 230.4 mV or more, the output cascodes are in triode (allowed) and the branches change by 0.613%, but the reference cascode fails (M1). With the issue's cascode of W 8 um, L 0.5 um per unit the branches changed by 1.087% at ff, 85 C (M3).
+     - ``make headroom`` on the extracted ``mirror_plvt_tx`` with an NMOS sink, wire from 0.1 to 0.5 V. At ss, -20 C, 1.08 V every mirror and sink device keeps 131.4 mV or more and both branches change by 0.357%. At ff, 85 C, 1.32 V they keep 209.1 mV or more, the output cascodes are in triode (allowed) and the branches change by 0.634%, but the reference cascode fails (M1). The other corners are in ``doc/checks.rst``. With the issue's cascode of W 8 um, L 0.5 um per unit the branches changed by 1.087% at ff, 85 C (M3).
    * - T2
      - A plain PMOS diode against a unit whose cascode gate is at VSS put the unit 9% low at ss, -20 C, because the two mirror devices saw different drain voltages.
      - low
      - The reference uses the unit's own stack, its cascode draining into the diode node.
-     - The mirror generator draws the reference as a unit with its cascode draining into G. The mirror bench gives the branches of ``mirror_plvt_tx`` 0.015% at ss_cold_low and 0.473% at tt against their ideal ratio. At ff_hot_high see M1.
+     - The mirror generator draws the reference as a unit with its cascode draining into G. The mirror bench gives the branches of ``mirror_plvt_tx`` 0.020% at ss_cold_low and 0.610% at tt against their ideal ratio. At ff_hot_high see M1.
 
 Mirror primitive
 ----------------
@@ -181,9 +181,9 @@ Building and simulating the mirror primitive gave three more cases. They come fr
      - fix
      - covered by
    * - M1
-     - A steered mirror's reference cascode has its gate on the far rail, as the outputs' cascodes do, and its drain on the diode node. At ff, 85 C, 1.32 V the diode node of ``mirror_plvt_tx`` sits at 0.89 V, above the 0.55 V that the outputs' mirror drains take, so the reference cascode is in triode (-474.8 mV of margin in ``make headroom``). The reference mirror device then sees 0.40 V across it against 0.77 V in the branches, and every branch is 5.75% above its weight times the reference current (mirror bench, ff_hot_high). No cascode size helps, because the diode node always lies above the reference cascode's source. In schematic runs a mirror of L 2 um and 4 um only cut the error to 2.8% and 1.5%. The other steered cases miss in the same way (4.3 to 7.7%).
+     - A steered mirror's reference cascode has its gate on the far rail, as the outputs' cascodes do, and its drain on the diode node. At ff, 85 C, 1.32 V the diode node of ``mirror_plvt_tx`` sits near 0.89 V, above the 0.55 V that the outputs' mirror drains take, so the reference cascode is in triode (-483.4 mV of margin in ``make headroom``). The reference mirror device then sees about 0.40 V across it against 0.77 V in the branches, and every branch is 6.72% above its weight times the reference current (mirror bench, ff_hot_high). The reference cascode is also below 50 mV at tt (-53.2 mV), ss_hot_low (11.1 mV), ff_cold_high (-149.5 mV) and ff, 85 C, 1.08 V (-295.3 mV), and holds only at ss_cold_low, with branch errors that grow from 0.02% there to 0.61% at tt. No cascode size helps, because the diode node always lies above the reference cascode's source. In schematic runs a mirror of L 2 um and 4 um only cut the error to 2.8% and 1.5%. The other steered cases miss in the same way at ff_hot_high (4.3 to 7.7%).
      - medium
-     - None in the primitive. The error is common to every branch biased from such a reference, so it cancels to first order where the transmitter and the replica branches share it. A reference that holds its cascode's drain at the wire's level (an amplifier on the diode) would remove it, and belongs to the transmitter and bias design. ``primitives:spec:mirror_ratio*`` stays open, and so does the planted fault's entry, which signoff cannot judge on a row that already misses.
+     - None in the primitive. The error is common to every branch biased from such a reference, so it cancels to first order where the transmitter and the replica branches share it, which holds only if their PMOS bias stacks are the same cell (V4). A reference that holds its cascode's drain at the wire's level (an amplifier on the diode) would remove it, and belongs to the transmitter and bias design. ``primitives:spec:mirror_ratio*`` stays open, and so does the planted fault's entry, which signoff cannot judge on a row that already misses.
      - Mirror bench at ff_hot_high, ``make headroom`` (listed miss ``headroom/extracted_tx_at_both_corners``), ``toroid:cell:tx``
    * - M2
      - The threshold of a small pfet_01v8_lvt falls to 0.04 V at ff, 85 C (W 1 um, L 0.35 um), so a plain PMOS mirror with its diode at the cascode drain cannot keep both the reference cascode and the mirror device saturated, whatever the cascode bias. The first plain PMOS cases gave 13 and 30% at ff_hot_high.
@@ -193,5 +193,45 @@ Building and simulating the mirror primitive gave three more cases. They come fr
    * - M3
      - With the cascode of the issue's sizing (W 8 um, L 0.5 um per unit) beside a W 20 um, L 1 um mirror, the output cascode enters triode early at ff, 85 C, and each branch changed by 1.087% over the wire's range, above the 1% of the headroom study.
      - low
-     - The transmitter case uses a cascode of W 16 um, L 0.75 um per unit, which gives 0.613% at ff, 85 C and keeps 148 mV of mirror margin at ss, -20 C.
+     - The transmitter case uses a cascode of W 16 um, L 1 um per unit (four segments of W 4 um), which gives 0.634% at ff, 85 C, 1.32 V and keeps 131 mV of mirror margin at ss, -20 C. At ff, 85 C, 1.08 V, a crossing, the branches still change by 1.157% over the full 0.1 to 0.5 V, against about 0.2% over the wire's real levels in a review run (V5).
      - ``make headroom``
+
+Review of the mirror changes
+----------------------------
+
+The transmitter unit above and rows M1 to M3 were reviewed by a reviewer who saw only the requirements, the plan, this section's rows and the case file. Its figures come from its own ngspice runs of its own schematics (sky130A combined models, gear, one thread), not from the drawn cells, and are indicative. It reproduced the project's figures for M1 and T1 to within a few tenths of a percent and a few millivolts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A unit of two W 10 um segments can be cut to the plan's quarter-scale bias diodes and half-unit replicas only with W 5 um segments, and at equal Vsg a W 5 um, L 1 um pfet_01v8_lvt carries 9 to 16% more current per um than W 10 um. With such replicas the worst threshold margin fell to -4.3 mV at ss, 85 C, 1.08 V, a symbol error. Full-unit bias diodes and replicas instead take the energy to 1.61 pJ/bit.
+     - high
+     - The transmitter unit is drawn as four segments of W 5 um, L 1 um with W 4 um cascodes, so that a quarter unit is one whole segment and every bias diode, replica and transmitter unit is built from the same segment. In the reviewer's runs the margins then came within 0.5 mV of ideal sources at six corners.
+     - ``mirror_plvt_tx`` (four segments per unit). The bias diodes and replicas are not built (``toroid:cell:tx``, ``toroid:cell:rx``), and the levels bench must show the thresholds at the level midpoints (``toroid:bench:levels``).
+   * - V2
+     - The larger transmitter devices carry about twice the junction area on the mirror drains and the wire. With 100 mV of 37 MHz square ripple on VDD (0.5 ns edges) L4 moved by 29 to 30 mV at ss, -20 C, against 15 mV for the plan's W 8 um unit, while the references, decoupled to VSSA, stayed put. That exceeds the 24.6 mV half step there.
+     - high
+     - Not fixed here. The transmitter layout must keep the diffusion on the mirror drains and the wire small (shared, uncontacted mirror and cascode diffusion, shared cascode drains) and decouple its bias line to VDD. The ripple bench on the extracted lane decides.
+     - Not built (``toroid:cell:tx``, ``toroid:bench:ripple``, ``lane:spec:ripple_errors*``)
+   * - V3
+     - The settling budget counts 205 to 215 fF on the received node and leaves out the transmitter's output capacitance, 25 to 47 fF for this unit (13 to 29 fF for the plan's). The residual 8.8 ns after an L4 to L1 step at ss, 85 C rose from 1.92 to 2.64 mV in a single-node run.
+     - medium
+     - Not fixed here. The transmitter's output capacitance is counted in the settling budget, and the settling study is repeated with the transmitter on the node.
+     - Not built (``toroid:bench:prbs``)
+   * - V4
+     - M1's error cancels only where the transmitter and the replica branches are biased by the same reference stack. With a fix on one side only, the worst margin at ff, 85 C, 1.32 V fell from 28.8 to 19.6 mV.
+     - medium
+     - The transmitter and replica PMOS bias diodes are one cell, and any cure for M1 goes into both.
+     - Not built (``toroid:cell:tx``, ``toroid:cell:rx``, ``toroid:bench:levels``)
+   * - V5
+     - M1 named only ff, 85 C, 1.32 V, while the reference cascode also leaves saturation at tt, ff, -20 C and ff at 1.08 V, and ``make headroom`` ran only two corners.
+     - low
+     - M1 lists every corner, and ``make headroom`` runs the five corners of the lane and the crossing ff, 85 C, 1.08 V.
+     - ``make headroom`` (listed miss ``headroom/extracted_tx_at_both_corners``)

@@ -6,6 +6,10 @@ namespace eval headroom {
     variable corners {
         ss_cold_low {process ss rescap high temperature -20 vdd 1.08}
         ff_hot_high {process ff rescap low temperature 85 vdd 1.32}
+        tt {process tt rescap typical temperature 27 vdd 1.2}
+        ss_hot_low {process ss rescap high temperature 85 vdd 1.08}
+        ff_cold_high {process ff rescap low temperature -20 vdd 1.32}
+        ff_hot_low {process ff rescap low temperature 85 vdd 1.08}
     }
     variable unit_current 12e-6
     variable dump_level 0.3
@@ -25,11 +29,12 @@ proc headroom::header {corner} {
         error "unknown corner $corner (allowed: [join [dict keys $corners] {, }])"
     }
     dict with corners $corner {}
+    set parameters [expr {$rescap eq "typical" ? "nom" : $rescap}]
     set kit [file join [spice::setting PDK_ROOT] sky130A libs.tech combined]
     set lines [list "* $corner" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
         ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$rescap.spice \
-            continuous/parameters_cap_$rescap.spice continuous/models_global.spice continuous/models_fet.spice \
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$parameters.spice \
+            continuous/parameters_cap_$parameters.spice continuous/models_global.spice continuous/models_fet.spice \
             continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
             continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
             rescap/res_${rescap}__cap_$rescap.spice rescap/res_${rescap}__cap_${rescap}__lin.spice] {

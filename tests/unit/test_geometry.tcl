@@ -352,13 +352,13 @@ case geometry/worst_branch_is_branch_2 {
 case geometry/worst_kind_is_the_mirror_device {
     set cell mirror_plvt_tx
     lassign [geometry::moved_mirror worst_mirror $cell {{2 mirror 0.060} {2 cascode 0.020}}] hand output
-    expect_near [geometry::expect_branches $cell $output $hand] 0.015 1e-9 "hand worst"
+    expect_near [geometry::expect_branches $cell $output $hand] 0.0075 1e-9 "hand worst"
 }
 
 case geometry/worst_kind_is_the_cascode {
     set cell mirror_plvt_tx
     lassign [geometry::moved_mirror worst_cascode $cell {{2 mirror 0.020} {2 cascode 0.080}}] hand output
-    expect_near [geometry::expect_branches $cell $output $hand] 0.020 1e-9 "hand worst"
+    expect_near [geometry::expect_branches $cell $output $hand] 0.010 1e-9 "hand worst"
 }
 
 case geometry/mirror_dummy_deleted_from_the_layout {

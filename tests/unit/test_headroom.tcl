@@ -5,6 +5,7 @@ namespace eval headroom_test {
     variable driver [file join $harness::root scripts headroom.tcl]
     variable extracted [file join $harness::root build extracted mirror_plvt_tx.spice]
     variable case [file join $harness::root tests cases mirror_plvt_tx.case]
+    variable sample [file join $harness::root tests cases headroom mirror_plvt_tx.case]
 }
 
 proc headroom_test::write {path text} {
@@ -56,7 +57,7 @@ proc headroom_test::netlist {name {skip {}}} {
 }
 
 proc headroom_test::bench {} {
-    return [headroom::load [headroom_test::netlist tx.spice] $headroom_test::case]
+    return [headroom::load [headroom_test::netlist tx.spice] $headroom_test::sample]
 }
 
 proc headroom_test::named {role} {
@@ -111,7 +112,7 @@ proc headroom_test::saved {name text} {
 # one made-up corner scored by the driver
 proc headroom_test::score {folder} {
     return [run tclsh $headroom_test::driver --netlist [file join $headroom_test::folder tx.spice] \
-        --case $headroom_test::case --saved $folder --corner ss_cold_low]
+        --case $headroom_test::sample --saved $folder --corner ss_cold_low]
 }
 
 # the figure line of one device or branch
@@ -161,8 +162,10 @@ proc headroom_test::misses {output} {
 
 case headroom/extracted_tx_at_both_corners {
     lassign [run tclsh $headroom_test::driver --netlist $headroom_test::extracted --case $headroom_test::case] code output
-    expect [llength [figures $output margin_mv]] 48 "margins"
-    expect [llength [figures $output change_pct]] 4 "current changes"
+    set corners [llength [dict keys $headroom::corners]]
+    set devices [llength [dict get [headroom::load $headroom_test::extracted $headroom_test::case] devices]]
+    expect [llength [figures $output margin_mv]] [expr {$corners * ($devices + 2)}] "margins"
+    expect [llength [figures $output change_pct]] [expr {$corners * 2}] "current changes"
     if {$code == 1} {
         error "outside the limits: [headroom_test::misses $output]"
     }
@@ -261,10 +264,10 @@ case headroom/roles_found_from_nets {
     expect [dict get $bench ports] {G VC O1 GO1 GD1 O2 GO2 GD2 DUMP S B} "ports"
 
     set missing [headroom_test::netlist missing.spice {{2 4}}]
-    expect_error {headroom::load $missing $headroom_test::case} "*mirror device X38 has no cascode on its drain*"
+    expect_error {headroom::load $missing $headroom_test::sample} "*mirror device X38 has no cascode on its drain*"
     set stray [headroom_test::write [file join $headroom_test::folder stray.spice] [string map {GD1__label4xt3 VC__label1xt9} \
         [spice::read_text [headroom_test::netlist stray.spice] netlist]]]
-    expect_error {headroom::load $stray $headroom_test::case} "*fits no role*"
+    expect_error {headroom::load $stray $headroom_test::sample} "*fits no role*"
     expect_error {headroom::load [file join $headroom_test::folder absent.spice] $headroom_test::case} "*cannot be read*"
 }
 
