@@ -1,7 +1,7 @@
 CI time
 =======
 
-Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine, every one with its processes pinned to two CPUs (``taskset -c 0,1``). The whole run was timed on a fresh clone of commit a35e197 with an empty HOME (``.ci/run``), and the steps on the same clone brought to commit 3e0f2c2.
+Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine, every one with its processes pinned to two CPUs (``taskset -c 0,1``). The whole run was timed on a fresh clone of commit 4da971b with an empty HOME (``.ci/run``). The steps were timed one by one on a clone of commit 3e0f2c2, whose transmitter case had two segments per unit, and ``make headroom`` on commit 4da971b.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +29,10 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
      - 14 to 24 s each
    * - ``signoff run signoff/primitives.toml``, including the three planted faults
      - once
-     - 131 s
+     - 102 s
    * - ``.ci/run`` on a fresh clone
      - once
-     - 169 s, of which ``signoff run`` took 131 s
+     - 141 s, of which ``signoff run`` took 102 s
 
 The mirror cells were first extracted with wiring resistance (``parasitics = "rc"``, about 44,000 resistors for the eight cells), and one corner of the mirror bench then took 6.5 minutes. The resistance moved no ratio figure by more than 0.025 percentage points against the schematic, so the mirrors are extracted with capacitance only.
 
