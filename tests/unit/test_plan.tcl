@@ -86,3 +86,84 @@ case case_file/garbled_and_missing {
     expect_error {toroid::read_case $path} "*not a key and a value*"
     expect_error {toroid::read_case [file join $folder absent.case]} "*cannot be read*"
 }
+
+set mirror {cell m generator mirror device pfet_01v8_lvt w 5 l 1 cascode_w 4 cascode_l 1 bits 2 reference 1 segments 4 rows 2 dummies 1 steered 1}
+
+case mirror_plan/every_group_centred_with_end_dummies {
+    foreach {bits reference segments rows dummies} {1 1 2 2 1  2 1 4 2 1  3 1 2 4 2  2 4 2 2 1  4 1 2 2 1  3 2 2 3 1} {
+        set params [dict replace $mirror bits $bits reference $reference segments $segments rows $rows dummies $dummies]
+        set plan [toroid::mirror_plan $params]
+        set what "$bits bits, reference $reference, $segments segments, $rows rows"
+        expect [llength $plan] $rows "rows, $what"
+        set sums {}
+        set y 0
+        foreach row $plan {
+            expect [lrange $row 0 [expr {$dummies - 1}]] [lrepeat $dummies D] "left dummies, $what"
+            expect [lrange $row end-[expr {$dummies - 1}] end] [lrepeat $dummies D] "right dummies, $what"
+            set x 0
+            foreach unit [lrange $row $dummies end-$dummies] {
+                dict lappend sums $unit [list $x $y]
+                incr x
+            }
+            incr y
+        }
+        set width [expr {[llength [lindex $plan 0]] - 2 * $dummies}]
+        dict for {group units} [toroid::mirror_groups $params] {
+            set places [dict get $sums $group]
+            expect [llength $places] [expr {$units * $segments}] "segments of $group, $what"
+            set sum_x 0.0
+            set sum_y 0.0
+            foreach place $places {
+                set sum_x [expr {$sum_x + [lindex $place 0]}]
+                set sum_y [expr {$sum_y + [lindex $place 1]}]
+            }
+            expect_near [expr {$sum_x / [llength $places]}] [expr {($width - 1) / 2.0}] 1e-9 "x centroid of $group, $what"
+            expect_near [expr {$sum_y / [llength $places]}] [expr {($rows - 1) / 2.0}] 1e-9 "y centroid of $group, $what"
+        }
+    }
+}
+
+case mirror_plan/bad_parameters_name_the_parameter {
+    expect_error {toroid::mirror_plan [dict replace $mirror device nfet_03v3_nvt]} "parameter device*"
+    expect_error {toroid::mirror_plan [dict replace $mirror device nokit_fet]} "parameter device*"
+    expect_error {toroid::mirror_plan [dict replace $mirror bits 0]} "parameter bits*"
+    expect_error {toroid::mirror_plan [dict replace $mirror bits 5]} "parameter bits*"
+    expect_error {toroid::mirror_plan [dict replace $mirror reference 0]} "parameter reference*"
+    expect_error {toroid::mirror_plan [dict replace $mirror segments 3]} "parameter segments*even*"
+    expect_error {toroid::mirror_plan [dict replace $mirror segments 1]} "parameter segments*"
+    expect_error {toroid::mirror_plan [dict replace $mirror rows 3]} "parameter rows*"
+    expect_error {toroid::mirror_plan [dict replace $mirror rows 1]} "parameter rows*"
+    expect_error {toroid::mirror_plan [dict replace $mirror dummies 0]} "parameter dummies*"
+    expect_error {toroid::mirror_plan [dict replace $mirror steered 2]} "parameter steered*"
+    expect_error {toroid::mirror_plan [dict replace $mirror l 0.3]} "parameter l:*"
+    expect_error {toroid::mirror_plan [dict replace $mirror cascode_l 0.3]} "parameter cascode_l:*"
+    expect_error {toroid::mirror_plan [dict replace $mirror cascode_w 0.41]} "parameter cascode_w:*"
+    expect_error {toroid::mirror_plan [dict replace $mirror cascode_w 4.002]} "parameter cascode_w or cascode_l*grid*"
+    expect_error {toroid::mirror_plan [dict remove $mirror cascode_w]} "parameter cascode_w is missing"
+    expect_error {toroid::mirror_plan [dict replace $mirror cascode_l long]} "parameter cascode_l is not a number*"
+    expect_error {toroid::plan [dict replace $mirror generator nokit_mirror]} "parameter generator*unknown*"
+}
+
+case mirror_plan/limits_pass_just_inside {
+    toroid::mirror_plan [dict replace $mirror bits 4 rows 4]
+    toroid::mirror_plan [dict replace $mirror cascode_l 0.35 cascode_w 0.42 l 0.35 w 0.42]
+    toroid::mirror_plan [dict replace $mirror device nfet_01v8_lvt segments 2 rows 2]
+}
+
+case mirror_netlist/devices_ports_and_tied_places {
+    set text [toroid::mirror_netlist m $mirror]
+    expect [regexp -line {^\.subckt m G VC O1 GO1 GD1 O2 GO2 GD2 DUMP S B$} $text] 1 "ports"
+    expect [regexp -all -line {^XM\d+ n\d+ G S B sky130_fd_pr__pfet_01v8_lvt w=5.000 l=1.000$} $text] 16 "mirror devices"
+    expect [regexp -all -line {^XC\d+ G VC n\d+ B .* w=4.000 l=1.000$} $text] 4 "reference cascodes"
+    expect [regexp -all -line {^XC\d+ O1 GO1 n\d+ B } $text] 4 "branch 1 output cascodes"
+    expect [regexp -all -line {^XC\d+ O2 GO2 n\d+ B } $text] 8 "branch 2 output cascodes"
+    expect [regexp -all -line {^XE\d+ DUMP GD1 n\d+ B } $text] 4 "branch 1 dump cascodes"
+    expect [regexp -all -line {^XE\d+ DUMP GD2 n\d+ B } $text] 8 "branch 2 dump cascodes"
+    expect [regexp -all -line {^XD\d+d B B B B } $text] 8 "tied third places: 4 of the reference and 4 of the dummy segments"
+    expect [regexp -all {\ym=} $text] 0 "no multiplier"
+
+    set plain [toroid::mirror_netlist m [dict replace $mirror steered 0]]
+    expect [regexp -line {^\.subckt m G VC O1 O2 S B$} $plain] 1 "plain ports"
+    expect [regexp -all -line {^XC\d+ O[12] VC n\d+ B } $plain] 12 "plain cascodes on VC"
+    expect [regexp -all -line {^XE} $plain] 0 "no dump cascodes"
+}
