@@ -65,7 +65,7 @@ Mirror bench
 
 ``ratio_error_pct`` is the size of the error of a branch's current against its weight times the unit current, once with the branch steered to its output and, in a steered mirror, once steered to the dump. The off side of a steered branch must carry less than 0.1% of the unit current, and a cell that fails this is refused. ``compliance_v`` is the output voltage at which a branch's current first leaves a band of 1% about its held value, with the output swept in 5 mV steps from the held level towards the mirror's rail. For an NMOS mirror it is the lowest output voltage of the compliance range, for a PMOS mirror the highest. A run whose diode node G lies outside the rails is a false operating point and is refused, because an ideal current into a diode that starts off can pull the node megavolts past the rail. The first guess of G is therefore placed near the far rail, where the reference device is on.
 
-The PMOS cells carry a net ``untied_substrate`` that only capacitors touch, so every node gets 1 TOhm to ground (``rshunt``), about 1 pA against currents of microamperes. The mirrors are extracted with capacitance only. On the first cases the resistance of the wiring, extracted with ``parasitics = "rc"``, moved no figure by more than 0.025 percentage points against the schematic at tt, while it made one corner take 6.5 minutes against 7 seconds.
+The PMOS cells carry a net ``untied_substrate`` that only capacitors touch, so every node gets 1 TOhm to ground (``rshunt``), about 1 pA against currents of microamperes. The mirrors are extracted with capacitance only. On the cases as first committed (commit d57bd91), ``signoff sim signoff/primitives.toml mirror --corner tt`` with the wiring extracted as ``parasitics = "rc"`` moved no figure by more than 0.025 percentage points against the same command with ``--schematic``, while it took 6.5 minutes against 7 seconds.
 
 Headroom study
 --------------
@@ -104,14 +104,14 @@ Headroom study
      - -295.3 mV
      - 1.157 %
 
-The figures are those of ``make headroom`` on ``mirror_plvt_tx`` as committed. The reference cascode fails everywhere but ss_cold_low, for the reason given as M1 in ``doc/design_review.rst``, and the branches exceed 1% only at the low-supply crossing, where the output cascode reaches triode before the top of the 0.1 to 0.5 V range. The case stays a listed miss (``headroom/extracted_tx_at_both_corners``).
+The figures are those of ``make headroom`` on ``mirror_plvt_tx`` at commit 4da971b. The reference cascode fails everywhere but ss_cold_low, for the reason given as M1 in ``doc/design_review.rst``, and the branches exceed 1% only at the low-supply crossing, where the output cascode reaches triode before the top of the 0.1 to 0.5 V range. The case stays a listed miss (``headroom/extracted_tx_at_both_corners``).
 
-The margin figure was compared with the node voltages of the same run. At ss, -20 C the reference mirror's source and drain sat at 1.07959 and 0.780371 V with a Vdsat of 124.60 mV, which gives 174.62 mV by hand against 174.38 mV printed, the difference being the drop across the model's own source and drain resistance (the cell then had two W 10 um segments and a W 8 um, L 0.5 um cascode per unit). The test ``headroom/margin_agrees_with_node_voltages`` holds them within 1 mV.
+The margin figure was compared with the node voltages of the same run. At ss, -20 C the reference mirror's source and drain sat at 1.07959 and 0.780371 V with a Vdsat of 124.60 mV, which gives 174.62 mV by hand against 174.38 mV printed, the difference being the drop across the model's own source and drain resistance (a run of ``make headroom`` on the case of commit d57bd91, which had two W 10 um segments and a W 8 um, L 0.5 um cascode per unit). The test ``headroom/margin_agrees_with_node_voltages`` holds them within 1 mV.
 
 Results
 -------
 
-Figures of ``signoff run signoff/primitives.toml`` on the design machine, from the run timed in ``doc/ci_time.rst``:
+Figures of ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 4da971b, the run timed in ``doc/ci_time.rst``:
 
 .. list-table::
    :header-rows: 1
@@ -208,4 +208,4 @@ The pair bench was also run once outside CI at the crossings that the ranges all
 
 Every cell held the row at each crossing.
 
-The mirror bench was run the same way. Resistance and capacitance do not enter its DC figures, so the slow, cold crossing at low R and C gave the figures of ss_cold_low (worst 0.331 %, all cases within the row). At ff, 85 C and 1.08 V (ff_hot_high at 1.08 V, and ff_hot_low_cmax) the row was missed as at ff_hot_high, with 4.806 % on ``mirror_plvt_steer3``, 3.916 % on ``mirror_plvt_tx``, 1.03 and 1.21 % on the steered NMOS cases and 1.865 and 2.316 % on the plain PMOS cases, for the reasons of M1 and M2. The NMOS plain cases held the row (0.075 % or less).
+The mirror bench was run the same way, with the commands of ``make crossings`` at commit 4da971b. Resistance and capacitance do not enter its DC figures, so the slow, cold crossing at low R and C gave the figures of ss_cold_low (worst 0.331 %, all cases within the row). At ff, 85 C and 1.08 V (ff_hot_high at 1.08 V, and ff_hot_low_cmax) the row was missed as at ff_hot_high, with 4.806 % on ``mirror_plvt_steer3``, 3.916 % on ``mirror_plvt_tx``, 1.03 and 1.21 % on the steered NMOS cases and 1.865 and 2.316 % on the plain PMOS cases, for the reasons of M1 and M2. The NMOS plain cases held the row (0.075 % or less).

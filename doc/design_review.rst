@@ -59,7 +59,7 @@ First review
      - At ss, -20 C, 1.08 V the PMOS bias needs 0.84 to 0.92 V of Vsg, which puts the cascode gate near ground and an IREF pin drawn to ground too low for a real sink.
      - medium
      - PMOS units are sized for 0.12 V of overdrive or less. IREF flows into an lvt NMOS diode near 0.5 V and is mirrored to the PMOS bias diodes.
-     - The transmitter-size mirror case ``mirror_plvt_tx`` has a unit of W 20 um, L 1 um, which gives 0.103 V of overdrive (Vsg 0.755 V, Vth 0.651 V) at 12 uA, ss, -20 C. ``make headroom`` feeds its reference from an lvt NMOS sink. The results are under T1 below.
+     - The transmitter-size mirror case ``mirror_plvt_tx`` has a unit of W 20 um, L 1 um, which gives 0.103 V of overdrive (Vsg 0.755 V, Vth 0.651 V) at 12 uA, ss, -20 C, in an ngspice operating point of that one device outside the project's benches. ``make headroom`` feeds its reference from an lvt NMOS sink. The results are under T1 below.
    * - R10
      - A native L of 0.6 um sits on a model bin edge, where ngspice takes the lower bin and L4 moves by 70 to 85 mV.
      - low
@@ -159,12 +159,12 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
      - A cascode bias line shared by the steering cascodes takes the charge of every gate edge, and at ss, -20 C, 1.08 V it had to sit between 0 and 0.1 V. Holding it within 10 mV cost a branch of 50 to 70 uA.
      - high
      - The steering cascodes' gates are driven to VSS or VDD by logic, so there is no cascode bias line, and the mirror device is 1 um long. The review's DC sweep of one unit (W 8 um mirror, W 8 um, L 0.5 um cascode) held the current within 0.8% for a wire from 0.1 to 0.5 V.
-     - ``make headroom`` on the extracted ``mirror_plvt_tx`` with an NMOS sink, wire from 0.1 to 0.5 V. At ss, -20 C, 1.08 V every mirror and sink device keeps 131.4 mV or more and both branches change by 0.357%. At ff, 85 C, 1.32 V they keep 209.1 mV or more, the output cascodes are in triode (allowed) and the branches change by 0.634%, but the reference cascode fails (M1). The other corners are in ``doc/checks.rst``. With the issue's cascode of W 8 um, L 0.5 um per unit the branches changed by 1.087% at ff, 85 C (M3).
+     - ``make headroom`` at commit 4da971b on the extracted ``mirror_plvt_tx`` with an NMOS sink, wire from 0.1 to 0.5 V. At ss, -20 C, 1.08 V every mirror and sink device keeps 131.4 mV or more and both branches change by 0.357%. At ff, 85 C, 1.32 V they keep 209.1 mV or more, the output cascodes are in triode (allowed) and the branches change by 0.634%, but the reference cascode fails (M1). The other corners are in ``doc/checks.rst``. With the issue's cascode of W 8 um, L 0.5 um per unit (the case of commit d57bd91) the branches changed by 1.087% at ff, 85 C (M3).
    * - T2
      - A plain PMOS diode against a unit whose cascode gate is at VSS put the unit 9% low at ss, -20 C, because the two mirror devices saw different drain voltages.
      - low
      - The reference uses the unit's own stack, its cascode draining into the diode node.
-     - The mirror generator draws the reference as a unit with its cascode draining into G. The mirror bench gives the branches of ``mirror_plvt_tx`` 0.020% at ss_cold_low and 0.610% at tt against their ideal ratio. At ff_hot_high see M1.
+     - The mirror generator draws the reference as a unit with its cascode draining into G. The mirror bench, in the ``signoff run`` of ``.ci/run`` at commit 4da971b, gives the branches of ``mirror_plvt_tx`` 0.020% at ss_cold_low and 0.610% at tt against their ideal ratio. At ff_hot_high see M1.
 
 Mirror primitive
 ----------------
