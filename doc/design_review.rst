@@ -181,19 +181,19 @@ Building and simulating the mirror primitive gave three more cases. They come fr
      - fix
      - covered by
    * - M1
-     - A steered mirror's reference cascode has its gate on the far rail, as the outputs' cascodes do, and its drain on the diode node. At ff, 85 C, 1.32 V the diode node of ``mirror_plvt_tx`` sits near 0.89 V, above the 0.55 V that the outputs' mirror drains take, so the reference cascode is in triode (-483.4 mV of margin in ``make headroom``). The reference mirror device then sees about 0.40 V across it against 0.77 V in the branches, and every branch is 6.72% above its weight times the reference current (mirror bench, ff_hot_high). The reference cascode is also below 50 mV at tt (-53.2 mV), ss_hot_low (11.1 mV), ff_cold_high (-149.5 mV) and ff, 85 C, 1.08 V (-295.3 mV), and holds only at ss_cold_low, with branch errors that grow from 0.02% there to 0.61% at tt. No cascode size helps, because the diode node always lies above the reference cascode's source. In schematic runs a mirror of L 2 um and 4 um only cut the error to 2.8% and 1.5%. The other steered cases miss in the same way at ff_hot_high (4.3 to 7.7%).
+     - A steered mirror's reference cascode has its gate on the far rail, as the outputs' cascodes do, and its drain on the diode node. At ff, 85 C, 1.32 V the diode node of ``mirror_plvt_tx`` sits near 0.89 V, above the 0.55 V that the outputs' mirror drains take, so the reference cascode is in triode (-483.4 mV of margin in ``make headroom`` at commit 4da971b). The reference mirror device then sees about 0.40 V across it against 0.77 V in the branches, and every branch is 6.72% above its weight times the reference current (mirror bench at ff_hot_high, in the ``signoff run`` of ``.ci/run`` at commit 4da971b). The reference cascode is also below 50 mV at tt (-53.2 mV), ss_hot_low (11.1 mV), ff_cold_high (-149.5 mV) and ff, 85 C, 1.08 V (-295.3 mV), and holds only at ss_cold_low, with branch errors that grow from 0.02% there to 0.61% at tt. No cascode size helps, because the diode node always lies above the reference cascode's source. In schematic runs outside the benches (one reference stack and one output stack, an ideal 12 uA, the output at 0.3 V) a mirror of L 2 um and 4 um only cut the error to 2.8% and 1.5%. The other steered cases miss in the same way at ff_hot_high (4.3 to 7.7%).
      - medium
      - None in the primitive. The error is common to every branch biased from such a reference, so it cancels to first order where the transmitter and the replica branches share it, which holds only if their PMOS bias stacks are the same cell (V4). A reference that holds its cascode's drain at the wire's level (an amplifier on the diode) would remove it, and belongs to the transmitter and bias design. ``primitives:spec:mirror_ratio*`` stays open, and so does the planted fault's entry, which signoff cannot judge on a row that already misses.
      - Mirror bench at ff_hot_high, ``make headroom`` (listed miss ``headroom/extracted_tx_at_both_corners``), ``toroid:cell:tx``
    * - M2
-     - The threshold of a small pfet_01v8_lvt falls to 0.04 V at ff, 85 C (W 1 um, L 0.35 um), so a plain PMOS mirror with its diode at the cascode drain cannot keep both the reference cascode and the mirror device saturated, whatever the cascode bias. The first plain PMOS cases gave 13 and 30% at ff_hot_high.
+     - The threshold of a small pfet_01v8_lvt falls to 0.04 V at ff, 85 C (W 1 um, L 0.35 um), so a plain PMOS mirror with its diode at the cascode drain cannot keep both the reference cascode and the mirror device saturated, whatever the cascode bias. The first plain PMOS cases (commit d57bd91) gave 13 and 30% at ff_hot_high in ``signoff sim signoff/primitives.toml mirror --schematic``.
      - low
-     - The plain PMOS cases use W 2 to 4 um and L 1 um per segment, where the threshold stays near 0.2 to 0.27 V at ff, 85 C, and a cascode bias 0.15 V below the diode. They still give 1.9% and 2.3% at ff_hot_high. The NMOS plain cases meet the row at every corner (0.075% or less).
+     - The plain PMOS cases use W 2 to 4 um and L 1 um per segment, where the threshold stays near 0.2 to 0.27 V at ff, 85 C, and a cascode bias 0.15 V below the diode. They still give 1.9% and 2.3% at ff_hot_high, and the NMOS plain cases meet the row at every corner (0.075% or less), in the ``signoff run`` of ``.ci/run`` at commit 4da971b.
      - Mirror bench at every corner
    * - M3
      - With the cascode of the issue's sizing (W 8 um, L 0.5 um per unit) beside a W 20 um, L 1 um mirror, the output cascode enters triode early at ff, 85 C, and each branch changed by 1.087% over the wire's range, above the 1% of the headroom study.
      - low
-     - The transmitter case uses a cascode of W 16 um, L 1 um per unit (four segments of W 4 um), which gives 0.634% at ff, 85 C, 1.32 V and keeps 131 mV of mirror margin at ss, -20 C. At ff, 85 C, 1.08 V, a crossing, the branches still change by 1.157% over the full 0.1 to 0.5 V, against about 0.2% over the wire's real levels in a review run (V5).
+     - The transmitter case uses a cascode of W 16 um, L 1 um per unit (four segments of W 4 um), which gives 0.634% at ff, 85 C, 1.32 V and keeps 131 mV of mirror margin at ss, -20 C (``make headroom`` at commit 4da971b). At ff, 85 C, 1.08 V, a crossing, the branches still change by 1.157% over the full 0.1 to 0.5 V, against about 0.2% over the wire's real levels in a review run (V5).
      - ``make headroom``
 
 Review of the mirror changes
