@@ -12,7 +12,7 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
    * - ``make -j2 all`` (eight pair and eight mirror cells, GDS and schematic)
      - once
      - 4.8 s
-   * - ``make test`` (60 cases, with short ngspice runs, two extractions and the headroom study)
+   * - ``make test`` (84 cases, with short ngspice runs, three extractions and the headroom study)
      - once
      - 28.6 s
    * - ``make headroom`` (six corners, 41 points each)

@@ -14,10 +14,18 @@ if {[file readable [file join $here misses]]} {
     close $handle
 }
 
-set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
-foreach file [lsort [glob -directory [file join $here unit] test_*.tcl]] {
-    if {[string match $pattern [file tail $file]]} {
-        source $file
+# case bodies run at global level, so the runner keeps its own state apart
+namespace eval runner {
+    variable pattern [expr {[llength $::argv] ? [lindex $::argv 0] : "*"}]
+    variable files [lsort [glob -directory [file join $::here unit] test_*.tcl]]
+}
+foreach runner::file $runner::files {
+    if {[string match $runner::pattern [file tail $runner::file]]} {
+        set runner::before [llength $harness::results]
+        source $runner::file
+        if {[llength $harness::results] == $runner::before} {
+            lappend harness::results runner/[file tail $runner::file] fail "the file added no case"
+        }
     }
 }
 
