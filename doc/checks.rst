@@ -111,7 +111,7 @@ The margin figure was compared with the node voltages of the same run. At ss, -2
 Results
 -------
 
-Figures of ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 4da971b, the run timed in ``doc/ci_time.rst``:
+Figures of ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 4da971b. The run at commit 1e9d0e7, timed in ``doc/ci_time.rst``, gave the same figures:
 
 .. list-table::
    :header-rows: 1
