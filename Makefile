@@ -27,7 +27,9 @@ build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract signoff/primitives.toml $*
 
-test: primitives build/extracted/ccpair_nlvt_small.spice build/extracted/mirror_plvt_tx.spice build/extracted/mirror_nlvt_plain3.spice
+EMPTY_RINGS := ring_p_small ring_p_wide ring_n_small ring_n_wide
+
+test: primitives build/extracted/ccpair_nlvt_small.spice build/extracted/mirror_plvt_tx.spice build/extracted/mirror_nlvt_plain3.spice $(EMPTY_RINGS:%=build/extracted/%.spice) build/extracted/shield_m3_agg.spice build/extracted/shield_m3_open.spice build/extracted/shield_m3_lane.spice
 	$(TCLSH) tests/run.tcl
 
 signoff: primitives

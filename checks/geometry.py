@@ -16,11 +16,44 @@ label_layers = {"li": 67, "met1": 68, "met2": 69, "met3": 70}
 label_purposes = (5, 16)
 case_keys = {"cell", "generator", "device", "w", "l", "segments", "rows", "dummies"}
 mirror_keys = {"cascode_w", "cascode_l", "bits", "reference", "steered"}
+ring_keys = {"cell", "generator", "type", "width", "contacts", "tub"}
+shield_keys = {"cell", "generator", "layer", "length", "width", "spacing", "shield_width", "strap_pitch", "shields", "aggressor"}
+generator_keys = {"ccpair": case_keys, "mirror": case_keys | mirror_keys, "ring": ring_keys, "shield": shield_keys}
 ports = ("DA", "GA", "DB", "GB", "S", "B")
+
+# rings are loops of tap or of n-well
+ring_layers = {"tap": (65, 44), "nwell": (64, 20)}
+deep_nwell = (64, 18)
+
+# metal from li1 to met5 with its vias, bottom up; the kit marks a metal
+# resistor with purpose 13 on its layer
+metal_stack = [("li", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20)), ("via", (68, 44)), ("met2", (69, 20)),
+               ("via2", (69, 44)), ("met3", (70, 20)), ("via3", (70, 44)), ("met4", (71, 20)), ("via4", (71, 44)),
+               ("met5", (72, 20))]
+wire_layers = ("met1", "met2", "met3", "met4")
 
 
 class CheckError(Exception):
     pass
+
+
+def positive_number(path, params, key):
+    value = params[key]
+    if not re.fullmatch(r"\d+(\.\d*)?|\.\d+", value) or float(value) <= 0:
+        raise CheckError(f"case file {path}: {key} is not a positive number: {value}")
+    return Fraction(value)
+
+
+def whole_number(path, params, key):
+    if not re.fullmatch(r"[1-9]\d*", params[key]):
+        raise CheckError(f"case file {path}: {key} is not a positive whole number: {params[key]}")
+    return int(params[key])
+
+
+def flag(path, params, key):
+    if params[key] not in ("0", "1"):
+        raise CheckError(f"case file {path}: {key} is not 0 or 1: {params[key]}")
+    return params[key] == "1"
 
 
 def read_case(path, name):
@@ -38,27 +71,56 @@ def read_case(path, name):
         if len(words) != 2:
             raise CheckError(f"{path}:{number}: not a key and a value: {line}")
         params[words[0]] = words[1]
-    mirror = params.get("generator") == "mirror"
-    absent = sorted((case_keys | mirror_keys if mirror else case_keys) - params.keys())
+    if "generator" not in params:
+        raise CheckError(f"case file {path} lacks generator")
+    generator = params["generator"]
+    if generator not in generator_keys:
+        raise CheckError(f"case file {path}: generator {generator} has no geometry check")
+    absent = sorted(generator_keys[generator] - params.keys())
     if absent:
         raise CheckError(f"case file {path} lacks {', '.join(absent)}")
     if params["cell"] != name:
         raise CheckError(f"case file {path} names cell {params['cell']}, not {name}")
-    if params["generator"] not in ("ccpair", "mirror"):
-        raise CheckError(f"case file {path}: generator {params['generator']} has no geometry check")
+
+    if generator == "ring":
+        if params["type"] not in ("p", "n"):
+            raise CheckError(f"case file {path}: type is neither p nor n: {params['type']}")
+        positive_number(path, params, "width")
+        params["contacts"] = whole_number(path, params, "contacts")
+        params["tub"] = flag(path, params, "tub")
+        params["substrate"] = flag(path, params, "substrate") if "substrate" in params else False
+        if params["substrate"] and not params["tub"]:
+            raise CheckError(f"case file {path} says substrate 1 without a tub")
+        if params["tub"] and params["type"] != "p":
+            raise CheckError(f"case file {path} puts a tub inside an n ring")
+        sizes = [key for key in ("inner_w", "inner_h") if key in params]
+        if "inner" in params and sizes:
+            raise CheckError(f"case file {path} gives both inner and {', '.join(sizes)}")
+        if "inner" not in params:
+            if len(sizes) < 2:
+                raise CheckError(f"case file {path} lacks inner, or inner_w and inner_h")
+            for key in sizes:
+                params[key] = positive_number(path, params, key)
+        return params
+    if generator == "shield":
+        if params["layer"] not in wire_layers:
+            raise CheckError(f"case file {path}: layer {params['layer']} is not one of {', '.join(wire_layers)}")
+        for key in ("length", "width", "spacing", "shield_width", "strap_pitch"):
+            params[key] = positive_number(path, params, key)
+        for key in ("shields", "aggressor"):
+            params[key] = flag(path, params, key)
+        params["end_resistor"] = flag(path, params, "end_resistor") if "end_resistor" in params else True
+        return params
+
+    mirror = generator == "mirror"
     sizes = ("w", "l", "cascode_w", "cascode_l") if mirror else ("w", "l")
     counts = ("segments", "rows", "dummies", "bits", "reference") if mirror else ("segments", "rows", "dummies")
     for key in sizes:
-        if not re.fullmatch(r"\d+(\.\d*)?|\.\d+", params[key]) or float(params[key]) <= 0:
-            raise CheckError(f"case file {path}: {key} is not a positive number: {params[key]}")
+        positive_number(path, params, key)
     for key in counts:
-        if not re.fullmatch(r"[1-9]\d*", params[key]):
-            raise CheckError(f"case file {path}: {key} is not a positive whole number: {params[key]}")
-        params[key] = int(params[key])
+        params[key] = whole_number(path, params, key)
     if mirror:
-        if params["steered"] not in ("0", "1"):
-            raise CheckError(f"case file {path}: steered is not 0 or 1: {params['steered']}")
-        params["steered"] = params["steered"] == "1"
+        params["steered"] = flag(path, params, "steered")
     return params
 
 
@@ -188,7 +250,7 @@ def polygon_moments(polygon):
     return -area, -sum_x, -sum_y
 
 
-def extract(path, name, ports):
+def read_gds(path, name):
     if not os.path.isfile(path):
         raise CheckError(f"GDS {path} does not exist")
     layout = db.Layout()
@@ -200,7 +262,25 @@ def extract(path, name, ports):
         raise CheckError(f"GDS {path} has no cell {name}")
     top = layout.cell(name)
     top.flatten(-1, True)
+    return layout, top
 
+
+# the extracted top circuit, once every port is found on exactly one net
+def labelled_circuit(l2n, path, name, ports):
+    circuit = l2n.netlist().circuit_by_name(name)
+    if circuit is None:
+        raise CheckError(f"GDS {path}: no circuit was extracted for {name}")
+    names = [set(net.name.split(",")) for net in circuit.each_net() if net.name]
+    for port in ports:
+        if not any(port in labels for labels in names):
+            raise CheckError(f"GDS {path}: no net of {name} is labelled {port}")
+    for labels in names:
+        if len(labels & set(ports)) > 1:
+            raise CheckError(f"GDS {path}: one net of {name} carries the labels {', '.join(sorted(labels))}")
+    return circuit
+
+
+def extract(layout, top, path, name, ports):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {key: l2n.make_layer(layout.layer(*spec), key) for key, spec in conductors.items()}
     gate = regions["poly"] & regions["diff"]
@@ -221,17 +301,7 @@ def extract(path, name, ports):
             texts = l2n.make_text_layer(layout.layer(number, purpose), f"{key}_text_{purpose}")
             l2n.connect(regions[key], texts)
     l2n.extract_netlist()
-
-    circuit = l2n.netlist().circuit_by_name(name)
-    if circuit is None:
-        raise CheckError(f"GDS {path}: no circuit was extracted for {name}")
-    names = [set(net.name.split(",")) for net in circuit.each_net() if net.name]
-    for port in ports:
-        if not any(port in labels for labels in names):
-            raise CheckError(f"GDS {path}: no net of {name} is labelled {port}")
-    for labels in names:
-        if len(labels & set(ports)) > 1:
-            raise CheckError(f"GDS {path}: one net of {name} carries the labels {', '.join(sorted(labels))}")
+    circuit = labelled_circuit(l2n, path, name, ports)
 
     scale = Fraction(str(layout.dbu))
     devices = []
@@ -396,12 +466,199 @@ def missing_dummies(case, devices, listed, places, tied):
     return max(layout_short, netlist_short)
 
 
-def measure(name, case, gds_path, subckts):
+# rings
+
+def layer_region(layout, top, spec):
+    return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
+
+
+# rings of each layer that the case draws, its inner case's included
+def expected_rings(case, folder):
+    if case["generator"] in ("ccpair", "mirror"):
+        return {"tap": 1, "nwell": 0}
+    expected = {"tap": 1 + case["tub"] + case["substrate"], "nwell": (case["type"] == "n") + case["tub"]}
+    if "inner" in case:
+        inner = read_case(os.path.join(folder, case["inner"] + ".case"), case["inner"])
+        if inner["generator"] not in ("ccpair", "mirror"):
+            raise CheckError(f"inner case {case['inner']} is a {inner['generator']}, not a pair or a mirror")
+        for key, count in expected_rings(inner, folder).items():
+            expected[key] += count
+    return expected
+
+
+# every gate, or a point at the centre of a ring cell that holds no devices
+def ring_targets(layout, top, path, case):
+    if case["generator"] == "ring" and "inner" not in case:
+        centre = top.bbox().center()
+        return db.Region(db.Box(centre.x - 1, centre.y - 1, centre.x + 1, centre.y + 1))
+    gates = layer_region(layout, top, conductors["poly"]) & layer_region(layout, top, conductors["diff"])
+    if gates.is_empty():
+        raise CheckError(f"GDS {path}: {case['cell']} has no gate for its rings to enclose")
+    return gates
+
+
+# a loop is closed when the holes of one merged polygon hold every target
+def open_rings(layout, top, path, case, folder):
+    expected = expected_rings(case, folder)
+    targets = ring_targets(layout, top, path, case)
+    tub = case["generator"] == "ring" and case["tub"]
+    deep = layer_region(layout, top, deep_nwell)
+    missing = 0
+    for key, spec in ring_layers.items():
+        closed = 0
+        for polygon in layer_region(layout, top, spec).merged().each():
+            if polygon.holes() == 0:
+                continue
+            holes = db.Region([db.Polygon(list(polygon.each_point_hole(hole))) for hole in range(polygon.holes())])
+            if not (targets - holes).is_empty():
+                continue
+            # the tub's floor must fill the hole and reach under the well
+            # ring all around, so the hole grown by one unit must lie in it
+            if key == "nwell" and tub and not (holes.sized(1) - deep).is_empty():
+                continue
+            closed += 1
+        if closed > expected[key]:
+            raise CheckError(f"GDS {path}: {closed} closed loops of {key} {spec[0]}/{spec[1]} enclose the cell's devices, "
+                             f"and the case draws {expected[key]}")
+        missing += expected[key] - closed
+    return missing
+
+
+# shields
+
+# the cut layer is taken out of the wire's layer, and contacts adds licon
+# under li1 but not what it lands on
+def metal_netlist(layout, top, case, cut=None, contacts=False):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = ([("licon", conductors["licon"])] if contacts else []) + metal_stack
+    regions = []
+    for key, (number, purpose) in layers:
+        region = l2n.make_layer(layout.layer(number, purpose), key)
+        if purpose == 20:
+            region = region - l2n.make_layer(layout.layer(number, 13), f"{key}_resistor")
+            if key == case["layer"] and cut is not None:
+                region = region - l2n.make_layer(cut, "cut")
+            l2n.register(region, f"{key}_conductor")
+        regions.append((key, region))
+    for index, (key, region) in enumerate(regions):
+        l2n.connect(region)
+        if index:
+            l2n.connect(regions[index - 1][1], region)
+    for key, (number, purpose) in metal_stack:
+        if purpose != 20:
+            continue
+        for text_purpose in label_purposes:
+            texts = l2n.make_text_layer(layout.layer(number, text_purpose), f"{key}_text_{text_purpose}")
+            l2n.connect(dict(regions)[key], texts)
+    l2n.extract_netlist()
+    return l2n, dict(regions)
+
+
+# metal of the wire's layer on nets that reach tap or diffusion through licon
+def tied_metal(layout, top, path, name, case):
+    l2n, regions = metal_netlist(layout, top, case, contacts=True)
+    circuit = l2n.netlist().circuit_by_name(name)
+    if circuit is None:
+        raise CheckError(f"GDS {path}: no circuit was extracted for {name}")
+    below = layer_region(layout, top, conductors["tap"]) + layer_region(layout, top, conductors["diff"])
+    tied = db.Region()
+    for net in circuit.each_net():
+        if not (l2n.shapes_of_net(net, regions["licon"], True) & below).is_empty():
+            tied += l2n.shapes_of_net(net, regions[case["layer"]], True)
+    return tied
+
+
+def shield_figures(layout, top, path, name, case):
+    if not case["shields"]:
+        raise CheckError(f"the case of {name} says shields 0, so there is no shield to judge")
+    scale = Fraction(str(layout.dbu))
+    length = round(case["length"] / scale)
+    inner = round((case["width"] / 2 + case["spacing"]) / scale)
+    outer = inner + round(case["shield_width"] / scale)
+    bands = {"above": db.Box(0, inner, length, outer), "below": db.Box(0, -outer, length, -inner)}
+    tied = tied_metal(layout, top, path, name, case)
+
+    # the bands are cut out of the wire's layer, so that no path to G runs
+    # along a shield from one strap to another
+    cut = layout.layer(db.LayerInfo())
+    for box in bands.values():
+        top.shapes(cut).insert(box)
+    l2n, regions = metal_netlist(layout, top, case, cut)
+    shield_ports = ["W", "G"] + (["WB"] if case["end_resistor"] else []) + (["A"] if case["aggressor"] else [])
+    circuit = labelled_circuit(l2n, path, name, shield_ports)
+    ground = next(net for net in circuit.each_net() if net.name and "G" in net.name.split(","))
+
+    # strap ends on the shield: ground metal of the wire's layer touching it,
+    # and ground vias landing on it from either side
+    keys = [key for key, _ in metal_stack]
+    wire = keys.index(case["layer"])
+    ground_wire = l2n.shapes_of_net(ground, regions[case["layer"]], True).merged()
+    ground_vias = db.Region()
+    for index in (wire - 1, wire + 1):
+        if 0 <= index < len(keys):
+            ground_vias += l2n.shapes_of_net(ground, regions[keys[index]], True)
+
+    number = metal_stack[wire][1][0]
+    metal = layer_region(layout, top, (number, 20)) - layer_region(layout, top, (number, 13))
+    longest = Fraction(0)
+    floating = 0
+    details = []
+    for side, band in bands.items():
+        pieces = (metal & db.Region(band)).merged()
+        if pieces.is_empty():
+            raise CheckError(f"GDS {path}: {name} has no metal in the band of the shield {side} the wire")
+        for piece in pieces.each():
+            shield = db.Region(piece)
+            centres = []
+            for polygon, grow in [(polygon, 1) for polygon in ground_wire.each()] + [(polygon, 0) for polygon in ground_vias.each()]:
+                # a stub only touches the shield, so it is grown by one unit
+                # to meet it and the contact is then clipped to the stub
+                contact = db.Region(polygon).sized(grow) & shield
+                if not contact.is_empty():
+                    left = max(contact.bbox().left, polygon.bbox().left)
+                    right = min(contact.bbox().right, polygon.bbox().right)
+                    centres.append(Fraction(left + right, 2))
+            left, right = piece.bbox().left, piece.bbox().right
+            if centres:
+                points = [left] + sorted(centres) + [right]
+                run = max(b - a for a, b in zip(points, points[1:]))
+            else:
+                run = right - left
+            reaches = not shield.interacting(tied).is_empty()
+            if reaches or not centres:
+                floating += 1
+            longest = max(longest, run)
+            details.append(f"shield {side} the wire from x {float(left * scale):.3f} to {float(right * scale):.3f} um: "
+                           f"{len(centres)} straps to G, longest run {float(run * scale):.3f} um"
+                           + (", tied to tap or diffusion" if reaches else ""))
+
+        # a piece is connected, so its bounding box spans its reach along x
+        covered = 0
+        reach = 0
+        for left, right in sorted((piece.bbox().left, piece.bbox().right) for piece in pieces.each()):
+            if right > reach:
+                covered += right - max(left, reach)
+                reach = right
+        if covered < length:
+            floating += 1
+            details.append(f"shield {side} the wire leaves {float((length - covered) * scale):.3f} um "
+                           f"of the wire's {float(length * scale):.3f} um bare")
+    return longest * scale, floating, details
+
+
+def measure(name, case, folder, gds_path, subckts):
     if name.lower() not in subckts:
         raise CheckError(f"the netlist defines no .subckt {name}")
+    layout, top = read_gds(gds_path, name)
+    if case["generator"] == "shield":
+        gap, floating, details = shield_figures(layout, top, gds_path, name, case)
+        return details + [f"shield_gap_um = {float(gap):.3f}", f"floating_shields = {floating}"]
+    if case["generator"] == "ring":
+        return [f"open_rings = {open_rings(layout, top, gds_path, case, folder)}"]
+
     listed = netlist_devices(subckts, name)
     if case["generator"] == "mirror":
-        devices = extract(gds_path, name, mirror_ports(case))
+        devices = extract(layout, top, gds_path, name, mirror_ports(case))
         mirrors, cascodes = mirror_groups(name, gds_path, case, devices)
         offset, details = mirror_offset(mirrors, cascodes)
         places = 3 if case["steered"] else 2
@@ -416,14 +673,16 @@ def measure(name, case, gds_path, subckts):
                     if id(device) in references and is_dummy(neighbour):
                         neighbour["tied"] = True
     else:
-        devices = extract(gds_path, name, ports)
+        devices = extract(layout, top, gds_path, name, ports)
         offset, details = pair_offset(name, gds_path, devices), []
         places, tied = 1, 0
-    return offset, missing_dummies(case, devices, listed, places, tied), details
+    missing = missing_dummies(case, devices, listed, places, tied)
+    rings = open_rings(layout, top, gds_path, case, folder)
+    return [f"centroid_offset_um = {offset:.6f}", *details, f"missing_dummies = {missing}", f"open_rings = {rings}"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="centroid offset and end dummies of common-centroid pairs and binary mirrors")
+    parser = argparse.ArgumentParser(description="centroids, end dummies and rings of pairs and mirrors, guard rings, and the straps of wire shields")
     parser.add_argument("--cases", required=True)
     parser.add_argument("--gds", required=True)
     parser.add_argument("--netlist", required=True)
@@ -445,16 +704,14 @@ def main():
     for name in names:
         try:
             case = read_case(os.path.join(arguments.cases, name + ".case"), name)
-            offset, missing, details = measure(name, case, os.path.join(arguments.gds, name + ".gds"), subckts)
+            lines = measure(name, case, arguments.cases, os.path.join(arguments.gds, name + ".gds"), subckts)
         except CheckError as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             failed += 1
             continue
         print(f"cell {name}")
-        print(f"centroid_offset_um = {offset:.6f}")
-        for line in details:
+        for line in lines:
             print(line)
-        print(f"missing_dummies = {missing}")
         sys.stdout.flush()
     return 1 if failed else 0
 

@@ -4,7 +4,7 @@ Checks and benches of the primitives
 Geometry check
 --------------
 
-``checks/geometry.py`` reads the GDS of a pair or a mirror and its parameter set. It extracts connectivity with KLayout from diffusion up to met3 and the port labels, and takes every poly over diffusion as a gate. A device of a pair belongs to A or B by the net of its gate (GA or GB) and is a dummy when its gate, source and drain are on B. Nothing is taken from the expected placement, so a segment that lands in the wrong place or on the wrong net moves the figure.
+``checks/geometry.py`` reads the GDS of a cell and its parameter set. It measures the centroids and end dummies of pairs and mirrors, counts the guard rings that are not closed in every cell that has a ring, and measures the ground straps of shielded wires. For a pair or a mirror it extracts connectivity with KLayout from diffusion up to met3 and the port labels, and takes every poly over diffusion as a gate. A device of a pair belongs to A or B by the net of its gate (GA or GB) and is a dummy when its gate, source and drain are on B. Nothing is taken from the expected placement, so a segment that lands in the wrong place or on the wrong net moves the figure.
 
 In a mirror the devices are sorted by their nets alone. A mirror device has its gate on G, and its group is found through the unlabelled net on its drain, which leads to a cascode whose other terminal is on G (the reference R) or on the output of branch k (Ok). Output cascodes are taken directly from their terminals. Dump cascodes and the tied places of a steered reference belong to no group and are not measured. A device that reaches two groups is left out of both.
 
@@ -51,6 +51,69 @@ The mirror figure was compared once by hand on ``mirror_nlvt_steer2``, whose row
 
 The mirror tests move one of the four branch 1 mirror devices of ``mirror_nlvt_steer1`` by 0.020 and 0.021 um and expect 0.005000 and 0.005250 um.
 
+Guard rings
+~~~~~~~~~~~
+
+Rings are judged on two drawn layers, tap (65/44) and n-well (64/20), each merged on its own over the whole hierarchy. A merged polygon is a closed ring when its holes together contain every gate of the cell, a gate being poly over diffusion as above. A ring cell drawn around an empty region has no gate, so a 2 by 2 nm box at the centre of the cell's bounding box is used instead. The tap rows of a mirror may be joined to its ring, which splits the inside into several holes of one polygon, and such a polygon still counts as one closed ring when every gate lies in one of its holes. The solid n-well of a PMOS pair has no hole and is not a ring, also when the pair sits in a tub.
+
+A tub is a closed n-type enclosure, with the n-well ring as its walls and the deep n-well (64/18) as its floor. In a cell with ``tub 1`` an n-well loop therefore counts as closed only when the deep n-well also fills every hole of the loop and reaches under the loop all around. The hole grown by one database unit must lie inside the deep n-well, so a deep n-well whose edge stops at the loop's inner edge leaves the tub open.
+
+The number of rings of each layer is taken from the parameter set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tap rings
+     - n-well rings
+   * - pair or mirror (body ring)
+     - 1
+     - 0
+   * - ring of type p
+     - 1
+     - 0
+   * - ring of type n (n+ taps in an n-well annulus)
+     - 1
+     - 1
+   * - in addition, with ``tub 1`` (n+ taps in the n-well ring on the deep n-well's edge)
+     - 1
+     - 1
+   * - in addition, with ``substrate 1`` (p+ taps around the tub)
+     - 1
+     - 0
+   * - in addition, with an inner pair or mirror (its body ring)
+     - 1
+     - 0
+
+A case without the ``substrate`` key has no substrate ring, and ``substrate 1`` without ``tub 1`` fails the cell. The inner case is read from the folder of the ring's own case. ``open_rings`` is the sum over both layers of the rings expected less the rings found closed. More closed rings on a layer than the parameter set draws fail the cell, because the count could then hide an open ring behind an extra one.
+
+Wire shields
+~~~~~~~~~~~~
+
+The shields are placed from the parameter set. Each is a band on the wire's layer from x = 0 to ``length``, between ``width``/2 + ``spacing`` and ``width``/2 + ``spacing`` + ``shield_width`` from the wire's centre line, on either side. The metal of that layer inside a band is the shield, and a shield that is broken in two counts as two shields. The straps are found in the GDS. The bands are cut out of the wire's layer, and KLayout extracts the connectivity of li1 to met5 with their vias and the port labels, with the kit's metal resistors (purpose 13) taken out of their layers. A strap is a piece of the G net on the wire's layer that touches a shield, or a via of the G net that lands on one, and it is placed at the middle of its contact with the shield. Because the shields are cut out, a stub whose only way to G runs along a shield through another strap is not a strap. Diffusion, tap and the substrate carry no connection in this extraction, so a shield that reaches G only through a substrate tap has no strap.
+
+A shield must also stay off the substrate (design review R8), because a substrate jump would otherwise reach the wire through it. A second extraction keeps the shields in their layer and adds licon under li1. A shield whose net has a licon on tap (65/44) or diffusion (65/20) is tied to the substrate, and because both shields are on G, a tap on G ties both. The pieces of a band must also cover the wire's whole length. Any length of the band without metal leaves the wire bare there, even when every piece is strapped, and the check names that length in a line of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``open_rings``
+     - rings that the parameter set draws and that are not closed around every gate (or the centre of an empty ring cell)
+   * - ``shield_gap_um``
+     - longest run of any shield, measured between the centres of two neighbouring straps and from each end of the shield to the centre of the nearest strap. A shield with no strap counts its whole length.
+   * - ``floating_shields``
+     - shields with no strap to G or tied to tap or diffusion, each counted once, plus every band that its pieces do not cover over the wire's whole length
+   * - ``shield above the wire`` and ``below`` lines
+     - extent, strap count and longest run of each shield, and whether it is tied to tap or diffusion, or the length of the band left bare, printed without an equals sign
+
+A pair or mirror prints ``open_rings`` after its other figures, a ring cell prints ``open_rings`` alone, and a shielded wire prints the other two. The check fails with no figure on a ring or shield cell when its GDS is missing or unreadable, its case file is missing or has a key missing or garbled, the inner case of a ring cannot be read or is not a pair or a mirror, or a ring should enclose devices and the GDS has no gate. A shielded wire also fails when a band holds no metal or when W, WB and G (and A with an aggressor) are not each on a net of their own. A case with ``end_resistor 0`` has no WB, and a value other than 0 or 1 fails the cell. A case of a generator the check does not know fails, as does a shielded-wire case with ``shields 0``, which has nothing to judge. ``shield_m3_open`` is such a case and is not run by the geometry bench.
+
+The strap centres of ``toroid::strap_centres`` give the hand figures. On ``shield_m3_lane`` they lie at 0.5 + 49.9 k um, so the longest run is 49.900 um, and on ``shield_m4_long`` the 299 um between the end straps is split into six intervals on the 5 nm grid, of which the longest is 49.835 um. The test ``geometry/clean_rings_are_closed_and_shields_strapped`` holds the printed gap of every shielded case within 0.5 nm of that figure and expects no open ring in the 24 cells with rings.
+
+The tests damage copies of the built cells with ``tests/geometry/damage.py``. A slice of 0.27 um, the least spacing of tap (difftap.3), cut through the bottom of one ring gives one open ring in the body ring of ``ccpair_nlvt_quad`` and of ``mirror_nlvt_steer1``, the p ring of ``ring_p_small``, the p ring and the inner pair's body ring of ``ring_tub_nlvt``, the n-well annulus of ``ring_n_plvt``, the tub's n-well ring of ``ring_p_tub`` and the substrate ring of ``ring_tub_nvt``, and two cuts in ``ring_tub_nvt`` give two. A slice that leaves 5 nm of tap keeps the ring closed. Deleting the deep n-well of ``ring_tub_nvt`` or ``ring_p_tub`` gives one open ring. In the built cells the deep n-well reaches 1.13 um (``tub_inside``) under the n-well ring. Trimming that much off one side of it gives one open ring, as does trimming 5 nm more, which bares a strip of the hole, while trimming 5 nm less keeps the tub closed. For the shields, ``tests/cases/geometry/shield_m3_gap50.case`` (length 101 um, strap pitch 50 um) puts the straps at 0.5, 50.5 and 100.5 um and prints 50.000, and moving its middle strap by 5 nm prints 50.005. Removing a middle strap of ``shield_m3_lane`` prints 99.800. Cutting the stubs of one shield prints one floating shield. A p+ tap or a diffusion under the start bar of ``shield_m3_lane``, with a contact stack from licon to the bar, prints two floating shields, and the same stack without its licon prints none. Cutting the upper rail from both bars and tying it to the start bar through a strip of substrate tap also prints two. Removing 48 um of the upper shield between its second and third straps, or cutting it by 5 nm, prints one floating shield and leaves the gap at 49.900 um, and cuts in both shields print two. ``tests/cases/geometry/shield_m2_bare.case`` is ``shield_m2_short`` with ``end_resistor 0`` and prints 9.500 with no floating shield.
+
 Pair bench
 ----------
 
@@ -66,6 +129,94 @@ Mirror bench
 ``ratio_error_pct`` is the size of the error of a branch's current against its weight times the unit current, once with the branch steered to its output and, in a steered mirror, once steered to the dump. The off side of a steered branch must carry less than 0.1% of the unit current, and a cell that fails this is refused. ``compliance_v`` is the output voltage at which a branch's current first leaves a band of 1% about its held value, with the output swept in 5 mV steps from the held level towards the mirror's rail. For an NMOS mirror it is the lowest output voltage of the compliance range, for a PMOS mirror the highest. A run whose diode node G lies outside the rails is a false operating point and is refused, because an ideal current into a diode that starts off can pull the node megavolts past the rail. The first guess of G is therefore placed near the far rail, where the reference device is on.
 
 The PMOS cells carry a net ``untied_substrate`` that only capacitors touch, so every node gets 1 TOhm to ground (``rshunt``), about 1 pA against currents of microamperes. The mirrors are extracted with capacitance only. On the cases as first committed (commit d57bd91), ``signoff sim signoff/primitives.toml mirror --corner tt`` with the wiring extracted as ``parasitics = "rc"`` moved no figure by more than 0.025 percentage points against the same command with ``--schematic``, while it took 6.5 minutes against 7 seconds.
+
+Wire bench
+----------
+
+``scripts/wire_bench.tcl`` measures every extracted shielded wire at one corner, one ngspice run for each cell (one thread, gear integration). The capacitance comes from an AC run at 1 MHz in which W and WB are driven together from one source and A, G and the substrate sit at ground. WB is driven with W because it is the same wire, behind the kit's 0.5 um metal resistor. ``wire_cap_ff`` is the imaginary part of the source current over 2 pi f. The extracted capacitors do not change with the corner, so this figure is the same at every corner.
+
+In a cell with an aggressor, W and WB are held at 0 V by a source while A rises from 0 V to the corner's supply in 100 ps, in a transient run of 1 ns with a largest step of 2 ps. ``coupled_fc`` is the charge through the holding source over the run. A cell whose case names a twin (``twin shield_m3_open`` in ``shield_m3_agg``) also prints ``coupling_ratio``, its coupled charge over that of the twin, which is driven by the same step in the same run. The twin's subcircuit is taken from the bench's netlist when it holds one, and otherwise from ``TWIN.spice`` in the netlist's folder. A charge under 1 aC is taken as zero. The cell fails with no figure when the twin's netlist is missing or the twin couples no charge, and every cell fails with no figure on a missing or unreadable value in the ngspice output, a negative charge or a failed run.
+
+Magic's resistance extraction (``parasitics = "rc"``) ends with signal 11 on the shield cells. It fails on the kit's metal resistor at the wire's far end, and on a wire with two port labels on one net, so no extracted netlist holds the wire's resistance (design review P1). ``wire_res_ohm`` is a stand-in of the project's own. ``checks/wire_res.py`` takes the metal of the wire's layer under the W label from the GDS and counts its squares between the W and WB label points with ``klayout.pex`` (``RNetExtractor``, square counting). The bench multiplies the count by the sheet resistance of the layer (``rm3`` for met3) from the rescap file that the corner's model header includes, and prints a note with the squares, the sheet resistance and its file. The kit's temperature coefficient and the corner's width bias are not applied.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The figures of ``shield_m3_lane`` at tt were compared with a hand calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand
+     - bench at tt
+   * - ``wire_res_ohm``
+     - 23.52 ohm
+     - 23.5353 ohm
+   * - ``wire_cap_ff``
+     - 49.0 fF
+     - 50.3313 fF
+
+The hand resistance is 500 squares of wire and 0.5 of end resistor at the typical sheet resistance of met3, 0.047 ohm per square (``res_typical__cap_typical.spice``). The bench counts from label point to label point, from x = 0.25 um to the middle of the 1 um end pad at x = 501 um, which is 500.75 squares.
+
+The hand capacitance uses the nominal met3 values of the extract section of ``sky130A.tech``: 12.37 aF/um2 of area, 40.99 aF/um of fringe, and a side coupling of 74.0 aF/um divided by (s + 0.40 um) for edges s apart.
+
+* Area: 500 by 1 um at 12.37 aF/um2 gives 6.19 fF.
+* Side coupling to the two shields at s = 2 um: 2 times 500 um at 74.0/2.40 aF/um gives 30.83 fF.
+* Fringe to the substrate: Magic spreads the fringe of an edge over the distance d from it as (2/pi) atan(k d), where k is 0.02 per um for each aF/um2 of the layer's area capacitance (0.247 per um on met3), and a shield takes away the part beyond it. At d = 2 um, 0.293 of the fringe reaches the substrate, and 2 times 500 um at 40.99 aF/um times 0.293 gives 11.99 fF.
+
+The sum is 49.0 fF, 2.7% under the bench. The rest, 1.2 fF within the extracted W to G capacitor, is the wire's fringe onto the met2 ground rails and the ground bar, which the hand calculation leaves out.
+
+The settling budget of the lane allows at most 100 fF on the wire. ``shield_m3_lane`` carries 50.33 fF at every corner, about half of the budget.
+
+The coupled charge was compared with a second calculation, the W to A capacitor of the extracted netlist times the supply. On ``shield_m3_open`` that capacitor is 6.852 fF, which is also the tech file's 74.0/5.40 aF/um over 500 um for the aggressor at 5 um, and at 1.2 V it gives 8.222 fC against 8.2222 fC printed. The test ``wire/extracted_agg_and_open_match_their_capacitors`` holds the two within 2% on the extracted ``shield_m3_agg`` and its twin, and holds ``wire_cap_ff`` within 2% of the sum of the capacitors on W and WB.
+
+Magic places no capacitor between W and A when a shield lies between them, because the shield ends the side coupling of both edges. Every shielded cell therefore couples 0 fC, and ``shield_m3_agg`` prints a ``coupling_ratio`` of 0. The figure states the extraction model and not a measured coupling over the shields.
+
+Figures
+~~~~~~~
+
+The figures of each case were printed by ``signoff sim signoff/primitives.toml wire --corner CORNER`` on the working tree of 2026-12-23 (commit 9a7f9a8 with the shield generator and this bench uncommitted). ``wire_cap_ff`` was the same at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - ``wire_cap_ff``
+     - ``wire_res_ohm`` at tt, ss_cold_low, ff_hot_high
+     - ``coupled_fc`` at tt, ss_cold_low, ff_hot_high
+   * - ``shield_m3_lane``
+     - 50.3313
+     - 23.5353, 26.6900, 20.3805
+     -
+   * - ``shield_m3_agg``
+     - 50.3313
+     - 23.5353, 26.6900, 20.3805
+     - 0, 0, 0 (``coupling_ratio`` 0)
+   * - ``shield_m3_open``
+     - 45.3325
+     - 23.5353, 26.6900, 20.3805
+     - 8.2222, 7.4000, 9.0444
+   * - ``shield_m2_short``
+     - 3.0610
+     - 5.1875, 5.7685, 4.6065
+     -
+   * - ``shield_m2_agg``
+     - 17.7302
+     - 30.1875, 33.5685, 26.8065
+     - 0, 0, 0
+   * - ``shield_m4_long``
+     - 35.8987
+     - 9.4235, 10.6867, 8.1603
+     -
+   * - ``shield_m4_agg``
+     - 8.6619
+     - 2.8552, 3.2380, 2.4725
+     - 0, 0, 0
+   * - ``shield_m3_narrow``
+     - 16.3651
+     - 31.4508, 35.6666, 27.2351
+     -
 
 Headroom study
 --------------

@@ -54,7 +54,7 @@ First review
      - An aggressor at 100 MHz tests one phase of the symbol, and shields strapped to substrate taps would carry a substrate jump onto the wire.
      - medium
      - The aggressor runs at 71 MHz. Shields are strapped to VSS in metal, and the layout check confirms the shield net.
-     - Not built (``lane:spec:ripple_errors*``, ``lane:spec:floating_shields*``, ``toroid:bench:ripple``, ``toroid:primitive:shield``).
+     - The shielded-wire generator straps both shields to ground rails in metal only, and the geometry check counts a shield whose net reaches a tap or diffusion, or that has no metal path to G, in ``floating_shields`` (row floating_shields of ``signoff/primitives.toml``; tests in ``tests/unit/test_geometry.tcl``, see P5 below). The lane's own check and the ripple bench are not built (``lane:spec:ripple_errors*``, ``lane:spec:floating_shields*``, ``toroid:bench:ripple``, ``toroid:bench:layout``).
    * - R9
      - At ss, -20 C, 1.08 V the PMOS bias needs 0.84 to 0.92 V of Vsg, which puts the cascode gate near ground and an IREF pin drawn to ground too low for a real sink.
      - medium
@@ -104,7 +104,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - The met3 wire has side shields only. A router may run logic on met2 or met4 over it, and 8 fF of overlap with a 1.2 V edge moves the received node by about 50 mV.
      - medium
      - The LEF blocks met2 and met4 over the wire and its shields, and the datasheet states the keep-out.
-     - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``).
+     - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``). The shielded-wire primitive has side shields only and draws no obstruction, so the keep-out must come from the lane's LEF.
 
 Review of the second review's changes
 -------------------------------------
@@ -129,7 +129,7 @@ The four changes above alter the architecture, so they were reviewed once more b
      - Blocking met2 and met4 leaves met1 and met5 open, and those run along the wire. A 0.14 um met1 track under 140 um of the wire adds about 8 fF, or about 53 mV on the received node.
      - medium
      - The LEF carries obstructions over the wire and its shields on every routing layer from li1 to met5, and the datasheet states the keep-out. Grounded met2 and met4 planes instead would add about 85 fF and break the 100 fF budget.
-     - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``).
+     - Not built (``toroid:view:lef``, ``toroid:doc:datasheet``). The lane's wire as drawn by the shielded-wire generator, with side shields at 2 um and no planes, carries 50.35 fF at tt (wire bench, see ``doc/checks.rst``), half of the 100 fF budget. The keep-out is needed all the same, because the coupling of a logic track over the wire does not depend on the wire's own capacitance.
    * - S1a
      - With D registered on CLK and relaunched on the delayed edge, the symbol captured at one CLK edge appears at Q after the next edge. The ports table of the plan still describes capture on the delayed edge, so a model or scorer written from it, or one that searches for its alignment, can be one symbol off unnoticed.
      - low
@@ -235,3 +235,65 @@ The transmitter unit above and rows M1 to M3 were reviewed by a reviewer who saw
      - low
      - M1 lists every corner, and ``make headroom`` runs the five corners of the lane and the crossing ff, 85 C, 1.08 V.
      - ``make headroom`` (listed miss ``headroom/extracted_tx_at_both_corners``)
+
+Guard ring and shielded wire
+----------------------------
+
+The two generators and their sixteen cases were reviewed by a reviewer who saw only the plan, the findings R8, S4 and S4a, the generators, the cases and the built layouts. Its figures come from KLayout measurements on the built GDS, damaged copies run through the geometry check, its own Magic extractions and one short ngspice run, all in a folder of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Magic's resistance extraction ends in signal 11 on a wire that ends in the kit's metal resistor, which the generator draws at the far end so that W and WB are separate ports. Two port labels on one net crash it too. A 500 um met3 wire between two nfets without the end piece extracted at 23.5 ohm in the reviewer's run. A lane wire drawn with the end piece would therefore block the lane's extraction with resistance.
+     - high
+     - ``end_resistor 0`` leaves the piece out for a wire drawn inside the lane, whose devices end it. The standalone cases keep it, because a cell with no device cannot pass signoff's lvs, so ``shield_m3_lane`` is extracted with capacitance only and the wire bench's resistance is a stand-in from the drawn wire.
+     - ``toroid:primitive:shield_rc`` (tool), test ``shield/end_resistor_can_be_left_out``. The lane's extraction with resistance is not built (``toroid:cell:lane``).
+   * - P2
+     - The ring generator refused a PMOS case in a tub, and the sense amplifier has PMOS reset and latch devices.
+     - medium
+     - A PMOS case may sit in a tub. Its n-well body joins the deep n-well, so its body is NW. ``ring_p_tub`` now holds ``ccpair_plvt_quad``.
+     - drc, lvs and pex of ``ring_p_tub``; test ``ring/inner_pmos_keeps_its_body_in_an_n_ring``
+   * - P3
+     - A tub had no substrate tie outside it. The extracted tub cases left the substrate as a node tied to ground by the extraction, so a bench driving VSUB would drive nothing.
+     - medium
+     - ``substrate 1`` adds an outer p+ ring labelled SUB around the tub's n-well ring. ``ring_tub_nvt`` and ``ring_tub_nlvt`` have it.
+     - drc, lvs and pex of both cases; test ``ring/substrate_ring_ties_the_outside_of_a_tub``
+   * - P4
+     - ``ring_tub_nvt`` with its deep n-well deleted still read no open ring.
+     - medium
+     - A tub's n-well ring counts as closed only when the deep n-well covers its whole hole and meets the ring all around.
+     - tests ``geometry/tub_without_deep_nwell``, ``geometry/deep_nwell_short_of_the_well_ring``, ``geometry/deep_nwell_short_of_the_hole`` and ``geometry/deep_nwell_one_grid_step_under_the_well_ring``; row rings
+   * - P5
+     - A shield cell whose ground net was also tied to a substrate tap read no floating shield, because the check's connectivity started at li1. That is the copy of R8 that must fail.
+     - medium
+     - ``floating_shields`` also counts every shield whose net reaches a tap or diffusion.
+     - tests ``geometry/ground_tied_to_a_substrate_tap``, ``geometry/ground_tied_to_diffusion``, ``geometry/ground_over_a_tap_without_licon`` and ``geometry/shield_strapped_to_a_substrate_tap``; row floating_shields
+   * - P6
+     - Removing 48 um of one shield between two straps read a gap of 49.9 um and no floating shield, although the wire is bare there.
+     - low
+     - A shield that does not run the wire's whole length counts in ``floating_shields``.
+     - tests ``geometry/shield_piece_removed`` and ``geometry/shield_cut_one_grid_step``; row floating_shields
+   * - P7
+     - The plan says that Magic extracts no well junctions, but the tech file extracts 120 aF/um2 for the deep n-well and for the p-well over it (``ring_tub_nvt``: 108.8 fF from GR to NW and 132 fF from NW to the substrate). Adding the kit's junction diodes from drawn area on top of that counts the area part twice.
+     - low
+     - Not fixed here. The ripple bench must add only the difference between the kit's junction model and what the extraction already holds, and print both.
+     - Not built (``toroid:bench:ripple``)
+   * - P8
+     - Magic writes no capacitor between the wire and an aggressor when a shield lies between them, so ``coupling_ratio`` is 0 at any strap pitch and would not show a poorer shield. A floating shield would give about 0.7 by hand.
+     - low
+     - Not fixed. The row is a stretch row, and ``doc/checks.rst`` states that the figure is the extraction's model. A weak shield shows in ``shield_gap_um`` and ``floating_shields`` instead.
+     - stretch row wire_coupling
+   * - P9
+     - The generator draws no obstruction over the wire, and G was tied to the rails at one end only, about 62.5 ohm of met2 rail from the far straps.
+     - low
+     - The rails now join at both ends. The keep-out is left to the lane's LEF (S4, S4a).
+     - test ``shield/rails_join_at_both_ends``; ``toroid:view:lef``
+
+The reviewer also checked and found no fault in the wire's capacitance (50.3 fF against the 100 fF budget), its resistance (500.75 squares, 23.5 ohm at tt and 19.0 to 28.0 ohm over the resistance corners), the strap spacing (11 per shield, 49.9 um apart), the netlist of the native pair in its tub against its extraction, and the n-well ring's overlap of the deep n-well (1.13 um inside, 0.5 um outside).

@@ -13,10 +13,6 @@ namespace eval toroid {
     variable strap_width 0.40
 }
 
-proc toroid::q {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
 proc toroid::rect {layer x0 y0 x1 y1} {
     set coords {}
     foreach value [list $x0 $y0 $x1 $y1] {
@@ -267,17 +263,25 @@ proc toroid::body_ring {device ring_left ring_right body_tracks index} {
     return [list $ring_left $ring_bottom $ring_right $ring_top]
 }
 
+# one cell by its generator; returns its bounding box in um
+proc toroid::draw {name params} {
+    switch [dict get $params generator] {
+        ccpair { set bbox [toroid::ccpair $name $params] }
+        mirror { set bbox [toroid::mirror $name $params] }
+        ring { set bbox [toroid::ring $name $params] }
+        shield { set bbox [toroid::shield $name $params] }
+        default { toroid::fail "unknown generator [dict get $params generator]" }
+    }
+    return $bbox
+}
+
 # magic names a saved cell after its file, so work inside the folder
 proc toroid::build {name params folder gds} {
     set gds [file normalize $gds]
     set here [pwd]
     cd $folder
     try {
-        switch [dict get $params generator] {
-            ccpair { toroid::ccpair $name $params }
-            mirror { toroid::mirror $name $params }
-            default { toroid::fail "unknown generator [dict get $params generator]" }
-        }
+        toroid::draw $name $params
         save $name
         gds write $gds
     } finally {

@@ -35,6 +35,11 @@ proc toroid::count {params key {least 1}} {
     return $value
 }
 
+# nearest point of the 5 nm grid
+proc toroid::q {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
 proc toroid::on_grid {value} {
     return [expr {abs($value * 200.0 - round($value * 200.0)) < 1e-6}]
 }
@@ -136,6 +141,14 @@ proc toroid::read_case {path} {
         if {![dict exists $params $key]} {
             toroid::fail "case file $path has no $key"
         }
+    }
+    # a ring's inner cell is another case beside this one
+    if {[dict exists $params inner]} {
+        set inner [file join [file dirname $path] [dict get $params inner].case]
+        if {![file readable $inner]} {
+            toroid::fail "parameter inner: no case [dict get $params inner] in [file dirname $path]"
+        }
+        dict set params inner_params [toroid::read_case $inner]
     }
     return $params
 }
@@ -251,6 +264,8 @@ proc toroid::plan {params} {
     switch -- [dict get $params generator] {
         ccpair { return [toroid::ccpair_plan $params] }
         mirror { return [toroid::mirror_plan $params] }
+        ring { return [toroid::ring_plan $params] }
+        shield { return [toroid::shield_plan $params] }
         default { toroid::fail "parameter generator: unknown generator [dict get $params generator]" }
     }
 }

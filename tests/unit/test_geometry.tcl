@@ -6,6 +6,7 @@ namespace eval geometry {
     variable work [file join build tests geometry]
     variable cell ccpair_nlvt_quad
     variable mirrors [lmap path [lsort [glob tests/cases/mirror_*.case]] {file rootname [file tail $path]}]
+    variable matched [lmap path [lsort [glob tests/cases/ccpair_*.case tests/cases/mirror_*.case]] {file rootname [file tail $path]}]
 }
 
 proc geometry::write {path text} {
@@ -67,8 +68,9 @@ proc geometry::expect_refusal {result pattern} {
     if {$code == 0} {
         error "exit 0, expected a refusal: $output"
     }
-    expect [figures $output centroid_offset_um] {} "offset figure"
-    expect [figures $output missing_dummies] {} "dummy figure"
+    foreach name {centroid_offset_um missing_dummies open_rings shield_gap_um floating_shields} {
+        expect [figures $output $name] {} "$name figure"
+    }
     if {![string match -nocase "*error:*$pattern*" $output]} {
         error "message does not match '$pattern': $output"
     }
@@ -79,9 +81,10 @@ file mkdir $geometry::work
 set geometry::full [geometry::netlist full]
 
 case geometry/clean_cases_are_centred {
-    lassign [geometry::check build/gds $geometry::full] code output
+    lassign [geometry::check build/gds $geometry::full {*}$geometry::matched] code output
     expect $code 0 "exit code"
-    set cells [llength [glob tests/cases/*.case]]
+    set cells [llength $geometry::matched]
+    expect $cells 16 "pair and mirror cases"
     expect [llength [regexp -all -inline -line {^cell \S+$} $output]] $cells "cells"
     expect [llength [figures $output missing_dummies]] $cells "dummy figures"
     foreach offset [figures $output centroid_offset_um] missing [figures $output missing_dummies] {
@@ -431,4 +434,512 @@ case geometry/refuses_mirror_absent_from_netlist {
 case geometry/refuses_unparsable_mirror_netlist_line {
     set netlist [geometry::netlist mirror_unparsable mirror_nlvt_steer2 {(?n)^XM2 n2 G S B } {XM2 n2 G S }]
     geometry::expect_refusal [geometry::check build/gds $netlist mirror_nlvt_steer2] "transistor needs four terminals"
+}
+
+# rings and shields
+
+set geometry::magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+set geometry::ringed [lmap path [lsort [glob tests/cases/ccpair_*.case tests/cases/mirror_*.case tests/cases/ring_*.case]] {file rootname [file tail $path]}]
+set geometry::shielded {}
+foreach path [lsort [glob tests/cases/shield_*.case]] {
+    if {[dict get [toroid::read_case $path] shields]} {
+        lappend geometry::shielded [file rootname [file tail $path]]
+    }
+}
+
+# least spacing of diffusion or tap (difftap.3), which opens a loop of tap
+set geometry::tap_space 0.27
+
+# one figure of a check that must pass
+proc geometry::figure {result name} {
+    lassign $result code output
+    expect $code 0 "exit code: $output"
+    set values [figures $output $name]
+    expect [llength $values] 1 "$name figures in '$output'"
+    return [lindex $values 0]
+}
+
+# open_rings of a damaged copy of one cell
+proc geometry::rings_after {folder cell args} {
+    lassign [geometry::damage $folder $cell {*}$args] gds text
+    if {![regexp {^(opened|enclosed|bridged [1-9]|erased|trimmed)} $text]} {
+        error "no damage done: $text"
+    }
+    return [geometry::check $gds $geometry::full $cell]
+}
+
+# longest run between straps, and from each end, per the plan's centres;
+# changes is a list of {side index dx}, with dx "removed" to drop a strap
+proc geometry::hand_gap {plan changes} {
+    set length [dict get $plan length]
+    set worst 0
+    foreach side {above below} {
+        set centres [dict get $plan straps]
+        set kept {}
+        for {set i 0} {$i < [llength $centres]} {incr i} {
+            set x [lindex $centres $i]
+            foreach change $changes {
+                lassign $change where index dx
+                if {$where eq $side && $index == $i} {
+                    set x [expr {$dx eq "removed" ? "" : $x + $dx}]
+                }
+            }
+            if {$x ne ""} {
+                lappend kept $x
+            }
+        }
+        set points [concat 0 [lsort -real $kept] $length]
+        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+            set worst [expr {max($worst, $b - $a)}]
+        }
+    }
+    return $worst
+}
+
+# wire, via to the rail and rail of a shielded wire, as number/purpose
+proc geometry::shield_layers {plan} {
+    set numbers {met1 68 met2 69 met3 70 met4 71}
+    set wire [dict get $numbers [dict get $plan layer]]
+    set rail [dict get $numbers [dict get $plan info rail]]
+    return [list $wire/20 [expr {min($wire, $rail)}]/44 $rail/20]
+}
+
+# damage words that remove or move straps, from the same changes
+proc geometry::strap_damage {plan changes} {
+    lassign [geometry::shield_layers $plan] wire via
+    set count [llength [dict get $plan straps]]
+    set words {}
+    foreach change $changes {
+        lassign $change side index dx
+        set at [expr {$side eq "above" ? $index : $count + $index}]
+        set stub [lindex [dict get $plan stubs] $at]
+        set cut [lindex [dict get $plan vias] $at]
+        if {$dx eq "removed"} {
+            lappend words erase $wire {*}$stub erase $via {*}$cut
+        } else {
+            lappend words shift $wire {*}$stub $dx shift $via {*}$cut $dx
+        }
+    }
+    return $words
+}
+
+# a case of tests/cases/geometry, built once into the work folder
+proc geometry::built {cell} {
+    variable magic
+    variable work
+    set folder [file join $work built $cell]
+    set gds [file join $folder $cell.gds]
+    set netlist [file join $folder $cell.spice]
+    if {![file exists $gds]} {
+        file mkdir $folder
+        lassign [run {*}$magic scripts/build_case.tcl -- tests/cases/geometry/$cell.case [file join $folder mag] $gds] code text
+        if {$code} {
+            error "build of $cell failed: $text"
+        }
+        lassign [run tclsh scripts/netlist_case.tcl tests/cases/geometry/$cell.case $netlist] code text
+        if {$code} {
+            error "netlist of $cell failed: $text"
+        }
+    }
+    return [list $cell $folder $netlist]
+}
+
+# shield_gap_um and the hand figure after changing straps of a built cell
+proc geometry::shield_after {name cell changes} {
+    variable python
+    variable work
+    if {$cell eq "shield_m3_gap50"} {
+        lassign [geometry::built $cell] cell source netlist
+        set cases tests/cases/geometry
+    } else {
+        set source build/gds
+        set netlist $geometry::full
+        set cases tests/cases
+    }
+    set plan [toroid::shield_plan [toroid::read_case $cases/$cell.case]]
+    set folder $source
+    if {[llength $changes]} {
+        set folder [file join $work $name]
+        file delete -force $folder
+        file mkdir $folder
+        lassign [run $python tests/geometry/damage.py $source/$cell.gds $folder/$cell.gds $cell {*}[geometry::strap_damage $plan $changes]] code text
+        if {$code} {
+            error "damage of $cell failed: $text"
+        }
+    }
+    set result [geometry::check $folder $netlist $cell -cases $cases]
+    expect [geometry::figure $result floating_shields] 0 "floating shields"
+    return [list [geometry::hand_gap $plan $changes] [geometry::figure $result shield_gap_um] [lindex $result 1]]
+}
+
+case geometry/clean_rings_are_closed_and_shields_strapped {
+    set cells [concat $geometry::ringed $geometry::shielded]
+    expect [llength $cells] 31 "cells with a ring or a shield"
+    lassign [geometry::check build/gds $geometry::full {*}$cells] code output
+    expect $code 0 "exit code: $output"
+    expect [regexp -all -inline -line {^cell \S+$} $output] [lmap cell $cells {list cell $cell}] "cells"
+    expect [figures $output open_rings] [lrepeat 24 0] "open rings"
+    expect [figures $output floating_shields] [lrepeat 7 0] "floating shields"
+    foreach cell $geometry::shielded gap [figures $output shield_gap_um] {
+        set hand [geometry::hand_gap [toroid::shield_plan [toroid::read_case tests/cases/$cell.case]] {}]
+        expect_near $gap $hand 0.0005 "$cell gap"
+    }
+}
+
+case geometry/pair_ring_opened {
+    set result [geometry::rings_after pair_open $geometry::cell open 65/44 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+    expect [figures [lindex $result 1] centroid_offset_um] 0.000000 "offset"
+}
+
+case geometry/mirror_ring_opened {
+    set result [geometry::rings_after mirror_open mirror_nlvt_steer1 open 65/44 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+# with its tap stripes joined to the ring, the rows of a mirror lie in
+# several holes of one loop
+case geometry/mirror_stripes_joined_to_the_ring {
+    set result [geometry::rings_after mirror_joined mirror_nlvt_plain3 bridge 65/44]
+    expect [geometry::figure $result open_rings] 0 "open rings"
+}
+
+case geometry/mirror_joined_ring_opened {
+    set result [geometry::rings_after mirror_joined_open mirror_nlvt_plain3 bridge 65/44 open 65/44 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+case geometry/empty_ring_opened {
+    set result [geometry::rings_after empty_open ring_p_small open 65/44 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+# loop 0 of ring_tub_nlvt is the inner pair's body ring, loop 1 the p ring
+case geometry/ring_around_a_pair_opened {
+    set result [geometry::rings_after around_open ring_tub_nlvt open 65/44 1 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+case geometry/inner_body_ring_opened {
+    set result [geometry::rings_after inner_open ring_tub_nlvt open 65/44 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+case geometry/tub_well_ring_opened {
+    set result [geometry::rings_after tub_open ring_p_tub open 64/20 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+case geometry/n_ring_well_opened {
+    set result [geometry::rings_after well_open ring_n_plvt open 64/20 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+# loop 2 of ring_tub_nvt is the tub's n+ tap ring, loop 3 the substrate ring
+case geometry/two_rings_opened_count_twice {
+    set result [geometry::rings_after two_open ring_tub_nvt open 65/44 2 $geometry::tap_space 0 open 64/20 0 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 2 "open rings"
+}
+
+case geometry/substrate_ring_opened {
+    set result [geometry::rings_after substrate_open ring_tub_nvt open 65/44 3 $geometry::tap_space 0]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+case geometry/refuses_a_substrate_ring_the_case_lacks {
+    set cases [file join $geometry::work no_substrate]
+    file mkdir $cases
+    file copy -force tests/cases/ccpair_nvt_quad.case $cases
+    set text [string map {"substrate 1\n" ""} [geometry::contents tests/cases/ring_tub_nvt.case]]
+    geometry::write [file join $cases ring_tub_nvt.case] $text
+    geometry::expect_refusal [geometry::check build/gds $geometry::full ring_tub_nvt -cases $cases] "4 closed loops of tap"
+}
+
+# the tub's n-well ring counts only on a deep n-well that fills its hole and
+# reaches under it all around, by tub_inside in the built cells
+case geometry/tub_without_deep_nwell {
+    foreach cell {ring_tub_nvt ring_p_tub} {
+        set result [geometry::rings_after no_deep_$cell $cell erase 64/18 -100 -100 100 100]
+        expect [geometry::figure $result open_rings] 1 "$cell open rings"
+    }
+}
+
+case geometry/deep_nwell_short_of_the_well_ring {
+    set result [geometry::rings_after deep_short ring_tub_nvt trim 64/18 left $toroid::tub_inside]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+case geometry/deep_nwell_short_of_the_hole {
+    set result [geometry::rings_after deep_shorter ring_tub_nvt trim 64/18 right [expr {$toroid::tub_inside + 0.005}]]
+    expect [geometry::figure $result open_rings] 1 "open rings"
+}
+
+case geometry/deep_nwell_one_grid_step_under_the_well_ring {
+    set result [geometry::rings_after deep_step ring_tub_nvt trim 64/18 left [expr {$toroid::tub_inside - 0.005}]]
+    expect [geometry::figure $result open_rings] 0 "open rings"
+}
+
+case geometry/ring_notched_to_one_grid_step_stays_closed {
+    set result [geometry::rings_after notched ring_p_small open 65/44 0 $geometry::tap_space 0.005]
+    expect [geometry::figure $result open_rings] 0 "open rings"
+}
+
+case geometry/refuses_a_closed_ring_the_case_lacks {
+    geometry::expect_refusal [geometry::rings_after extra_ring ring_n_plvt enclose 65/44 0.5 0.3] "3 closed loops of tap"
+}
+
+case geometry/refuses_a_ring_around_a_pair_without_gates {
+    set gds [lindex [geometry::damage no_gates ring_tub_nlvt erase 66/20 -100 -100 100 100] 0]
+    geometry::expect_refusal [geometry::check $gds $geometry::full ring_tub_nlvt] "no gate"
+}
+
+# the middle strap of the lane's upper shield
+case geometry/shield_strap_removed {
+    lassign [geometry::shield_after strap_removed shield_m3_lane {{above 1 removed}}] hand gap
+    expect_near $hand 99.8 1e-9 "hand gap"
+    expect_near $gap $hand 0.005 "gap"
+}
+
+case geometry/shield_gap_at_the_limit {
+    lassign [geometry::shield_after gap_limit shield_m3_gap50 {}] hand gap
+    expect_near $hand 50 1e-9 "hand gap"
+    expect $gap 50.000 "printed gap"
+}
+
+case geometry/shield_gap_past_the_limit {
+    lassign [geometry::shield_after gap_past shield_m3_gap50 {{above 1 0.005}}] hand gap
+    expect_near $hand 50.005 1e-9 "hand gap"
+    expect $gap 50.005 "printed gap"
+}
+
+case geometry/shield_gap_larger_right_of_a_strap {
+    lassign [geometry::shield_after gap_right shield_m3_gap50 {{above 1 -0.3}}] hand gap
+    expect_near $hand 50.3 1e-9 "hand gap"
+    expect $gap 50.300 "printed gap"
+}
+
+case geometry/shield_gap_larger_left_of_a_strap {
+    lassign [geometry::shield_after gap_left shield_m3_gap50 {{above 1 0.7}}] hand gap
+    expect_near $hand 50.7 1e-9 "hand gap"
+    expect $gap 50.700 "printed gap"
+}
+
+case geometry/shield_gap_worse_below {
+    lassign [geometry::shield_after worse_below shield_m3_gap50 {{above 1 -0.3} {below 1 0.7}}] hand gap output
+    expect $gap 50.700 "printed gap"
+    expect [regexp -all -inline -line {longest run \S+} $output] {{longest run 50.300} {longest run 50.700}} "runs above and below"
+}
+
+case geometry/shield_gap_worse_above {
+    lassign [geometry::shield_after worse_above shield_m3_gap50 {{above 1 0.7} {below 1 -0.3}}] hand gap output
+    expect $gap 50.700 "printed gap"
+    expect [regexp -all -inline -line {longest run \S+} $output] {{longest run 50.700} {longest run 50.300}} "runs above and below"
+}
+
+# the run from the last strap left to the shield's end
+case geometry/shield_end_strap_removed {
+    lassign [geometry::shield_after end_removed shield_m3_gap50 {{below 2 removed}}] hand gap
+    expect_near $hand 50.5 1e-9 "hand gap"
+    expect $gap 50.500 "printed gap"
+}
+
+# damage words for a contact stack at x y, from licon (unless dropped) up
+# to met1 and a via to met2
+proc geometry::contact_stack {x y {drop ""}} {
+    set words {}
+    foreach {layer half} {66/44 0.085 67/20 0.2 67/44 0.085 68/20 0.2 68/44 0.075} {
+        if {$layer ne $drop} {
+            lappend words add $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+    }
+    return $words
+}
+
+# damage words for a p+ tap box with its implant
+proc geometry::tap_box {x0 y0 x1 y1} {
+    return [list add 65/44 $x0 $y0 $x1 $y1 add 94/20 [expr {$x0 - 0.125}] [expr {$y0 - 0.125}] [expr {$x1 + 0.125}] [expr {$y1 + 0.125}]]
+}
+
+# floating_shields of shield_m3_lane with a tap or diffusion under the
+# middle of the ground bar, and the shield lines
+proc geometry::bar_tied {folder below {drop ""}} {
+    set cell shield_m3_lane
+    set plan [toroid::shield_plan [toroid::read_case tests/cases/$cell.case]]
+    expect [lindex [geometry::shield_layers $plan] 2] 69/20 "rail on met2"
+    lassign [dict get $plan bar] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    if {$below eq "tap"} {
+        set words [geometry::tap_box [expr {$x - 0.3}] -0.3 [expr {$x + 0.3}] 0.3]
+    } else {
+        set words [list add 65/20 [expr {$x - 0.3}] -0.3 [expr {$x + 0.3}] 0.3]
+    }
+    lassign [geometry::damage $folder $cell {*}$words {*}[geometry::contact_stack $x 0 $drop]] gds
+    set result [geometry::check $gds $geometry::full $cell]
+    expect [geometry::figure $result shield_gap_um] 49.900 "gap"
+    return [list [geometry::figure $result floating_shields] [regexp -all -inline -line {^shield .*$} [lindex $result 1]]]
+}
+
+# both shields share G, so a tap on G ties both to the substrate
+case geometry/ground_tied_to_a_substrate_tap {
+    lassign [geometry::bar_tied bar_tap tap] floating lines
+    expect $floating 2 "floating shields"
+    expect [llength [lsearch -all $lines "*11 straps to G*, tied to tap or diffusion"]] 2 "tied shields"
+}
+
+case geometry/ground_tied_to_diffusion {
+    lassign [geometry::bar_tied bar_diffusion diffusion] floating
+    expect $floating 2 "floating shields"
+}
+
+case geometry/ground_over_a_tap_without_licon {
+    lassign [geometry::bar_tied bar_no_licon tap 66/44] floating lines
+    expect $floating 0 "floating shields"
+    expect [lsearch -all $lines "*tied*"] {} "tied shields"
+}
+
+# the upper rail is cut from both ground bars, and a tap strip under the
+# start bar and the cut rail, with a contact stack to each, is its only way
+# to G; G then reaches the tap too, so the lower shield counts as well
+case geometry/shield_strapped_to_a_substrate_tap {
+    set cell shield_m3_lane
+    set plan [toroid::shield_plan [toroid::read_case tests/cases/$cell.case]]
+    expect [lindex [geometry::shield_layers $plan] 2] 69/20 "rail on met2"
+    lassign [lindex [dict get $plan rails] 0] x0 y0 x1 y1
+    set far [lindex [dict get $plan far_bar] 0]
+    set middle [expr {($y0 + $y1) / 2.0}]
+    set words [list erase 69/20 -0.9 $y0 -0.1 $y1 erase 69/20 [expr {$far - 0.9}] $y0 [expr {$far - 0.1}] $y1]
+    lappend words {*}[geometry::tap_box -1.8 [expr {$middle - 0.3}] 3.0 [expr {$middle + 0.3}]]
+    foreach x {-1.5 2.0} {
+        lappend words {*}[geometry::contact_stack $x $middle]
+    }
+    lassign [geometry::damage tapped $cell {*}$words] gds
+    set result [geometry::check $gds $geometry::full $cell]
+    expect [geometry::figure $result floating_shields] 2 "floating shields"
+    expect [geometry::figure $result shield_gap_um] 500.000 "gap of the floating shield"
+    set lines [regexp -all -inline -line {\d+ straps to G.*$} [lindex $result 1]]
+    expect $lines {{0 straps to G, longest run 500.000 um, tied to tap or diffusion} {11 straps to G, longest run 49.900 um, tied to tap or diffusion}} "shields above and below"
+}
+
+# pieces of shield removed from the middle of the upper shield between its
+# second and third straps, or from both shields, each piece left strapped
+proc geometry::shield_cut {folder cuts} {
+    set cell shield_m3_lane
+    set plan [toroid::shield_plan [toroid::read_case tests/cases/$cell.case]]
+    set middle [expr {([lindex [dict get $plan straps] 1] + [lindex [dict get $plan straps] 2]) / 2.0}]
+    set words {}
+    foreach cut $cuts shield [dict get $plan shields] {
+        lassign $shield x0 y0 x1 y1
+        if {$cut ne ""} {
+            set left [expr {$middle - 0.005 * round($cut / 0.01)}]
+            lappend words erase 70/20 [format %.3f $left] $y0 [format %.3f [expr {$left + $cut}]] $y1
+        }
+    }
+    lassign [geometry::damage $folder $cell {*}$words] gds
+    set result [geometry::check $gds $geometry::full $cell]
+    expect [geometry::figure $result shield_gap_um] 49.900 "gap"
+    return [list [geometry::figure $result floating_shields] [regexp -all -inline -line {leaves \S+ um} [lindex $result 1]]]
+}
+
+case geometry/shield_piece_removed {
+    lassign [geometry::shield_cut piece_removed {48 ""}] floating bare
+    expect $floating 1 "floating shields"
+    expect $bare {{leaves 48.000 um}} "bare length"
+}
+
+case geometry/shield_cut_one_grid_step {
+    lassign [geometry::shield_cut shield_cut {0.005 ""}] floating bare
+    expect $floating 1 "floating shields"
+    expect $bare {{leaves 0.005 um}} "bare length"
+}
+
+case geometry/both_shields_cut_count_twice {
+    lassign [geometry::shield_cut both_cut {0.005 48}] floating bare
+    expect $floating 2 "floating shields"
+    expect $bare {{leaves 0.005 um} {leaves 48.000 um}} "bare lengths above and below"
+}
+
+# end_resistor 0 leaves out the far end and its WB port
+case geometry/shield_without_end_resistor {
+    lassign [geometry::built shield_m2_bare] cell folder netlist
+    set result [geometry::check $folder $netlist $cell -cases tests/cases/geometry]
+    expect [geometry::figure $result floating_shields] 0 "floating shields"
+    expect [geometry::figure $result shield_gap_um] 9.500 "gap"
+}
+
+case geometry/shield_cut_off_from_every_strap {
+    set cell shield_m3_lane
+    set plan [toroid::shield_plan [toroid::read_case tests/cases/$cell.case]]
+    lassign [lindex [dict get $plan shields] 1] x0 y0 x1 y1
+    lassign [geometry::damage cut_off $cell erase 70/20 $x0 [expr {$y0 - 0.2}] $x1 $y0] gds
+    set result [geometry::check $gds $geometry::full $cell]
+    expect [geometry::figure $result floating_shields] 1 "floating shields"
+    expect [geometry::figure $result shield_gap_um] 500.000 "gap of the floating shield"
+    expect [regexp -all -inline -line {\d+ straps to G} [lindex $result 1]] {{11 straps to G} {0 straps to G}} "straps above and below"
+}
+
+case geometry/refuses_missing_ring_and_shield_gds {
+    file mkdir [file join $geometry::work empty]
+    foreach cell {ring_tub_nvt shield_m3_lane} {
+        geometry::expect_refusal [geometry::check [file join $geometry::work empty] $geometry::full $cell] "does not exist"
+    }
+}
+
+case geometry/refuses_garbled_ring_and_shield_gds {
+    set folder [file join $geometry::work garbled_new]
+    foreach cell {ring_tub_nvt shield_m3_lane} {
+        geometry::write [file join $folder $cell.gds] "cell $cell\nnot a stream file\n"
+        geometry::expect_refusal [geometry::check $folder $geometry::full $cell] "cannot be read"
+    }
+}
+
+case geometry/refuses_missing_ring_and_shield_cases {
+    set cases [file join $geometry::work no_new_cases]
+    file mkdir $cases
+    foreach cell {ring_p_small shield_m3_lane} {
+        geometry::expect_refusal [geometry::check build/gds $geometry::full $cell -cases $cases] "cannot be read"
+    }
+}
+
+case geometry/refuses_garbled_ring_and_shield_cases {
+    set cases [file join $geometry::work garbled_new_cases]
+    foreach {cell from to message} {
+        ring_p_small "tub 0" "tub none" "tub is not 0 or 1"
+        ring_tub_nlvt "substrate 1" "substrate yes" "substrate is not 0 or 1"
+        ring_p_small "tub 0" "tub 0\nsubstrate 1" "substrate 1 without a tub"
+        ring_n_small "tub 0" "tub 1" "tub inside an n ring"
+        shield_m2_short "aggressor 0" "aggressor 0\nend_resistor none" "end_resistor is not 0 or 1"
+        ring_n_small "inner_w 8" "inner_w 8 um" "not a key and a value"
+        shield_m3_lane "length 500" "length 500um" "length is not a positive number"
+        shield_m2_short "layer met2" "layer metal2" "layer metal2 is not one of"
+    } {
+        set text [geometry::contents tests/cases/$cell.case]
+        if {[string first $from $text] < 0} {
+            error "no '$from' in $cell.case"
+        }
+        geometry::write [file join $cases $cell.case] [string map [list $from $to] $text]
+        geometry::expect_refusal [geometry::check build/gds $geometry::full $cell -cases $cases] $message
+    }
+}
+
+case geometry/refuses_ring_without_its_inner_case {
+    set cases [file join $geometry::work no_inner]
+    file mkdir $cases
+    file copy -force tests/cases/ring_tub_nvt.case $cases
+    geometry::expect_refusal [geometry::check build/gds $geometry::full ring_tub_nvt -cases $cases] "ccpair_nvt_quad.case cannot be read"
+}
+
+case geometry/refuses_unknown_generator {
+    set cases [file join $geometry::work spiral]
+    set text [string map {"generator ring" "generator spiral"} [geometry::contents tests/cases/ring_p_small.case]]
+    geometry::write [file join $cases ring_p_small.case] $text
+    geometry::expect_refusal [geometry::check build/gds $geometry::full ring_p_small -cases $cases] "generator spiral has no geometry check"
+}
+
+case geometry/refuses_unshielded_wire {
+    geometry::expect_refusal [geometry::check build/gds $geometry::full shield_m3_open] "shields 0"
+}
+
+case geometry/refuses_shield_without_ground_label {
+    set gds [lindex [geometry::damage shield_unlabelled shield_m3_lane unlabel] 0]
+    geometry::expect_refusal [geometry::check $gds $geometry::full shield_m3_lane] "labelled"
 }

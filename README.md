@@ -2,7 +2,7 @@
 
 toroid-bus is a library of matched layout primitives for SKY130, written in Magic Tcl, and the first block built from it: a quaternary current-mode lane that sends two bits per symbol over one 500 um wire at 1.2 V. The lane follows *A Quaternary Current Mode Bus Driver and Receiver Circuits* (chapters 3, 4 and 6).
 
-The first two primitives are the two-dimensional common-centroid pair and the binary-ratioed cascode mirror. The guard ring with its deep n-well tub, the shielded wire and the lane itself are not built yet. `signoff/pending` lists every part, bench and row still open.
+The library holds four primitives: the two-dimensional common-centroid pair, the binary-ratioed cascode mirror, the guard ring with its optional deep n-well tub, and the shielded wire. The lane itself is not built yet. `signoff/pending` lists every part, bench and row still open.
 
 ## Tools
 
@@ -80,11 +80,59 @@ With `steered 1` every unit of a branch has a second cascode to the DUMP port. T
 
 A case file also gives the bench conditions of the mirror bench: the unit current (`current`, in uA), the output range (`output_low`, `output_high`, in V, counted from `output_from`, vss or vdd) and, for a plain mirror, `cascode_shift`.
 
-The eight parameter sets of each generator in `tests/cases` are built into `build/gds` and `build/spice` by `make primitives`.
+### Guard ring
+
+`toroid::ring NAME PARAMS` draws a closed ring of taps around a region: p+ taps on the substrate, or n+ taps in an n-well annulus. The region is either a size or a pair or mirror case of the library, which is drawn inside under the name NAME_core and whose ports are labelled again in the top cell. With `tub 1` a deep n-well lies under the region and the p ring, and an n-well ring with n+ taps sits on the deep n-well's edge (1.13 um inside it, 0.5 um outside). The p ring is then the tub's ground, and the body of an NMOS case inside is the ring's net. The n-well body of a PMOS case inside joins the deep n-well, so its body is NW. With `substrate 1` an outer p+ ring around the tub ties the substrate outside it.
+
+| parameter | meaning |
+|---|---|
+| type | p or n |
+| width | width of the tap ring, in um, on the 10 nm grid |
+| contacts | rows of contacts across the ring |
+| tub | 1 for a deep n-well tub (p rings only) |
+| substrate | with a tub, 1 for an outer p+ ring on the substrate (optional, default 0) |
+| inner | a pair or mirror case in the same folder, or |
+| inner_w, inner_h | the region's size, in um, 1 um or more |
+
+| port | net |
+|---|---|
+| GR | the ring, on met1 |
+| NW | with a tub only: the n-well ring, on met1 |
+| SUB | with `substrate 1` only: the outer p+ ring, on met1 |
+| the inner case's ports | as that case names them, except an NMOS body inside a p ring, which is GR, and a PMOS body inside a tub, which is NW |
+
+The tap ring must hold its rows of contacts with 0.12 um of tap around them (0.41 um for one row). The ring keeps 0.5 um from the region (p) or 1.4 um from it to its n-well (n). An n ring cannot take a tub. A bad parameter stops the generator with an error naming it, and nothing is drawn.
+
+### Shielded wire
+
+`toroid::shield NAME PARAMS` draws a signal wire along x on one routing layer with a shield on each side. Straps on the wire's layer lead out from both shields to a ground rail on the next layer, one strap at each end of the shields and the rest spread evenly at most `strap_pitch` apart. The two rails join in a bar before the wire's start and in another beyond its far end. The straps reach ground only in metal, never through a substrate tap (design review R8). The wire's far end is a 0.5 um piece of the kit's metal resistor (sky130_fd_pr__res_generic_mN), so the two ends are separate ports. Magic's resistance extraction fails on that piece (see `signoff/pending`), so a wire drawn inside a larger cell, whose devices end it, leaves it out with `end_resistor 0`.
+
+| parameter | meaning |
+|---|---|
+| layer | met1, met2, met3 or met4; the rails are on met2 for met1, else on the layer below |
+| length, width | the wire, in um (length 10 to 2000) |
+| spacing | from the wire's edge to each shield |
+| shield_width | of each shield |
+| strap_pitch | the longest distance between strap centres, at most 50 um |
+| shields | 0 draws the wire without shields, straps or rails |
+| aggressor, aggressor_distance | 1 adds a track of the wire's width beside it, at the given edge distance, outside a shield and its straps |
+| end_resistor | 0 leaves out the end piece and WB (optional, default 1) |
+| twin | for the wire bench: the case without shields to compare with |
+
+| port | net |
+|---|---|
+| W | the wire's start |
+| WB | the wire's far end, behind the end resistor, when drawn |
+| A | the aggressor, when drawn |
+| G | the shields, straps and rails, when drawn |
+
+A strap pitch over 50 um is refused, because the specification allows at most 50 um of shield between straps. The lane's wire is the case shield_m3_lane: met3, 500 um by 1 um, shields of 1 um at 2 um, a strap every 49.9 um.
+
+The eight parameter sets of each generator in `tests/cases` are built into `build/gds` and `build/spice` by `make primitives`. The size-only ring cases hold no device, so signoff's lvs cannot judge them (see `signoff/pending`).
 
 ## Checks
 
-`checks/geometry.py` reads a built GDS and its parameter set and prints, for each cell, the distance between the gate-area centroids of A and B (of each mirror branch and the reference) and the number of dummies missing from the row ends. The pair bench (`scripts/pair_bench.tcl`) prints the mismatch of gate and drain capacitance between A and B on the extracted cell. The mirror bench (`scripts/mirror_bench.tcl`) prints each branch's current error against its ideal ratio and its output compliance. All three run as benches of `signoff/primitives.toml`. `make headroom` runs the DC headroom study of the transmitter-size mirror. `doc/checks.rst` describes each of them.
+`checks/geometry.py` reads a built GDS and its parameter set and prints, for each cell, the distance between the gate-area centroids of A and B (of each mirror branch and the reference), the number of dummies missing from the row ends, the number of tap and n-well rings that do not close around their devices (`open_rings`), and for a shielded wire the longest run of shield between ground straps (`shield_gap_um`) and the shields that have no metal path to G, reach a tap or diffusion, or leave part of the wire bare (`floating_shields`). The wire bench (`scripts/wire_bench.tcl`) prints the wire's capacitance and resistance and the charge coupled from an aggressor edge, and its ratio with and without shields. The pair bench (`scripts/pair_bench.tcl`) prints the mismatch of gate and drain capacitance between A and B on the extracted cell. The mirror bench (`scripts/mirror_bench.tcl`) prints each branch's current error against its ideal ratio and its output compliance. All four run as benches of `signoff/primitives.toml`. `make headroom` runs the DC headroom study of the transmitter-size mirror. `doc/checks.rst` describes each of them.
 
 ## Layout of the repository
 
@@ -92,7 +140,7 @@ The eight parameter sets of each generator in `tests/cases` are built into `buil
 |---|---|
 | lib/toroid | the generator package and the netlister |
 | scripts | build and bench drivers |
-| checks | the geometric check |
+| checks | the geometric check and the wire's resistance from the GDS |
 | signoff | sign-off configuration, the specification's limits and the open items |
 | tests | the test runner, own cases (tests/cases), planted faults (tests/faults) |
 | doc | design review and CI times |
