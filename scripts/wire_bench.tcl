@@ -12,22 +12,21 @@ namespace eval wire {
     variable floor 1e-18
 }
 
-# --cases DIR, --gds DIR and --log FILE, as {cases gds log}
+# --gds DIR besides the options of every bench, as {cases gds log}
 proc wire::options {argv} {
-    set cases tests/cases
-    set gds build/gds
-    set log ""
     if {[llength $argv] % 2} {
         error "options take a value each: $argv"
     }
+    set gds build/gds
+    set rest {}
     foreach {option value} $argv {
-        switch -- $option {
-            --cases { set cases $value }
-            --gds { set gds $value }
-            --log { set log $value }
-            default { error "unknown option $option (allowed: --cases DIR, --gds DIR, --log FILE)" }
+        if {$option eq "--gds"} {
+            set gds $value
+        } else {
+            lappend rest $option $value
         }
     }
+    lassign [spice::options $rest] cases log
     return [list $cases $gds $log]
 }
 

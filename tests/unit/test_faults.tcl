@@ -65,3 +65,21 @@ case faults/removed_mirror_unit_fails_the_ratio_at_tt {
     expect_near [lindex $faulty 2] 50.0 1.0 "O2 output side with the fault"
     expect_near [lindex $faulty 3] 50.0 1.0 "O2 dump side with the fault"
 }
+
+# signoff applies each planted fault to a copy of the tree as it stands
+case faults/every_patch_applies_and_says_it_is_a_test_bug {
+    set handle [open signoff/primitives.toml]
+    set patches [regexp -all -inline {patch = "([^"]+)"} [read $handle]]
+    close $handle
+    set count 0
+    foreach {line path} $patches {
+        set handle [open $path]
+        set first [gets $handle]
+        close $handle
+        expect [string match "deliberate test bug*" $first] 1 "$path first line"
+        lassign [run patch -p1 --dry-run -s -i $path] code output
+        expect $code 0 "$path applies: $output"
+        incr count
+    }
+    expect $count [llength [glob tests/faults/*.patch]] "every patch listed"
+}

@@ -14,7 +14,8 @@ foreach bad {bad_width bad_device} {
     }]
 }
 
-foreach {bad parameter} {bad_mirror_segments segments bad_mirror_cascode cascode_l} {
+foreach {bad parameter} {bad_mirror_segments segments bad_mirror_cascode cascode_l bad_ring_width width
+        bad_ring_region inner_h bad_ring_tub tub bad_ring_inner inner bad_shield_pitch strap_pitch} {
     case generator/$bad/draws_nothing [string map [list @bad@ $bad @parameter@ $parameter] {
         set folder [file join $harness::root build tests generator @bad@]
         file delete -force $folder

@@ -146,26 +146,6 @@ case ring/built_cells_have_labelled_ports {
     expect $cells 8 "ring cases"
 }
 
-set magic_command [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
-foreach {bad parameter} {bad_ring_width width bad_ring_region inner_h bad_ring_tub tub bad_ring_inner inner bad_shield_pitch strap_pitch} {
-    case generator/$bad/draws_nothing [string map [list @bad@ $bad @parameter@ $parameter] {
-        set folder [file join $harness::root build tests generator @bad@]
-        file delete -force $folder
-        file mkdir $folder
-        set gds [file join $folder @bad@.gds]
-        lassign [run {*}$magic_command scripts/build_case.tcl -- tests/cases/bad/@bad@.case $folder $gds] code output
-        expect [expr {$code != 0}] 1 "exit code"
-        expect [regexp {error: parameter @parameter@\y} $output] 1 "message names the parameter: $output"
-        expect [file exists $gds] 0 "gds written"
-        expect [glob -nocomplain -directory $folder *.mag] {} "cells saved"
-
-        set out [file join $folder @bad@.spice]
-        lassign [run tclsh scripts/netlist_case.tcl tests/cases/bad/@bad@.case $out] code output
-        expect [expr {$code != 0}] 1 "netlister exit code"
-        expect [file exists $out] 0 "netlist written"
-    }]
-}
-
 # stands in for signoff's lvs, which refuses a schematic with no device
 case ring/empty_rings_extract_to_their_ports_only {
     set cells 0
