@@ -142,7 +142,7 @@ Magic's resistance extraction (``parasitics = "rc"``) ends with signal 11 on the
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-The figures of ``shield_m3_lane`` at tt were compared with a hand calculation.
+The figures of ``shield_m3_lane`` at tt, from the ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 9c77b43, were compared with a hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The figures of ``shield_m3_lane`` at tt were compared with a hand calculation.
      - 23.5353 ohm
    * - ``wire_cap_ff``
      - 49.0 fF
-     - 50.3313 fF
+     - 50.3467 fF
 
 The hand resistance is 500 squares of wire and 0.5 of end resistor at the typical sheet resistance of met3, 0.047 ohm per square (``res_typical__cap_typical.spice``). The bench counts from label point to label point, from x = 0.25 um to the middle of the 1 um end pad at x = 501 um, which is 500.75 squares.
 
@@ -165,9 +165,9 @@ The hand capacitance uses the nominal met3 values of the extract section of ``sk
 * Side coupling to the two shields at s = 2 um: 2 times 500 um at 74.0/2.40 aF/um gives 30.83 fF.
 * Fringe to the substrate: Magic spreads the fringe of an edge over the distance d from it as (2/pi) atan(k d), where k is 0.02 per um for each aF/um2 of the layer's area capacitance (0.247 per um on met3), and a shield takes away the part beyond it. At d = 2 um, 0.293 of the fringe reaches the substrate, and 2 times 500 um at 40.99 aF/um times 0.293 gives 11.99 fF.
 
-The sum is 49.0 fF, 2.7% under the bench. The rest, 1.2 fF within the extracted W to G capacitor, is the wire's fringe onto the met2 ground rails and the ground bar, which the hand calculation leaves out.
+The sum is 49.0 fF, 2.7% under the bench. The rest, about 1.3 fF within the extracted W to G capacitor, is the wire's fringe onto the met2 ground rails and the ground bars, which the hand calculation leaves out.
 
-The settling budget of the lane allows at most 100 fF on the wire. ``shield_m3_lane`` carries 50.33 fF at every corner, about half of the budget.
+The settling budget of the lane allows at most 100 fF on the wire. ``shield_m3_lane`` carries 50.35 fF at every corner, about half of the budget, and the test ``wire/lane_wire_within_the_settling_budget`` holds it under 100 fF.
 
 The coupled charge was compared with a second calculation, the W to A capacitor of the extracted netlist times the supply. On ``shield_m3_open`` that capacitor is 6.852 fF, which is also the tech file's 74.0/5.40 aF/um over 500 um for the aggressor at 5 um, and at 1.2 V it gives 8.222 fC against 8.2222 fC printed. The test ``wire/extracted_agg_and_open_match_their_capacitors`` holds the two within 2% on the extracted ``shield_m3_agg`` and its twin, and holds ``wire_cap_ff`` within 2% of the sum of the capacitors on W and WB.
 
@@ -176,7 +176,7 @@ Magic places no capacitor between W and A when a shield lies between them, becau
 Figures
 ~~~~~~~
 
-The figures of each case were printed by ``signoff sim signoff/primitives.toml wire --corner CORNER`` on the working tree of 2026-12-23 (commit 9a7f9a8 with the shield generator and this bench uncommitted). ``wire_cap_ff`` was the same at all three corners.
+The figures of each case come from the ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 9c77b43. ``wire_cap_ff`` was the same at all three corners.
 
 .. list-table::
    :header-rows: 1
@@ -186,11 +186,11 @@ The figures of each case were printed by ``signoff sim signoff/primitives.toml w
      - ``wire_res_ohm`` at tt, ss_cold_low, ff_hot_high
      - ``coupled_fc`` at tt, ss_cold_low, ff_hot_high
    * - ``shield_m3_lane``
-     - 50.3313
+     - 50.3467
      - 23.5353, 26.6900, 20.3805
      -
    * - ``shield_m3_agg``
-     - 50.3313
+     - 50.3467
      - 23.5353, 26.6900, 20.3805
      - 0, 0, 0 (``coupling_ratio`` 0)
    * - ``shield_m3_open``
@@ -198,23 +198,23 @@ The figures of each case were printed by ``signoff sim signoff/primitives.toml w
      - 23.5353, 26.6900, 20.3805
      - 8.2222, 7.4000, 9.0444
    * - ``shield_m2_short``
-     - 3.0610
+     - 3.0683
      - 5.1875, 5.7685, 4.6065
      -
    * - ``shield_m2_agg``
-     - 17.7302
+     - 17.7375
      - 30.1875, 33.5685, 26.8065
      - 0, 0, 0
    * - ``shield_m4_long``
-     - 35.8987
+     - 35.9291
      - 9.4235, 10.6867, 8.1603
      -
    * - ``shield_m4_agg``
-     - 8.6619
+     - 8.6882
      - 2.8552, 3.2380, 2.4725
      - 0, 0, 0
    * - ``shield_m3_narrow``
-     - 16.3651
+     - 16.3674
      - 31.4508, 35.6666, 27.2351
      -
 
@@ -262,7 +262,7 @@ The margin figure was compared with the node voltages of the same run. At ss, -2
 Results
 -------
 
-Figures of ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 4da971b. The run at commit 1e9d0e7, timed in ``doc/ci_time.rst``, gave the same figures:
+Figures of ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 9c77b43, over the 32 cells of the four primitives. The mirror figures were compared with those of the runs at commits 4da971b and 1e9d0e7 on the worst figure of each corner and on ``mirror_plvt_tx`` at tt, and agree.
 
 .. list-table::
    :header-rows: 1
@@ -271,17 +271,31 @@ Figures of ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean
      - worst figure
      - limit
    * - centroid
-     - 0 um on all sixteen cells
+     - 0 um on all sixteen pairs and mirrors
      - 0.005 um
    * - dummies
-     - 0 on all sixteen cells
+     - 0 on all sixteen pairs and mirrors
+     - 0
+   * - rings
+     - 0 on all 24 cells with rings
+     - 0
+   * - shield_gap
+     - 49.9 um (``shield_m3_lane``, ``shield_m3_agg``); 9.5 um at least (``shield_m2_short``)
+     - 50 um
+   * - floating_shields
+     - 0 on all seven shielded cells
      - 0
    * - pair_cap_mismatch
-     - 0.21 % (ff_hot_high)
+     - 0.209 % (ff_hot_high)
      - 5 %
    * - mirror_ratio
      - 0.851 % at tt, 0.331 % at ss_cold_low, 7.669 % at ff_hot_high (not met)
      - 1 %
+   * - wire_coupling (stretch)
+     - 0 at every corner (``shield_m3_agg`` against ``shield_m3_open``)
+     - none
+
+The same run passed drc (the kit's KLayout deck and Magic's full rules) and pex on all 32 cells, and lvs on 28. The four rings around an empty region hold no device, which signoff's lvs refuses (``signoff/pending``). The native pair in its tub, ``ring_tub_nvt`` (``ccpair_nvt_quad``, W 25 um and L 0.8 um per device, in a deep n-well tub with a substrate ring), passed drc with no violation and lvs with 24 devices and 8 ports matched. The planted faults ``opened_ring`` and ``cut_strap`` failed spec:rings and spec:shield_gap as they must.
 
 The worst ratio error and the compliance edge of each mirror case, from the same run, were as follows. Every compliance edge lies outside the case's stated output range at every corner.
 
