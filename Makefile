@@ -2,15 +2,17 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 PYTHON ?= $(or $(PYTHON_EXE),python3)
+XSCHEM ?= xschem
 
 CASES := $(wildcard tests/cases/*.case)
 CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/toroid/*.tcl)
+SENSE := toroid_sa_latch toroid_sa_conventional
 
-.PHONY: all primitives test signoff crossings headroom clean
+.PHONY: all primitives lane test signoff crossings headroom aspect clean
 .DELETE_ON_ERROR:
 
-all: primitives
+all: primitives lane
 
 primitives: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/spice/%.spice)
 
@@ -23,13 +25,21 @@ build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
 	@mkdir -p build/spice
 	$(TCLSH) scripts/netlist_case.tcl $< $@
 
+# xschem reads only cells/xschemrc, never an rc file under HOME
+$(SENSE:%=build/spice/%.spice): build/spice/%.spice: cells/%.sch cells/%.sym cells/xschemrc
+	@mkdir -p build/spice
+	$(XSCHEM) -q -x -n -s --rcfile cells/xschemrc -o build/spice -N $*.spice $< < /dev/null
+	@test -s $@
+
+lane: $(SENSE:%=build/spice/%.spice) build/extracted/shield_m3_lane.spice
+
 # the tests read signoff's own extraction of one cell
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract signoff/primitives.toml $*
 
 EMPTY_RINGS := ring_p_small ring_p_wide ring_n_small ring_n_wide
 
-test: primitives build/extracted/ccpair_nlvt_small.spice build/extracted/mirror_plvt_tx.spice build/extracted/mirror_nlvt_plain3.spice $(EMPTY_RINGS:%=build/extracted/%.spice) build/extracted/shield_m3_agg.spice build/extracted/shield_m3_open.spice build/extracted/shield_m3_lane.spice
+test: primitives lane build/extracted/ccpair_nlvt_small.spice build/extracted/mirror_plvt_tx.spice build/extracted/mirror_nlvt_plain3.spice $(EMPTY_RINGS:%=build/extracted/%.spice) build/extracted/shield_m3_agg.spice build/extracted/shield_m3_open.spice build/extracted/shield_m3_lane.spice
 	$(TCLSH) tests/run.tcl
 
 signoff: primitives
@@ -45,6 +55,10 @@ crossings: primitives
 # saturation margins and output currents of the extracted tx mirror at two corners, outside signoff
 headroom: build/extracted/mirror_plvt_tx.spice
 	$(TCLSH) scripts/headroom.tcl
+
+# kickback of both sense amplifiers at three widths of the input pair, tt only, outside signoff
+aspect: lane
+	$(TCLSH) scripts/aspect_study.tcl
 
 clean:
 	rm -rf build

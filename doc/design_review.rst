@@ -19,7 +19,7 @@ First review
      - With no tail device the pair drains sit at ground in reset while the latch NMOS sources float near VDD less a threshold. At the clock edge this charge reaches the received node through the native gates, 13 to 42 mV with three amplifiers. No isolation width alone met both 10 mV and 1.5 ns.
      - high
      - A cancelling measure (drain precharge, inverted-clock dummies or neutralising capacitors) is chosen on the cell bench. The kickback bench also prints received minus reference at the decision instant.
-     - Not built. Kickback and decision benches with three amplifiers on the real load, five corners and four levels (``lane:spec:kickback*``, ``lane:spec:decision_delay*``, ``toroid:bench:kickback``, ``toroid:bench:decision``).
+     - The kickback and decision benches (``benches/kickback.tcl``, ``benches/decision.tcl``) run in ``signoff run signoff/lane.toml`` at five corners, three amplifiers on the stand-in receiver at four levels. On the thesis latch they gave 27.2 to 45.9 mV of kickback and at most 1.032 ns of decision (``doc/sense_amplifier.rst``), so R1 still holds for the bare latch. The measure is the lane's preamplifier (``toroid:cell:sa``, ``lane:spec:kickback*``).
    * - R2
      - Gating the mirror gates pumps about 30 fC per edge into a bias line shared with the replicas, so levels and references move with the data pattern.
      - high
@@ -34,7 +34,7 @@ First review
      - The pair runs near triode while deciding, so the latch devices set most of the input offset (13 to 53 mV for a 10 mV latch shift).
      - high
      - The pair is kept in saturation by series segments at the same area, and the latch share is budgeted at 3.5 mV or less at each common mode.
-     - Not built. Offset bench, 30 samples, at each threshold's common mode (``lane:spec:offset_sa1*`` to ``offset_band_sa3*``, ``toroid:bench:offset``).
+     - The offset bench (``benches/offset.tcl``) runs in ``signoff run signoff/lane.toml`` with 30 samples at tt at each threshold's common mode. The thesis latch gave 10.75, 12.75 and 23.39 mV of sigma, so the latch share is as R4 warned (``lane:spec:offset_sa1*`` to ``offset_band_sa3*``). The run at ss_cold_low is not made, because the thesis latch does not regenerate within 4 ns near its trip point there (B2 below).
    * - R5
      - About 175 fF on the received node takes 5.3 to 6.8 ns to settle at ss, 85 C, which a falling-edge launch cannot give, and a rising-edge launch races the decision.
      - medium
@@ -69,7 +69,7 @@ First review
      - Trapezoidal integration gave kickback 2 to 4 times off in either direction.
      - medium
      - Every sense-amplifier and lane bench sets ``.option method=gear`` and an explicit maximum step.
-     - The pair bench uses gear. Kickback at tt with the step halved is not built (``toroid:bench:kickback``).
+     - Every sense-amplifier bench uses gear and an explicit maximum step. Halving the kickback bench's step from 5 to 2.5 ps moved the thesis latch's figure at tt from 36.8349 to 36.8346 mV (test ``kickback/halved_step_moves_peak_under_1mv``).
 
 Second review
 -------------
@@ -99,7 +99,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - With no tail both outputs discharge together, so the first output at half supply can come before the latch has regenerated, or be the wrong one. The delay figure and the launch delay set from it would then be too short.
      - medium
      - The decision time is taken when the outputs differ by half the supply with the correct sign, and the bench fails if that never happens. The launch delay is set from that figure.
-     - Not built (``toroid:bench:decision``).
+     - The decision bench stops its timer when OUTP - OUTN reaches half the supply with the right sign and fails with no figure when that never happens or the wrong sign comes first (tests ``decision/wrong_sign_first_fails`` and ``decision/half_supply_just_past_the_limit``).
    * - S4
      - The met3 wire has side shields only. A router may run logic on met2 or met4 over it, and 8 fF of overlap with a 1.2 V edge moves the received node by about 50 mV.
      - medium
@@ -297,3 +297,33 @@ The two generators and their sixteen cases were reviewed by a reviewer who saw o
      - test ``shield/rails_join_at_both_ends``; ``toroid:view:lef``
 
 The reviewer also checked and found no fault in the wire's capacitance (50.3 fF against the 100 fF budget), its resistance (500.75 squares, 23.5 ohm at tt and 19.0 to 28.0 ohm over the resistance corners), the strap spacing (11 per shield, 49.9 um apart), the netlist of the native pair in its tub against its extraction, and the n-well ring's overlap of the deep n-well (1.13 um inside, 0.5 um outside).
+
+Sense amplifier benches
+-----------------------
+
+Building the offset, decision and kickback benches on the thesis latch and its conventional baseline gave three more cases. They come from this project's own benches on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The stand-in receiver's references are bare replica diodes. Three amplifiers clocking on them move each reference by about 73 mV with the thesis latch and 230 mV with the conventional cell at tt, far beyond the 2.5 mV that R1 assumed, so received minus reference at the decision instant is set by the references as much as by the received node. The conventional cell also decides wrongly 4 times in two cycles at every corner, and still did with 10 pF on each reference in a trial run, because its own kick moves the received node by about 100 mV.
+     - high
+     - Not fixed here. The references get a low impedance at the symbol rate, by drawn MOS decoupling or a buffer, with the lane's amplifier (K10, K11).
+     - ``toroid:cell:sa``, ``toroid:cell:rx``; the kickback bench prints the reference excursion at each level
+   * - B2
+     - At ss, -20 C, 1.08 V the thesis latch regenerates slowly near its trip point (a time constant of about 0.6 ns), so offset trials there do not split the outputs by half the supply within 4 ns and the search fails.
+     - medium
+     - Not fixed. The offset rows hold at tt only, and R4's run at ss_cold_low waits for the lane's amplifier, whose preamplifier gain shortens the regeneration.
+     - ``toroid:cell:sa``
+   * - B3
+     - The trip point depends on the clock edge. On one sample of the thesis latch at tt, sa3 tripped at 13.2 mV with a 20 ps edge, 16.1 mV with 50 ps and 23.5 mV with 100 ps. The benches use an ideal 50 ps edge.
+     - medium
+     - Not fixed. The edge is checked against the lane's drawn clock driver once it exists.
+     - ``toroid:cell:lane``

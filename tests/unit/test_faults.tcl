@@ -66,20 +66,35 @@ case faults/removed_mirror_unit_fails_the_ratio_at_tt {
     expect_near [lindex $faulty 3] 50.0 1.0 "O2 dump side with the fault"
 }
 
-# signoff applies each planted fault to a copy of the tree as it stands
+# signoff applies each planted fault to a copy of the tree as it stands; a
+# patch that no configuration lists yet must be named in signoff/pending
 case faults/every_patch_applies_and_says_it_is_a_test_bug {
-    set handle [open signoff/primitives.toml]
-    set patches [regexp -all -inline {patch = "([^"]+)"} [read $handle]]
+    set listed {}
+    foreach config [glob signoff/*.toml] {
+        set handle [open $config]
+        foreach {line path} [regexp -all -inline {patch = "([^"]+)"} [read $handle]] {
+            lappend listed $path
+        }
+        close $handle
+    }
+    set handle [open signoff/pending]
+    set pending [read $handle]
     close $handle
     set count 0
-    foreach {line path} $patches {
+    foreach path [lsort [glob tests/faults/*.patch]] {
         set handle [open $path]
         set first [gets $handle]
         close $handle
         expect [string match "deliberate test bug*" $first] 1 "$path first line"
         lassign [run patch -p1 --dry-run -s -i $path] code output
         expect $code 0 "$path applies: $output"
+        if {$path ni $listed && [string first $path $pending] < 0} {
+            error "$path is neither a \[\[fault\]\] entry nor named in signoff/pending"
+        }
         incr count
     }
-    expect $count [llength [glob tests/faults/*.patch]] "every patch listed"
+    expect [expr {$count >= [llength $listed]}] 1 "every listed patch exists"
+    foreach path $listed {
+        expect [file exists $path] 1 "$path exists"
+    }
 }

@@ -1,0 +1,112 @@
+import os
+import sys
+
+FORMAT = ('format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf '
+          'ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"')
+SYMBOL = {'nvt': ('sky130_fd_pr/nfet_03v3_nvt.sym', 'nfet_03v3_nvt'),
+          'nlvt': ('sky130_fd_pr/nfet_01v8_lvt.sym', 'nfet_01v8_lvt'),
+          'plvt': ('sky130_fd_pr/pfet_01v8_lvt.sym', 'pfet_01v8_lvt')}
+
+class Sheet:
+    def __init__(self):
+        self.items = []
+    def device(self, kind, name, x, y, flip, w, l, body):
+        sym, model = SYMBOL[kind]
+        self.items.append(f'C {{{sym}}} {x} {y} 0 {flip} {{name={name}\nW={w}\nL={l}\nnf=1\nmodel={model}\nspiceprefix=X\n{FORMAT}}}')
+        bx = x - 20 if flip else x + 20
+        self.label(bx, y, body, 0 if flip else 1)
+        d = -20 if flip else 20
+        g = 20 if flip else -20
+        return {'G': (x + g, y), 'top': (x + d, y - 30), 'bottom': (x + d, y + 30)}
+    def label(self, x, y, net, flip):
+        self.items.append(f'C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{len(self.items)} lab={net}}}')
+    def pin(self, kind, x, y, net, flip):
+        self.items.append(f'C {{{kind}.sym}} {x} {y} 0 {flip} {{name=p{len(self.items)} lab={net}}}')
+    def wire(self, points, net):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.items.append(f'N {x1} {y1} {x2} {y2} {{lab={net}}}')
+    def text(self, x, y, body):
+        self.items.append(f'T {{{body}}} {x} {y} 0 0 0.3 0.3 {{}}')
+    def write(self, path):
+        with open(path, 'w') as handle:
+            handle.write('v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n')
+            handle.write('\n'.join(self.items) + '\n')
+
+def draw(cell):
+    sheet = Sheet()
+    isolated = cell == 'toroid_sa_latch'
+    for side in ('P', 'N'):
+        s = -1 if side == 'P' else 1
+        other = 'N' if side == 'P' else 'P'
+        f = 0 if side == 'P' else 1
+        node, source = 'L' + side, 'S' + side
+        def X(x): return s * x
+        pl = sheet.device('plvt', 'MPL' + side, X(220), -320, f, 1, 0.35, 'VDD')
+        nl = sheet.device('nlvt', 'MNL' + side, X(220), -200, f, 1, 0.35, 'VSSA')
+        rst = sheet.device('plvt', 'MRST' + side, X(380), -320, 1 - f, 1, 0.35, 'VDD')
+        po = sheet.device('plvt', 'MPO' + side, X(560), -320, 1 - f, 1, 0.35, 'VDD')
+        no = sheet.device('nlvt', 'MNO' + side, X(560), -200, 1 - f, 0.5, 0.35, 'VSSA')
+        sheet.label(*pl['G'], 'L' + other, f)
+        sheet.label(*nl['G'], 'L' + other, f)
+        sheet.label(*rst['G'], 'CLK', 1 - f)
+
+        # latch node, reset drain and output inverter gates
+        sheet.wire([pl['bottom'], (X(200), -260), nl['top']], node)
+        sheet.wire([rst['bottom'], (X(400), -260)], node)
+        sheet.wire([(X(200), -260), (X(400), -260), (X(540), -260)], node)
+        sheet.label(X(200), -260, node, 1 - f)
+        sheet.wire([po['G'], (X(540), -260), no['G']], node)
+        sheet.wire([po['bottom'], (X(580), -260), no['top']], 'OUT' + side)
+        sheet.wire([(X(580), -260), (X(640), -260)], 'OUT' + side)
+        sheet.pin('opin', X(640), -260, 'OUT' + side, 1 - f)
+
+        for device in (pl, rst, po):
+            sheet.wire([device['top'], (device['top'][0], -380)], 'VDD')
+        sheet.wire([no['bottom'], (X(580), 60)], 'VSSA')
+
+        if isolated:
+            iso = sheet.device('nlvt', 'MISO' + side, X(220), -100, f, 1.5, 0.35, 'VSSA')
+            pair = sheet.device('nvt', 'MIN' + side, X(220), 0, f, 5, 0.8, 'VSSA')
+            sheet.wire([nl['bottom'], (X(200), -150), iso['top']], source)
+            sheet.label(X(200), -150, source, 1 - f)
+            sheet.wire([iso['bottom'], (X(200), -50), pair['top']], 'D' + side)
+            sheet.label(X(200), -50, 'D' + side, 1 - f)
+            sheet.wire([pair['bottom'], (X(200), 60)], 'VSSA')
+            if side == 'P':
+                sheet.pin('ipin', *iso['G'], 'CLK', 0)
+            else:
+                sheet.label(*iso['G'], 'CLK', 1)
+        else:
+            pair = sheet.device('nvt', 'MIN' + side, X(220), -80, f, 5, 0.8, 'VSSA')
+            sheet.wire([nl['bottom'], (X(200), -140), pair['top']], source)
+            sheet.label(X(200), -140, source, 1 - f)
+            sheet.wire([pair['bottom'], (X(200), -20), (0, -20)], 'TAIL')
+        sheet.pin('ipin', *pair['G'], 'IN' + side, f)
+
+    # rails
+    rail_vdd = [-640, -580, -400, -200, 200, 400, 580]
+    sheet.wire([(x, -380) for x in rail_vdd], 'VDD')
+    sheet.pin('iopin', -640, -380, 'VDD', 1)
+    if isolated:
+        rail_vssa = [-640, -580, -200, 200, 580]
+    else:
+        tail = sheet.device('nlvt', 'MTAIL', -20, 10, 0, 3, 0.35, 'VSSA')
+        sheet.label(0, -20, 'TAIL', 1)
+        sheet.pin('ipin', *tail['G'], 'CLK', 0)
+        sheet.wire([tail['top'], (0, -20)], 'TAIL')
+        sheet.wire([tail['bottom'], (0, 60)], 'VSSA')
+        rail_vssa = [-640, -580, 0, 580]
+    sheet.wire([(x, 60) for x in rail_vssa], 'VSSA')
+    sheet.pin('iopin', -640, 60, 'VSSA', 1)
+
+    sheet.pin('ipin', -640, 160, 'NB', 0)
+    sheet.text(-620, 145, 'NB is the preamplifier tail bias of the lane amplifier and is left open here')
+    sheet.text(-620, 185, 'every device has its own format attribute to keep m= off its netlist line')
+    sheet.text(-620, 225, 'generated by cells/sheets.py: edit that script and run it again, not this sheet')
+    sheet.write(os.path.join(folder, f'{cell}.sch'))
+
+
+# python3 cells/sheets.py FOLDER CELL ...
+folder = sys.argv[1]
+for cell in sys.argv[2:]:
+    draw(cell)

@@ -1,0 +1,5 @@
+* two subcircuits with the amplifier's ports
+.subckt sense_one INP INN CLK OUTP OUTN NB VDD VSSA
+.ends sense_one
+.subckt sense_two VDD VSSA INP INN CLK OUTP OUTN NB
+.ends sense_two

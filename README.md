@@ -9,6 +9,7 @@ The library holds four primitives: the two-dimensional common-centroid pair, the
 | tool | used for |
 |---|---|
 | Magic 8.3 with the sky130A tech files | layout generators, DRC, extraction |
+| xschem 3.4 | the lane's cell schematics, netlisted in batch with `cells/xschemrc` |
 | ngspice 45 | benches, on the kit's combined models |
 | KLayout Python module (`klayout.db`) | the geometric check |
 | tclsh 8.6 | netlister, bench drivers, test runner |
@@ -23,7 +24,7 @@ The library holds four primitives: the two-dimensional common-centroid pair, the
     make signoff      # build every layout and netlist from source, then run the sign-off
     make test         # build, then run the project's own tests
 
-CI runs `.ci/run`, which installs what is missing, builds from a clean tree, runs `make test` and `signoff run signoff/primitives.toml`, and prints the open items. The test runner ends with a line of the form `N passed, N failed`. Cases that fail and are kept are listed in `tests/misses`.
+CI runs `.ci/run`, which installs what is missing, builds from a clean tree, runs `make test`, `signoff run signoff/primitives.toml` and `signoff run signoff/lane.toml`, and prints the open items. The test runner ends with a line of the form `N passed, N failed`. Cases that fail and are kept are listed in `tests/misses`.
 
 ## Generators
 
