@@ -1,7 +1,7 @@
 CI time
 =======
 
-Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine, every one with its processes pinned to two CPUs (``taskset -c 0,1``). The whole run and ``signoff run`` were timed on a fresh clone of commit 9c77b43 with an empty HOME (``.ci/run``), and ``make -j2 all`` and ``make test`` one after the other on another fresh clone of that commit. The other steps were timed one by one on a clone of commit 3e0f2c2, whose transmitter case had two segments per unit, and ``make headroom`` on commit 4da971b.
+Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine, every one but the sense-amplifier benches with its processes pinned to two CPUs (``taskset -c 0,1``). The whole run and both ``signoff run`` were timed on a fresh clone of commit 273a6ff with an empty HOME (``.ci/run``), ``make -j2 all`` on a fresh clone of commit 9c77b43, and ``make test`` again on the clone of commit 273a6ff after its CI run, with everything built. The sense-amplifier benches were timed with ``signoff sim`` at one thread, not pinned, while other jobs shared the machine. The other steps were timed one by one on a clone of commit 3e0f2c2, whose transmitter case had two segments per unit, and ``make headroom`` on commit 4da971b.
 
 .. list-table::
    :header-rows: 1
@@ -12,9 +12,9 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
    * - ``make -j2 all`` (32 cells of the four primitives, GDS and schematic)
      - once
      - 10.8 s
-   * - ``make test`` (165 cases, with short ngspice runs, ten extractions, the geometry fixtures and the headroom study)
+   * - ``make test`` (204 cases, with short ngspice runs, the geometry fixtures, the sense-amplifier benches' own tests and the headroom study)
      - once
-     - 87.8 s
+     - 189.5 s
    * - ``make headroom`` (six corners, 41 points each)
      - once, inside ``make test``
      - 2.7 s
@@ -33,10 +33,22 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
    * - ``signoff run signoff/primitives.toml``, 32 cells, with the wire bench and five planted faults
      - once
      - 173 s, of which the faults took 132 s
+   * - offset bench (``benches/offset.tcl``, three amplifiers, 32 trials each)
+     - 30 samples at tt
+     - about 11 s a sample on one core
+   * - kickback bench (``benches/kickback.tcl``, twelve amplifiers on four stand-in receivers)
+     - five corners
+     - 4.9 to 9.6 s each
+   * - decision bench (``benches/decision.tcl``, six amplifiers)
+     - five corners
+     - 1.3 to 2.4 s each
+   * - ``signoff run signoff/lane.toml``, two schematics
+     - once
+     - 301 s
    * - ``.ci/run`` on a fresh clone
      - once
-     - 259 s, of which ``signoff run`` took 173 s
+     - 696 s, of which the two ``signoff run`` took 180 s (primitives) and 301 s (lane)
 
 The mirror cells were first extracted with wiring resistance (``parasitics = "rc"``, about 44,000 resistors for the eight cells), and one corner of the mirror bench then took 6.5 minutes. The resistance moved no ratio figure by more than 0.025 percentage points against the schematic, so the mirrors are extracted with capacitance only.
 
-The lane benches are not built, so the estimate of the review (prbs and ripple at five corners, about 150 CPU minutes) is still to be checked against this table.
+The prbs and ripple benches are not built, so the estimate of the review (prbs and ripple at five corners, about 150 CPU minutes) is still to be checked against this table.

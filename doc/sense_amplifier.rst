@@ -264,6 +264,93 @@ The kickback figure is checked against the charge that reaches RX. At tt the iso
 
 The delay figure is checked by a second simulation. The slowest case of the isolated cell at tt (``delay_sa3_above_ns``, 0.4231 ns) was run again in a separate deck with a maximum step of 2 ps and timed by ngspice's own ``meas`` between the two crossings, which gave 0.4236 ns. The test allows 2% or 10 ps, whichever is larger. A behavioural amplifier whose outputs follow the clock through one pole of 0.5 ns gives 0.3468 ns both in the bench and by hand, where a 50 ps ramp into that pole reaches half its step 0.3468 ns after the ramp's middle.
 
+Results
+-------
+
+The figures of ``toroid_sa_latch`` come from ``signoff run signoff/lane.toml`` inside ``.ci/run`` on a clean clone of commit 273a6ff. Those of ``toroid_sa_conventional`` come from ``signoff sim signoff/lane.toml kickback decision --corner CORNER -D sa=toroid_sa_conventional`` at each corner and ``signoff sim signoff/lane.toml offset --samples 30 -D sa=toroid_sa_conventional``, on another clean clone of the same commit. Both are schematics, and the offset rows hold at tt only, with 30 mismatch samples.
+
+.. list-table:: Offset at tt, 30 samples (mV)
+   :header-rows: 1
+
+   * - cell
+     - amplifier
+     - mean
+     - sigma
+     - mean less and plus three sigma
+   * - ``toroid_sa_latch``
+     - sa1
+     - 0.38
+     - 10.75
+     - -31.86 to 32.62
+   * -
+     - sa2
+     - -5.95
+     - 12.75
+     - -44.18 to 32.29
+   * -
+     - sa3
+     - -5.55
+     - 23.39
+     - -75.72 to 64.63
+   * - ``toroid_sa_conventional``
+     - sa1
+     - -0.93
+     - 6.62
+     - -20.79 to 18.92
+   * -
+     - sa2
+     - 0.34
+     - 6.63
+     - -19.56 to 20.23
+   * -
+     - sa3
+     - -1.16
+     - 7.70
+     - -24.27 to 21.95
+
+Every offset row is missed by both cells (limits 5 mV of sigma and a band within 15 mV). In every sample the searches from above and from below agreed within 0.025 mV. The isolated latch has the larger offset, because its pair has no tail and sits near triode while deciding, so the latch devices above it set the trip point (design review R4 and K6).
+
+.. list-table:: Kickback and decision at each corner
+   :header-rows: 1
+
+   * - corner
+     - ``toroid_sa_latch`` peak_mv
+     - ``toroid_sa_latch`` delay_ns
+     - ``toroid_sa_conventional`` peak_mv
+     - ``toroid_sa_conventional`` delay_ns
+   * - tt
+     - 36.83
+     - 0.423
+     - 121.64
+     - 0.460
+   * - ss_cold_low
+     - 27.23
+     - 1.032
+     - 114.08
+     - 0.616
+   * - ss_hot_low
+     - 30.90
+     - 0.731
+     - 135.16
+     - 0.613
+   * - ff_cold_high
+     - 41.68
+     - 0.326
+     - 107.91
+     - 0.396
+   * - ff_hot_high
+     - 45.90
+     - 0.364
+     - 127.37
+     - 0.435
+
+Both cells miss the kickback row (10 mV) at every corner and meet the decision row (1.5 ns). The isolated latch made no wrong decision on the stand-in receiver. The conventional cell made 4 in its two cycles at every corner, at L2 and L3, because its kick of about 100 mV on the received node exceeds the half step. The isolated latch is slowest at ss_cold_low, where its pair has the least overdrive. The conventional cell is faster there, because its pair drains are precharged with the latch.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/narrow_input_pair.patch`` draws the INP half of the thesis latch's pair 20% narrower (W 4 um against 5 um). On a clean clone of commit 273a6ff with the patch applied, ``signoff sim signoff/lane.toml offset --samples 30`` moved the mean offset from 0.38 to 42.89 mV (sa1), from -5.95 to 56.18 mV (sa2) and from -5.55 to 73.26 mV (sa3), with sigmas of 11.02, 10.73 and 21.91 mV, so the band rows would catch it by far. A square-law estimate for a pair in saturation at equal currents, Vov (1/sqrt(0.8) - 1), gives 28 to 45 mV at the three common modes (an overdrive of about 0.24 to 0.38 V, the native threshold being near 0 V). The simulated shifts are 1.5 to 1.8 times that. The estimate assumes saturation at equal currents, which the tailless pair does not have while it decides (design review R4). The thesis latch misses the offset rows without the fault, so signoff could not judge the fault there, and its entry waits for an amplifier that passes them (``signoff/pending``).
+
 Aspect ratio of the input pair
 ------------------------------
 
@@ -273,7 +360,7 @@ The kickback bench was run on both cells with the input pair (MINP, MINN) at thr
 
    make aspect
 
-The figures below come from that command on the working tree of commit e6fb156, in which the benches, the two cells and the ``lane`` target were not yet committed. The six runs took 40 s in all, one after the other on one ngspice thread each.
+The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, pinned to two CPUs. The six runs took 53 s in all, one after the other on one ngspice thread each.
 
 .. list-table::
    :header-rows: 1
