@@ -79,3 +79,55 @@ proc tt_header {path} {
     lappend lines ".option seed=1" ".temp 27" ".param vdd=1.2" ""
     return [write_text $path [join $lines \n]]
 }
+
+# the typical header with the kit's resistor models, which the extracted
+# wire's end piece and the stand-in receiver need
+proc tt_header_with_resistors {path} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set handle [open [tt_header $path]]
+    set text [read $handle]
+    close $handle
+    set corner ".include [file join $kit corners tt.spice]"
+    set resistors ".include [file join $kit continuous models_resistors.spice]"
+    return [write_text $path [string map [list $corner "$resistors\n$corner"] $text]]
+}
+
+# run a bench script with environment settings {NAME value ...}
+proc run_bench {script settings args} {
+    set names {}
+    foreach {name value} $settings {
+        lappend names $name=$value
+    }
+    return [run env {*}$names tclsh $script {*}$args]
+}
+
+# value at a time of a piecewise-linear waveform {t v t v ...}
+proc pwl_value {points time} {
+    set t0 [lindex $points 0]
+    set v0 [lindex $points 1]
+    foreach {t1 v1} [lrange $points 2 end] {
+        if {$time <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+# an ngspice print table of piecewise-linear columns {name points ...} at a
+# fixed step
+proc print_table {name columns stop step} {
+    set text "table $name\n\n                 bench\n                 Transient Analysis\n[string repeat - 60]\n"
+    append text "Index   time            [join [dict keys $columns] {    }]\n[string repeat - 60]\n"
+    set count [expr {round($stop / $step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set row [list $index [format %.8e $time]]
+        foreach points [dict values $columns] {
+            lappend row [format %.8e [pwl_value $points $time]]
+        }
+        append text "[join $row \t]\t\n"
+    }
+    return $text
+}

@@ -5,7 +5,6 @@ namespace eval decision_test {
     variable bench [file join $harness::root benches decision.tcl]
     variable cases [file join $harness::root tests cases sense]
     variable latch [file join $harness::root build spice toroid_sa_latch.spice]
-    variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     variable vdd 1.2
     variable step 5e-12
     variable start 1.025e-9
@@ -17,56 +16,19 @@ proc decision_test::write {name text} {
     return [write_text [file join $folder $name] $text]
 }
 
-# the harness's typical header with the kit's resistor models, which the
-# stand-in receiver's extracted wire needs
 proc decision_test::header {} {
     variable folder
-    variable kit
-    set path [tt_header [file join $folder tt.spice]]
-    set text [spice::read_text $path header]
-    set corner ".include [file join $kit corners tt.spice]"
-    set resistors ".include [file join $kit continuous models_resistors.spice]"
-    return [decision_test::write tt.spice [string map [list $corner "$resistors\n$corner"] $text]]
+    return [tt_header_with_resistors [file join $folder tt.spice]]
 }
 
 proc decision_test::bench {settings args} {
     variable bench
-    set names {}
-    foreach {name value} $settings {
-        lappend names $name=$value
-    }
-    return [run env {*}$names tclsh $bench {*}$args]
+    return [run_bench $bench $settings {*}$args]
 }
 
-# value at a time of a piecewise-linear waveform {t v t v ...}
-proc decision_test::pwl {points time} {
-    set t0 [lindex $points 0]
-    set v0 [lindex $points 1]
-    foreach {t1 v1} [lrange $points 2 end] {
-        if {$time <= $t1} {
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $v0
-}
-
-# an ngspice print table of piecewise-linear columns {name points ...}
 proc decision_test::table {name columns stop} {
     variable step
-    set text "table $name\n\n                 bench\n                 Transient Analysis\n[string repeat - 60]\n"
-    append text "Index   time            [join [dict keys $columns] {    }]\n[string repeat - 60]\n"
-    set count [expr {round($stop / $step)}]
-    for {set index 0} {$index <= $count} {incr index} {
-        set time [expr {$index * $step}]
-        set row [list $index [format %.8e $time]]
-        foreach points [dict values $columns] {
-            lappend row [format %.8e [decision_test::pwl $points $time]]
-        }
-        append text "[join $row \t]\t\n"
-    }
-    return $text
+    return [print_table $name $columns $stop $step]
 }
 
 # a decision log: every case's OUTP - OUTN rises linearly to its sign

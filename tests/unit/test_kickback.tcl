@@ -6,7 +6,6 @@ namespace eval kickback_test {
     variable cases [file join $harness::root tests cases sense]
     variable latch [file join $harness::root build spice toroid_sa_latch.spice]
     variable wire [file join $harness::root build extracted shield_m3_lane.spice]
-    variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     variable vdd 1.2
     variable step 5e-12
     variable received {1 0.195 2 0.277 3 0.342 4 0.399}
@@ -18,56 +17,19 @@ proc kickback_test::write {name text} {
     return [write_text [file join $folder $name] $text]
 }
 
-# the harness's typical header with the kit's resistor models, which the
-# stand-in receiver's extracted wire needs
 proc kickback_test::header {} {
     variable folder
-    variable kit
-    set path [tt_header [file join $folder tt.spice]]
-    set text [spice::read_text $path header]
-    set corner ".include [file join $kit corners tt.spice]"
-    set resistors ".include [file join $kit continuous models_resistors.spice]"
-    return [kickback_test::write tt.spice [string map [list $corner "$resistors\n$corner"] $text]]
+    return [tt_header_with_resistors [file join $folder tt.spice]]
 }
 
 proc kickback_test::bench {settings args} {
     variable bench
-    set names {}
-    foreach {name value} $settings {
-        lappend names $name=$value
-    }
-    return [run env {*}$names tclsh $bench {*}$args]
+    return [run_bench $bench $settings {*}$args]
 }
 
-# value at a time of a piecewise-linear waveform {t v t v ...}
-proc kickback_test::pwl {points time} {
-    set t0 [lindex $points 0]
-    set v0 [lindex $points 1]
-    foreach {t1 v1} [lrange $points 2 end] {
-        if {$time <= $t1} {
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $v0
-}
-
-# an ngspice print table of piecewise-linear columns {name points ...}
 proc kickback_test::table {name columns stop} {
     variable step
-    set text "table $name\n\n                 bench\n                 Transient Analysis\n[string repeat - 60]\n"
-    append text "Index   time            [join [dict keys $columns] {    }]\n[string repeat - 60]\n"
-    set count [expr {round($stop / $step)}]
-    for {set index 0} {$index <= $count} {incr index} {
-        set time [expr {$index * $step}]
-        set row [list $index [format %.8e $time]]
-        foreach points [dict values $columns] {
-            lappend row [format %.8e [kickback_test::pwl $points $time]]
-        }
-        append text "[join $row \t]\t\n"
-    }
-    return $text
+    return [print_table $name $columns $stop $step]
 }
 
 # OUTP - OUTN of an amplifier that reaches its sign times VDD 0.6 ns after

@@ -5,7 +5,6 @@ namespace eval offset_test {
     variable bench [file join $harness::root benches offset.tcl]
     variable cases [file join $harness::root tests cases offset]
     variable latch [file join $harness::root build spice toroid_sa_latch.spice]
-    variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     variable vdd 1.2
     variable references {1 0.247 2 0.310 3 0.384}
 }
@@ -17,23 +16,12 @@ proc offset_test::write {name text} {
 
 proc offset_test::bench {settings args} {
     variable bench
-    set names {}
-    foreach {name value} $settings {
-        lappend names $name=$value
-    }
-    return [run env {*}$names tclsh $bench {*}$args]
+    return [run_bench $bench $settings {*}$args]
 }
 
-# the harness's typical header with the kit's resistor models, which the
-# stand-in receiver's extracted wire needs
 proc offset_test::header {} {
     variable folder
-    variable kit
-    set path [tt_header [file join $folder tt.spice]]
-    set text [spice::read_text $path header]
-    set corner ".include [file join $kit corners tt.spice]"
-    set resistors ".include [file join $kit continuous models_resistors.spice]"
-    return [offset_test::write tt.spice [string map [list $corner "$resistors\n$corner"] $text]]
+    return [tt_header_with_resistors [file join $folder tt.spice]]
 }
 
 # an empty amplifier, enough to score a saved log

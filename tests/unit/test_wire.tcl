@@ -1,10 +1,10 @@
 source [file join $harness::root scripts wire_bench.tcl]
 
 namespace eval wire_test {
+    variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     variable folder [file join $harness::root build tests wire unit]
     variable bench [file join $harness::root scripts wire_bench.tcl]
     variable extracted [file join $harness::root build extracted]
-    variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 
     # a clean log, capacitance in F and coupled charge in C
     variable clean {
@@ -23,23 +23,12 @@ proc wire_test::write {name text} {
 
 proc wire_test::bench {settings args} {
     variable bench
-    set names {}
-    foreach {name value} $settings {
-        lappend names $name=$value
-    }
-    return [run env {*}$names tclsh $bench {*}$args]
+    return [run_bench $bench $settings {*}$args]
 }
 
-# the typical header of the harness, with the kit's resistor models that the
-# extracted wire's end piece needs
 proc wire_test::header {} {
     variable folder
-    variable kit
-    set path [tt_header [file join $folder tt.spice]]
-    set text [spice::read_text $path header]
-    set resistors ".include [file join $kit continuous models_resistors.spice]"
-    set corner ".include [file join $kit corners tt.spice]"
-    return [wire_test::write tt.spice [string map [list $corner "$resistors\n$corner"] $text]]
+    return [tt_header_with_resistors [file join $folder tt.spice]]
 }
 
 proc wire_test::netlist {name cells} {
