@@ -198,7 +198,7 @@ The search runs in a loop of the control section, because a run keeps its mismat
 
 The scorer rebuilds each bracket from the decisions printed in the log rather than trusting the loop. An amplifier gets no figure, and the run fails, when one of its trials did not decide or ended before the read time, when a search does not start at its two range ends or decides the wrong way at one of them (the trip lies outside the range), when the decisions of one search or of both together are not monotonic in the input, or when a bracket is wider than 0.05 mV. A marked line that cannot be read voids the whole log. ``--log FILE`` scores a saved log again, and ``--max-step SECONDS`` runs with another step.
 
-On the first mismatch sample of ``toroid_sa_latch`` at tt, a maximum step of 1.25 ps moved the trip points by at most 0.07 mV and one of 5 ps by up to 0.31 mV. The trip point depends on the clock edge. In the same sample sa3 tripped at 13.2 mV with a 20 ps edge and at 23.5 mV with a 100 ps edge, so the edge must be revisited when the lane's clock driver is drawn. One sample takes about 11 s on one core at tt.
+The figures of this paragraph and the next come from runs of copies of the offset deck on the working tree before commit 273a6ff, with the search range then at 100 mV; ``make test`` does not repeat them. On the first mismatch sample of ``toroid_sa_latch`` at tt, a maximum step of 1.25 ps moved the trip points by at most 0.07 mV and one of 5 ps by up to 0.31 mV. The trip point depends on the clock edge. In the same sample sa3 tripped at 13.2 mV with a 20 ps edge and at 23.5 mV with a 100 ps edge, so the edge must be revisited when the lane's clock driver is drawn. One sample takes about 11 s on one core at tt.
 
 The test ``offset/known_shift_moves_the_trip`` checks the figure against a known offset. It wraps the cell with a source in series with INP, which lowers the input device's gate, and so shifts its threshold as seen from the input, by exactly the source voltage. At tt without mismatch the three trip points were 0.0000 mV with the source at 0 V and 9.9976 mV with it at 10 mV, and the test requires a move of 10 mV within 0.5 mV. Applying the whole probe to each input instead of half moved them by 4.9988 mV, and swapped inputs failed the bracket, so the test catches both.
 
@@ -232,7 +232,7 @@ The settled value of RX is taken at the last time point before CLK leaves ground
    * - ``wrong_decisions``
      - decisions of every amplifier, level and edge that reached half the supply with the wrong sign
 
-The log notes for each level the settled value, the time and sign of the excursion and how far the references move. The stand-in receiver has no decoupling on its references, which move by about 73 mV with the isolated cell and by about 230 mV with the conventional one at tt. ``rx_refK_lN_mv`` therefore differs from the settled difference by more than the excursion of RX alone.
+The log notes for each level the settled value, the time and sign of the excursion and how far the references move. The stand-in receiver has no decoupling on its references, which in the kickback logs of ``signoff sim signoff/lane.toml kickback --corner tt`` on the working tree before commit 273a6ff moved by about 73 mV with the isolated cell and by about 230 mV with the conventional one at tt. ``rx_refK_lN_mv`` therefore differs from the settled difference by more than the excursion of RX alone.
 
 Decision
 ~~~~~~~~
@@ -258,11 +258,11 @@ Checks of the figures
 
 ``tests/unit/test_kickback.tcl`` and ``tests/unit/test_decision.tcl`` score made-up logs with a case just past each limit of the scorers, the worst level and the slowest case in more than one order, and garbled, cut and missing output. They also run both benches on the behavioural amplifiers in ``tests/cases/sense`` (one that takes no input charge, one that decides the wrong way and one whose outputs stop at 0.49 VDD) and on ``toroid_sa_latch`` at tt.
 
-Halving the maximum step to 2.5 ps moved ``peak_mv`` of the isolated cell at tt from 36.8349 to 36.8346 mV, and no level by more than 0.08 mV. The test allows 1 mV (design review R11).
+In the test ``kickback/halved_step_moves_peak_under_1mv``, halving the maximum step to 2.5 ps moved ``peak_mv`` of the isolated cell at tt from 36.8349 to 36.8346 mV, and no level by more than 0.08 mV. The test allows 1 mV (design review R11).
 
-The kickback figure is checked against the charge that reaches RX. At tt the isolated cell's worst level is L1, with an excursion of +36.83 mV at 2.07 ns, 48 ps after CLK crosses half the supply. From 0.5 ns before that edge to the peak, the three input gates put 2.133 fC into RX, and the diode array carried away 0.171 fC, its small-signal conductance (122 uS) times the integrated excursion. An AC run of the receiver alone at 100 MHz gives RX 53.14 fF, of which 50.35 fF are the wire's capacitors in the extracted netlist. The charge over the capacitance is +36.93 mV, 0.3% above the bench's figure, and the test allows 10%. The same sum for the conventional cell, whose excursions of 85 to 122 mV take the diode far from its small-signal conductance, is 4 to 27% short, so that cell is not checked this way.
+The kickback figure is checked against the charge that reaches RX, in the test ``kickback/peak_matches_charge_over_capacitance``, whose run gave the figures of this paragraph. At tt the isolated cell's worst level is L1, with an excursion of +36.83 mV at 2.07 ns, 48 ps after CLK crosses half the supply. From 0.5 ns before that edge to the peak, the three input gates put 2.133 fC into RX, and the diode array carried away 0.171 fC, its small-signal conductance (122 uS) times the integrated excursion. An AC run of the receiver alone at 100 MHz gives RX 53.14 fF, of which 50.35 fF are the wire's capacitors in the extracted netlist. The charge over the capacitance is +36.93 mV, 0.3% above the bench's figure, and the test allows 10%. The same sum for the conventional cell, whose excursions of 85 to 122 mV take the diode far from its small-signal conductance, is 4 to 27% short, so that cell is not checked this way.
 
-The delay figure is checked by a second simulation. The slowest case of the isolated cell at tt (``delay_sa3_above_ns``, 0.4231 ns) was run again in a separate deck with a maximum step of 2 ps and timed by ngspice's own ``meas`` between the two crossings, which gave 0.4236 ns. The test allows 2% or 10 ps, whichever is larger. A behavioural amplifier whose outputs follow the clock through one pole of 0.5 ns gives 0.3468 ns both in the bench and by hand, where a 50 ps ramp into that pole reaches half its step 0.3468 ns after the ramp's middle.
+The delay figure is checked by a second simulation, in the test ``decision/latch_delay_matches_a_separate_meas``, whose run gave these figures. The slowest case of the isolated cell at tt (``delay_sa3_above_ns``, 0.4231 ns) was run again in a separate deck with a maximum step of 2 ps and timed by ngspice's own ``meas`` between the two crossings, which gave 0.4236 ns. The test allows 2% or 10 ps, whichever is larger. A behavioural amplifier whose outputs follow the clock through one pole of 0.5 ns gives 0.3468 ns both in the bench and by hand, where a 50 ps ramp into that pole reaches half its step 0.3468 ns after the ramp's middle.
 
 Results
 -------
@@ -358,7 +358,7 @@ The kickback bench was run on both cells with the input pair (MINP, MINN) at thr
 
 .. code-block:: sh
 
-   make aspect
+   make aspect The tests ``aspect/widths_near_a_bin_edge_are_refused`` and ``aspect/failed_run_stops_without_a_table`` hold the study's refusals.
 
 The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, pinned to two CPUs. The six runs took 53 s in all, one after the other on one ngspice thread each.
 
