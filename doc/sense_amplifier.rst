@@ -358,9 +358,9 @@ The kickback bench was run on both cells with the input pair (MINP, MINN) at thr
 
 .. code-block:: sh
 
-   make aspect The tests ``aspect/widths_near_a_bin_edge_are_refused`` and ``aspect/failed_run_stops_without_a_table`` hold the study's refusals.
+   make aspect
 
-The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, pinned to two CPUs. The six runs took 53 s in all, one after the other on one ngspice thread each.
+The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, pinned to two CPUs. The six runs took 53 s in all, one after the other on one ngspice thread each. The tests ``aspect/widths_near_a_bin_edge_are_refused`` and ``aspect/failed_run_stops_without_a_table`` hold the study's refusals.
 
 .. list-table::
    :header-rows: 1
