@@ -7,7 +7,7 @@ XSCHEM ?= xschem
 CASES := $(wildcard tests/cases/*.case)
 CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/toroid/*.tcl)
-SENSE := toroid_sa_latch toroid_sa_conventional
+SENSE := toroid_sa toroid_sa_latch toroid_sa_isolated toroid_sa_conventional
 
 .PHONY: all primitives lane test signoff crossings headroom aspect clean
 .DELETE_ON_ERROR:
@@ -31,6 +31,9 @@ $(SENSE:%=build/spice/%.spice): build/spice/%.spice: cells/%.sch cells/%.sym cel
 	$(XSCHEM) -q -x -n -s --rcfile cells/xschemrc -o build/spice -N $*.spice $< < /dev/null
 	@test -s $@
 
+# the lane amplifier's netlist holds its latch too
+build/spice/toroid_sa.spice: cells/toroid_sa_latch.sch cells/toroid_sa_latch.sym
+
 lane: $(SENSE:%=build/spice/%.spice) build/extracted/shield_m3_lane.spice
 
 # the tests read signoff's own extraction of one cell
@@ -46,10 +49,15 @@ signoff: primitives
 	signoff run signoff/primitives.toml
 
 # shortest bench at the crossings of the ranges, outside CI
-crossings: primitives
+crossings: primitives lane
 	for bench in pair mirror; do \
 	    for corner in ss_cold_low_cmin ff_hot_low_cmax; do signoff sim tests/crossings/primitives.toml $$bench --corner $$corner || exit 1; done; \
 	    signoff sim signoff/primitives.toml $$bench --corner ff_hot_high --at vdd=1.08 || exit 1; \
+	done
+	for bench in decision kickback; do \
+	    for corner in ss_cold_low_rclow ff_hot_low_rchigh; do \
+	        signoff sim tests/crossings/lane.toml $$bench --corner $$corner --out build/crossings/lane/$$bench/$$corner || exit 1; \
+	    done; \
 	done
 
 # saturation margins and output currents of the extracted tx mirror at two corners, outside signoff

@@ -5,7 +5,7 @@ namespace eval aspect {
     variable root $harness::root
     variable folder [file join $root build aspect]
     variable bench [file join $root benches kickback.tcl]
-    variable cells {toroid_sa_latch toroid_sa_conventional}
+    variable cells {toroid_sa_isolated toroid_sa_conventional}
     variable pair {XMINP XMINN}
     variable model sky130_fd_pr__nfet_03v3_nvt
     variable length 0.8

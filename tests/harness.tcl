@@ -88,7 +88,7 @@ proc tt_header_with_resistors {path} {
     set text [read $handle]
     close $handle
     set corner ".include [file join $kit corners tt.spice]"
-    set resistors ".include [file join $kit continuous models_resistors.spice]"
+    set resistors ".include [file join $kit continuous models_resistors.spice]\n.include [file join $kit continuous models_capacitors.spice]"
     return [write_text $path [string map [list $corner "$resistors\n$corner"] $text]]
 }
 

@@ -17,27 +17,63 @@ namespace eval cells_test {
         XMNOP OUTP LP VSSA VSSA nfet_01v8_lvt 0.5 0.35
         XMNON OUTN LN VSSA VSSA nfet_01v8_lvt 0.5 0.35
     }
-    variable devices [dict create toroid_sa_latch [concat $latch_devices {
+    variable thesis_pair {
         XMISOP SP CLK DP VSSA nfet_01v8_lvt 1.5 0.35
         XMISON SN CLK DN VSSA nfet_01v8_lvt 1.5 0.35
         XMINP DP INP VSSA VSSA nfet_03v3_nvt 5 0.8
         XMINN DN INN VSSA VSSA nfet_03v3_nvt 5 0.8
-    }] toroid_sa_conventional [concat $latch_devices {
+    }
+    variable lane_latch {
+        XMPLP LP LN VDD VDD pfet_01v8_lvt 6 0.35
+        XMPLN LN LP VDD VDD pfet_01v8_lvt 6 0.35
+        XMNLP LP LN SP VSSA nfet_01v8_lvt 6 0.35
+        XMNLN LN LP SN VSSA nfet_01v8_lvt 6 0.35
+        XMRSTP LP CLK VDD VDD pfet_01v8_lvt 1 0.35
+        XMRSTN LN CLK VDD VDD pfet_01v8_lvt 1 0.35
+        XMPOP OUTP LP VDD VDD pfet_01v8_lvt 1 0.35
+        XMPON OUTN LN VDD VDD pfet_01v8_lvt 1 0.35
+        XMNOP OUTP LP VSSA VSSA nfet_01v8_lvt 0.5 0.35
+        XMNON OUTN LN VSSA VSSA nfet_01v8_lvt 0.5 0.35
+        XMISOP SP CLK DP VSSA nfet_01v8_lvt 1.5 0.35
+        XMISON SN CLK DN VSSA nfet_01v8_lvt 1.5 0.35
+        XMINP DP INP VSSA VSSA nfet_01v8_lvt 2 0.5
+        XMINN DN INN VSSA VSSA nfet_01v8_lvt 2 0.5
+    }
+    variable preamp {
+        XMPAP XN INP TAIL VSSA nfet_03v3_nvt 25 0.8
+        XMPAN XP INN TAIL VSSA nfet_03v3_nvt 25 0.8
+        XMTAIL TAIL NB VSSA VSSA nfet_01v8_lvt 2.2 1
+    }
+    variable devices [dict create toroid_sa_isolated [concat $latch_devices $thesis_pair] \
+        toroid_sa_conventional [concat $latch_devices {
         XMINP SP INP TAIL VSSA nfet_03v3_nvt 5 0.8
         XMINN SN INN TAIL VSSA nfet_03v3_nvt 5 0.8
         XMTAIL TAIL CLK VSSA VSSA nfet_01v8_lvt 3 0.35
-    }]]
+    }] toroid_sa_latch $lane_latch toroid_sa $preamp]
+
+    # name, ends, body, model and L of each poly load
+    variable resistors [dict create toroid_sa {
+        XRLP XN VDD VSSA res_xhigh_po_0p69 16
+        XRLN XP VDD VSSA res_xhigh_po_0p69 16
+    }]
 }
 
 proc cells_test::netlist {cell} {
     return [file join $harness::root build spice $cell.spice]
 }
 
-# element lines of a netlist with their continuations joined
+# element lines of the cell's own subcircuit, continuations joined
 proc cells_test::elements {cell} {
     set lines {}
+    set inside 0
     foreach line [split [spice::read_text [cells_test::netlist $cell] netlist] \n] {
-        if {[string index $line 0] eq "+"} {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {!$inside} {
+            continue
+        } elseif {[string index $line 0] eq "+"} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } elseif {[string trim $line] ne "" && ![regexp {^\s*[*.]} $line]} {
             lappend lines $line
@@ -46,11 +82,38 @@ proc cells_test::elements {cell} {
     return $lines
 }
 
+# {name end end body model l} of each poly resistor
+proc cells_test::resistors {cell} {
+    set found {}
+    foreach line [cells_test::elements $cell] {
+        lassign [regexp -all -inline {\S+} $line] name first second body model
+        if {[string match sky130_fd_pr__res_* $model]} {
+            if {![regexp -nocase {\yL=(\S+)} $line -> l]} {
+                error "no L on $name"
+            }
+            regsub {^sky130_fd_pr__} $model {} model
+            lappend found [list $name $first $second $body $model [expr {double($l)}]]
+        }
+    }
+    return $found
+}
+
+# instance lines of the project's own subcircuits
+proc cells_test::instances {cell} {
+    return [lmap line [cells_test::elements $cell] {
+        if {[string match sky130_fd_pr__* [lindex $line end]] || [regexp {sky130_fd_pr__} $line]} continue
+        set line
+    }]
+}
+
 # {name drain gate source body model w l} of each device, in netlist order
 proc cells_test::devices {cell} {
     set found {}
     foreach line [cells_test::elements $cell] {
         lassign [regexp -all -inline {\S+} $line] name drain gate source body model
+        if {![string match sky130_fd_pr__?fet* $model]} {
+            continue
+        }
         if {![regexp -nocase {\yW=(\S+)} $line -> w] || ![regexp -nocase {\yL=(\S+)} $line -> l]} {
             error "no W or L on $name"
         }
@@ -61,15 +124,18 @@ proc cells_test::devices {cell} {
 }
 
 # one deck with the cell twice, INP 10 mV above INN on one and below on the other
-proc cells_test::decide {cell} {
+# the lane's latch alone sits at its preamplifier's output common mode
+proc cells_test::decide {cell common} {
     variable folder
     set run [file join $folder $cell]
     file mkdir $run
-    set lines [list "* decision of $cell at 0.3 V common mode" \
-        ".include [tt_header [file join $run tt.spice]]" ".include [cells_test::netlist $cell]" \
-        "Vdd vdd 0 1.2" "Vclk clk 0 pwl 0 0 2n 0 2.05n 1.2" "Vhigh high 0 0.305" "Vlow low 0 0.295" \
-        "Xabove high low clk outp_above outn_above 0 vdd 0 $cell" \
-        "Xbelow low high clk outp_below outn_below 0 vdd 0 $cell" \
+    set bias [expr {$cell eq "toroid_sa_latch" ? "" : "nb "}]
+    set lines [list "* decision of $cell at $common V common mode" \
+        ".include [tt_header_with_resistors [file join $run tt.spice]]" ".include [cells_test::netlist $cell]" \
+        "Vdd vdd 0 1.2" "Vclk clk 0 pwl 0 0 2n 0 2.05n 1.2" "Vhigh high 0 [expr {$common + 0.005}]" \
+        "Vlow low 0 [expr {$common - 0.005}]" "Inb vdd nb 12u" "Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1" \
+        "Xabove high low clk outp_above outn_above ${bias}vdd 0 $cell" \
+        "Xbelow low high clk outp_below outn_below ${bias}vdd 0 $cell" \
         ".option method=gear" ".control" "set num_threads=1" "tran 5p 4n 0 5p"]
     foreach side {above below} {
         foreach output {outp outn} {
@@ -81,12 +147,11 @@ proc cells_test::decide {cell} {
     return [spice::run [join $lines \n] $run decision]
 }
 
-proc cells_test::ports {cell} {
-    variable ports
+proc cells_test::ports {cell subckts ports} {
     expect [file exists [cells_test::netlist $cell]] 1 "netlist [cells_test::netlist $cell]"
-    set subckts [spice::subckts [cells_test::netlist $cell]]
-    expect [dict keys $subckts] $cell "subcircuits"
-    expect [dict get $subckts $cell] $ports "ports"
+    set found [spice::subckts [cells_test::netlist $cell]]
+    expect [dict keys $found] $subckts "subcircuits"
+    expect [dict get $found $cell] $ports "ports"
 }
 
 proc cells_test::drawn {cell} {
@@ -101,6 +166,17 @@ proc cells_test::drawn {cell} {
     foreach device $found wanted $expected {
         expect $device $wanted "device [lindex $wanted 0]"
     }
+
+    variable resistors
+    set expected {}
+    if {[dict exists $resistors $cell]} {
+        foreach {name first second body model l} [dict get $resistors $cell] {
+            lappend expected [list $name $first $second $body $model [expr {double($l)}]]
+        }
+    }
+    expect [lsort -index 0 [cells_test::resistors $cell]] [lsort -index 0 $expected] "poly resistors"
+    set latch [expr {$cell eq "toroid_sa" ? {{XLATCH XP XN CLK OUTP OUTN VDD VSSA toroid_sa_latch}} : {}}]
+    expect [cells_test::instances $cell] $latch "subcircuit instances"
 }
 
 proc cells_test::kit_only {cell} {
@@ -108,6 +184,11 @@ proc cells_test::kit_only {cell} {
         set name [lindex $line 0]
         expect [string toupper [string index $name 0]] X "element kind of $name"
         expect [regexp -nocase {(^|\s)(m|mult)\s*=} $line] 0 "m= on $name"
+    }
+    foreach resistor [cells_test::resistors $cell] {
+        if {![string match res_xhigh_po_* [lindex $resistor 4]]} {
+            error "[lindex $resistor 0]: model [lindex $resistor 4] is not used in the lane"
+        }
     }
     foreach device [cells_test::devices $cell] {
         lassign $device name - - - - model w l
@@ -132,8 +213,8 @@ proc cells_test::kit_only {cell} {
     }
 }
 
-proc cells_test::decides {cell} {
-    set log [cells_test::decide $cell]
+proc cells_test::decides {cell common} {
+    set log [cells_test::decide $cell $common]
     set values {}
     foreach name {outp_above outn_above outp_below outn_below} {
         set value [figures $log $name]
@@ -151,11 +232,17 @@ proc cells_test::decides {cell} {
     }
 }
 
-foreach cell {toroid_sa_latch toroid_sa_conventional} {
-    case cells/$cell/subckt_has_the_eight_ports_in_order [list cells_test::ports $cell]
+foreach {cell subckts common} {
+    toroid_sa {toroid_sa toroid_sa_latch} 0.3
+    toroid_sa_isolated toroid_sa_isolated 0.3
+    toroid_sa_conventional toroid_sa_conventional 0.3
+    toroid_sa_latch toroid_sa_latch 1.0
+} {
+    set ports [expr {$cell eq "toroid_sa_latch" ? {INP INN CLK OUTP OUTN VDD VSSA} : $cells_test::ports}]
+    case cells/$cell/subckt_has_its_ports_in_order [list cells_test::ports $cell $subckts $ports]
     case cells/$cell/holds_exactly_the_drawn_devices [list cells_test::drawn $cell]
     case cells/$cell/kit_devices_only_without_m [list cells_test::kit_only $cell]
-    case cells/$cell/decides_10mv_at_0v3 [list cells_test::decides $cell]
+    case cells/$cell/decides_10mv_at_${common}v [list cells_test::decides $cell $common]
 }
 
 # the sheets are generated; the committed ones must be what the script writes
@@ -164,9 +251,10 @@ case cells/sheets_match_their_generator {
     file delete -force $folder
     file mkdir $folder
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    lassign [run $python cells/sheets.py $folder toroid_sa_latch toroid_sa_conventional] code output
+    set cells {toroid_sa toroid_sa_latch toroid_sa_isolated toroid_sa_conventional}
+    lassign [run $python cells/sheets.py $folder {*}$cells] code output
     expect $code 0 "generator: $output"
-    foreach cell {toroid_sa_latch toroid_sa_conventional} {
+    foreach cell $cells {
         set handle [open [file join $folder $cell.sch]]
         set made [read $handle]
         close $handle

@@ -4,7 +4,7 @@ namespace eval decision_test {
     variable folder [file join $harness::root build tests decision unit]
     variable bench [file join $harness::root benches decision.tcl]
     variable cases [file join $harness::root tests cases sense]
-    variable latch [file join $harness::root build spice toroid_sa_latch.spice]
+    variable latch [file join $harness::root build spice toroid_sa_isolated.spice]
     variable vdd 1.2
     variable step 5e-12
     variable start 1.025e-9
@@ -59,10 +59,47 @@ proc decision_test::delays {values} {
     return $delays
 }
 
-proc decision_test::score {log} {
+# gain.spice has the nets XP and XN, so its residuals are referred through
+# the logged gain
+proc decision_test::score {log {settle ""} {netlist rc.spice}} {
     variable cases
     variable vdd
-    return [decision_test::bench [list SIGNOFF_NETLIST [file join $cases rc.spice] SIGNOFF_VDD $vdd] --log $log]
+    if {$settle eq ""} {
+        set settle [decision_test::settle_log settle.log]
+    }
+    return [decision_test::bench [list SIGNOFF_NETLIST [file join $cases $netlist] SIGNOFF_VDD $vdd] --log $log --settle-log $settle]
+}
+
+# a settling log of a cell with a preamplifier: CLK rises at 1 and 11 ns,
+# latch inputs hold values that give known residuals, every amplifier
+# decides its right way 0.2 ns after the second edge, and the references
+# hold still unless changes gives other waveforms
+proc decision_test::settle_log {file {changes {}} {lines {}}} {
+    variable vdd
+    set high $vdd
+    set columns [dict create v(clk) [list 0 0 1e-9 0 1.05e-9 $high 6e-9 $high 6.05e-9 0 11e-9 0 11.05e-9 $high 1 $high] \
+        i(vdda) {0 -2.2e-4}]
+    set latch {1 -0.2 4 0.15}
+    foreach step [decision::steps] {
+        lassign $step name tag from to
+        dict set columns v(rx_$tag) {0 0.3}
+        foreach k {1 2 3} {
+            dict set columns v(r${k}_$tag) [list 0 [expr {0.2 + 0.06 * $k}]]
+        }
+        dict set columns lat_$tag [list 0 [expr {[dict get $latch $to] + ($from > $to ? 0.01 : -0.005)}]]
+        foreach k {1 2 3} {
+            set sign [expr {$to > $k ? 1 : -1}]
+            dict set columns d_${tag}_$k [list 0 0 11.025e-9 0 11.425e-9 [expr {$sign * $high}] 1 [expr {$sign * $high}]]
+        }
+    }
+    set columns [dict merge $columns [dict create v(rx_q1) {0 0.195} v(r1_q1) {0 0.238} lat_q1 {0 -0.2} \
+        v(rx_q4) {0 0.399} v(r3_q4) {0 0.372} lat_q4 {0 0.15}]]
+    set columns [dict merge $columns $changes]
+    if {![llength $lines]} {
+        set lines {"settle_reset_current -0.00022" "settle_gain 1 5" "settle_gain 4 5"}
+    }
+    set text "Circuit: settling steps\n[join $lines \n]\n[print_table settle $columns 14e-9 20e-12]"
+    return [decision_test::write $file $text]
 }
 
 proc decision_test::no_figures {output what} {
@@ -180,7 +217,8 @@ case decision/missing_inputs_fail {
         [file join $cases ports.spice] "defines no subcircuit with the ports INP INN CLK OUTP OUTN NB VDD VSSA" \
         [file join $cases two.spice] "defines 2 amplifiers (sense_one, sense_two)*" \
     ] {
-        lassign [decision_test::bench [list SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.2] --log $log] code output
+        lassign [decision_test::bench [list SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.2] --log $log \
+            --settle-log [decision_test::settle_log settle.log]] code output
         expect [expr {$code != 0}] 1 "[file tail $netlist] exit code"
         expect [string match "*$message*" $output] 1 "[file tail $netlist] message: $output"
         decision_test::no_figures $output [file tail $netlist]
@@ -192,7 +230,7 @@ case decision/missing_inputs_fail {
         [list SIGNOFF_NETLIST $rc SIGNOFF_VDD 0] "not a supply voltage" \
         [list SIGNOFF_NETLIST $rc SIGNOFF_VDD 1.08] "CLK swings from 0.0000 to 1.2000 V, not from 0 to the 1.0800 V supply" \
     ] {
-        lassign [decision_test::bench $settings --log $log] code output
+        lassign [decision_test::bench $settings --log $log --settle-log [decision_test::settle_log settle.log]] code output
         expect [expr {$code != 0}] 1 "$message exit code"
         expect [string match "*$message*" $output] 1 "$message: $output"
         decision_test::no_figures $output $message
@@ -201,6 +239,7 @@ case decision/missing_inputs_fail {
     foreach {options message} {
         {--max-step 0} "--max-step takes a step*"
         {--log} "options take a value each*"
+        {--settle-log} "--settle-log takes a file*"
         {--step 1e-12} "unknown option --step*"
     } {
         lassign [decision_test::bench [list SIGNOFF_NETLIST $rc SIGNOFF_VDD 1.2] {*}$options] code output
@@ -280,4 +319,112 @@ case decision/latch_delay_matches_a_separate_meas {
     if {abs($check - $delay) > max(0.01, 0.02 * $check)} {
         error "bench $delay ns against meas $check ns"
     }
+}
+
+# by hand: (latch input less its settled value) / gain, toward the old
+# level; 10 mV / 5 = 2 mV and 5 mV / 5 = 1 mV
+case settle/residual_half_step_and_current_by_hand {
+    set delays [decision_test::log settle_delays.log [decision_test::delays {0.4 0.5 0.6 0.7 0.8 0.9}]]
+    lassign [decision_test::score $delays [decision_test::settle_log settle.log] gain.spice] code output
+    expect $code 0 "exit code: $output"
+    foreach lead {8p8 7p5} {
+        expect_near [figures $output settle_l4_l1_${lead}_residual_mv] 2.0 1e-3 "l4_l1_$lead residual"
+        expect_near [figures $output settle_l1_l4_${lead}_residual_mv] 1.0 1e-3 "l1_l4_$lead residual"
+        expect_near [figures $output settle_l4_l1_${lead}_half_step_mv] 43.0 1e-3 "l4_l1_$lead half step"
+        expect_near [figures $output settle_l1_l4_${lead}_half_step_mv] 27.0 1e-3 "l1_l4_$lead half step"
+        expect [figures $output settle_l4_l1_${lead}_right] 1 "l4_l1_$lead right"
+    }
+    foreach k {1 2 3} {
+        expect_near [figures $output settle_ref${k}_excursion_mv] 0.0 1e-4 "ref$k excursion"
+    }
+    expect_near [figures $output supply_reset_ua] [expr {220.0 / 6}] 1e-3 "reset current"
+    expect_near [figures $output supply_cycle_ua] [expr {220.0 / 6}] 1e-3 "cycle current"
+
+    # without a preamplifier the latch input is the amplifier input
+    lassign [decision_test::score $delays [decision_test::settle_log settle.log]] code output
+    expect $code 0 "rc exit code: $output"
+    expect_near [figures $output settle_l4_l1_8p8_residual_mv] 10.0 1e-3 "rc l4_l1_8p8 residual"
+    expect_near [figures $output settle_l1_l4_8p8_residual_mv] 5.0 1e-3 "rc l1_l4_8p8 residual"
+}
+
+# the excursion is the largest of the four steps, whichever step moves most
+case settle/largest_excursion_in_both_orders {
+    set delays [decision_test::log settle_delays.log [decision_test::delays {0.4 0.5 0.6 0.7 0.8 0.9}]]
+    foreach {file first second} {larger_first.log 0.0007 0.0003 larger_second.log 0.0003 0.0007} {
+        set changes [dict create v(r2_p1) [list 0 0.32 5e-9 0.32 6e-9 [expr {0.32 + $first}] 7e-9 0.32 1 0.32] \
+            v(r2_p3) [list 0 0.32 5e-9 0.32 6e-9 [expr {0.32 - $second}] 7e-9 0.32 1 0.32]]
+        lassign [decision_test::score $delays [decision_test::settle_log $file $changes]] code output
+        expect $code 0 "$file exit code: $output"
+        expect_near [figures $output settle_ref2_excursion_mv] 0.7 1e-4 "$file ref2 excursion"
+        expect_near [figures $output settle_ref1_excursion_mv] 0.0 1e-4 "$file ref1 excursion"
+    }
+
+    # before the step the reference may move; only the settling window counts
+    set changes [dict create v(r1_p2) {0 0.26 1e-9 0.27 2e-9 0.26 1 0.26}]
+    lassign [decision_test::score $delays [decision_test::settle_log early.log $changes]] code output
+    expect $code 0 "early exit code: $output"
+    expect_near [figures $output settle_ref1_excursion_mv] 0.0 1e-4 "early ref1 excursion"
+}
+
+case settle/wrong_decision_is_named {
+    set delays [decision_test::log settle_delays.log [decision_test::delays {0.4 0.5 0.6 0.7 0.8 0.9}]]
+    set changes [dict create d_p2_1 [list 0 0 11.025e-9 0 11.425e-9 1.2 1 1.2]]
+    lassign [decision_test::score $delays [decision_test::settle_log wrong.log $changes]] code output
+    expect $code 0 "exit code: $output"
+    expect [figures $output settle_l4_l1_7p5_right] 0 "l4_l1_7p5 right"
+    expect [figures $output settle_l4_l1_8p8_right] 1 "l4_l1_8p8 right"
+    expect [string match "*step l4_l1_7p5: amplifier 1 decided the wrong way*" $output] 1 "message: $output"
+}
+
+case settle/broken_logs_fail {
+    set delays [decision_test::log settle_delays.log [decision_test::delays {0.4 0.5 0.6 0.7 0.8 0.9}]]
+    foreach {file changes lines message} {
+        no_gain.log {} {"settle_reset_current -0.00022" "settle_gain 1 5"} "no gain at level 4"
+        low_gain.log {} {"settle_reset_current -0.00022" "settle_gain 1 5" "settle_gain 4 0.9"} "below 1"
+        no_current.log {} {"settle_gain 1 5" "settle_gain 4 5"} "no supply current in reset"
+        garbled_gain.log {} {"settle_reset_current -0.00022" "settle_gain 1 5x" "settle_gain 4 5"} "unreadable line"
+        twice.log {} {"settle_reset_current -0.00022" "settle_gain 1 5" "settle_gain 1 5" "settle_gain 4 5"} "given twice"
+        one_edge.log {v(clk) {0 0 1e-9 0 1.05e-9 1.2 1 1.2}} {} "not two"
+        undecided.log {d_p3_2 {0 0}} {} "amplifier 2 did not decide"
+    } {
+        lassign [decision_test::score $delays [decision_test::settle_log $file $changes $lines] gain.spice] code output
+        expect [expr {$code != 0}] 1 "$file exit code"
+        expect [string match "*$message*" $output] 1 "$file message: $output"
+        expect [figures $output delay_ns] {} "$file delay_ns"
+        expect [regexp {settle_\w+ =} $output] 0 "$file settling figures"
+    }
+    set rc [file join $decision_test::cases rc.spice]
+    lassign [decision_test::bench [list SIGNOFF_NETLIST $rc SIGNOFF_VDD 1.2] --log $delays] code output
+    expect [expr {$code != 0}] 1 "log alone exit code"
+    expect [string match "*--log and --settle-log are given together*" $output] 1 "log alone message: $output"
+}
+
+# the gain that refers the residual to the input, against the latch input's
+# move for a 1 mV input step in a separate operating point; the residual
+# must shrink with a longer lead
+case settle/lane_amplifier_gain_matches_a_dc_shift {
+    set netlist [file join $harness::root build spice toroid_sa.spice]
+    lassign [decision_test::simulate $netlist lane] code output
+    expect $code 0 "exit code: $output"
+    expect [regexp {step l4_l1_8p8: [^\n]* gain to the latch (\S+)} $output -> gain] 1 "gain line: $output"
+    foreach {from to} {4 1 1 4} {
+        set near [figures $output settle_l${from}_l${to}_8p8_residual_mv]
+        set far [figures $output settle_l${from}_l${to}_7p5_residual_mv]
+        if {!($near > 0 && $far > $near)} {
+            error "l${from}_l$to residuals $near mV at 8.8 ns and $far mV at 7.5 ns"
+        }
+    }
+
+    set cell [sense::cell $netlist]
+    set lines [list "* latch input of toroid_sa 0.5 mV either side of level 1" ".include [decision_test::header]" \
+        {*}[sense::receiver] ".include $netlist" "vdd vdd 0 1.2" "vclk clk 0 dc 0" \
+        "Xrx rx ref1 ref2 ref3 0 toroid_rx_standin level=1" {*}[sense::bias nb nb vdd 0] \
+        "vup up rx dc 0.5m" "vdown down rx dc -0.5m" \
+        [sense::instance xa $cell [dict create INP up INN ref1 CLK clk OUTP pa NA na NB nb VDD vdd VSSA 0 OUTN na]] \
+        [sense::instance xb $cell [dict create INP down INN ref1 CLK clk OUTP pb OUTN nb2 NB nb VDD vdd VSSA 0]] \
+        ".control" "set num_threads=1" "op" "let shift = (v(xa.xp) - v(xa.xn) - v(xb.xp) + v(xb.xn)) / 1m" \
+        "echo shift_gain \$&shift" ".endc" ".end"]
+    set text [spice::run "[join $lines \n]\n" [file join $decision_test::folder shift] shift]
+    expect [regexp {shift_gain (\S+)} $text -> shifted] 1 "shift line"
+    expect_near $gain $shifted [expr {0.02 * $shifted}] "gain against the shift"
 }

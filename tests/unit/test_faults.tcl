@@ -98,3 +98,38 @@ case faults/every_patch_applies_and_says_it_is_a_test_bug {
         expect [file exists $path] 1 "$path exists"
     }
 }
+
+# the kickback bench at tt on toroid_sa netlisted from a patched copy of the cells
+proc fault_test::kickback {name patch} {
+    variable folder
+    set copy [file join $folder $name]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $harness::root cells] [file join $copy cells]
+    lassign [run patch -p1 -d $copy -i [file join $harness::root $patch]] code output
+    if {$code} {
+        error "patch $patch does not apply: $output"
+    }
+    set xschem [expr {[info exists ::env(XSCHEM)] ? $::env(XSCHEM) : "xschem"}]
+    lassign [run $xschem -q -x -n -s --rcfile [file join $copy cells xschemrc] -o $copy -N toroid_sa.spice \
+        [file join $copy cells toroid_sa.sch] < /dev/null] code output
+    if {$code || ![file exists [file join $copy toroid_sa.spice]]} {
+        error "xschem failed: $output"
+    }
+    set settings [list SIGNOFF_NETLIST [file join $copy toroid_sa.spice] SIGNOFF_VDD 1.2 \
+        SIGNOFF_HEADER [tt_header_with_resistors [file join $copy tt.spice]] SIGNOFF_DIR [file join $copy run]]
+    lassign [run_bench [file join $harness::root benches kickback.tcl] $settings] code output
+    if {$code} {
+        error "kickback bench failed: $output"
+    }
+    return [figures $output peak_mv]
+}
+
+# design review R7: behind the preamplifier the bypass is expected to stay
+# under the row, so this case is a listed miss
+case faults/bypassed_isolation_fails_kickback_at_tt {
+    set peak [fault_test::kickback bypassed_isolation tests/faults/bypassed_isolation.patch]
+    if {![spice::finite $peak] || $peak <= 10.0} {
+        error "peak_mv with the bypassed isolation device is '$peak', within the 10 mV row"
+    }
+}

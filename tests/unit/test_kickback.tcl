@@ -4,7 +4,7 @@ namespace eval kickback_test {
     variable folder [file join $harness::root build tests kickback unit]
     variable bench [file join $harness::root benches kickback.tcl]
     variable cases [file join $harness::root tests cases sense]
-    variable latch [file join $harness::root build spice toroid_sa_latch.spice]
+    variable latch [file join $harness::root build spice toroid_sa_isolated.spice]
     variable wire [file join $harness::root build extracted shield_m3_lane.spice]
     variable vdd 1.2
     variable step 5e-12

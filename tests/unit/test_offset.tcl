@@ -4,7 +4,7 @@ namespace eval offset_test {
     variable folder [file join $harness::root build tests offset unit]
     variable bench [file join $harness::root benches offset.tcl]
     variable cases [file join $harness::root tests cases offset]
-    variable latch [file join $harness::root build spice toroid_sa_latch.spice]
+    variable latch [file join $harness::root build spice toroid_sa_isolated.spice]
     variable vdd 1.2
     variable references {1 0.247 2 0.310 3 0.384}
 }
@@ -26,7 +26,7 @@ proc offset_test::header {} {
 
 # an empty amplifier, enough to score a saved log
 proc offset_test::netlist {} {
-    return [offset_test::write amplifier.spice ".subckt toroid_sa_latch INP INN CLK OUTP OUTN NB VDD VSSA\n.ends\n"]
+    return [offset_test::write amplifier.spice ".subckt toroid_sa_isolated INP INN CLK OUTP OUTN NB VDD VSSA\n.ends\n"]
 }
 
 proc offset_test::score {log} {
@@ -116,7 +116,7 @@ case offset/trip_from_both_directions {
     expect [regexp {sa2 at 310.00 mV common mode, trip from above (\S+) mV, from below (\S+) mV, 32 trials} $output] 1 "summary line"
 }
 
-# a saved ngspice log of toroid_sa_latch in signoff's first mismatch sample at tt
+# a saved ngspice log of toroid_sa_isolated in signoff's first mismatch sample at tt
 case offset/saved_log_scores_again {
     lassign [offset_test::score [file join $offset_test::cases latch_tt_sample1.txt]] code output
     expect $code 0 "exit code: $output"
@@ -310,7 +310,7 @@ case offset/amplifier_taken_from_the_netlist {
 }
 
 case offset/deck_settings {
-    set cell [list toroid_sa_latch {INP INN CLK OUTP OUTN NB VDD VSSA}]
+    set cell [list toroid_sa_isolated {INP INN CLK OUTP OUTN NB VDD VSSA}]
     set deck [offset::deck $cell /cells.spice /header.spice 1.2 2.5e-12]
     set lines [split $deck \n]
     expect [lindex $lines 1] ".include /header.spice" "header first"
@@ -334,7 +334,7 @@ case offset/deck_settings {
     # one rising edge in the run, from a DC start with CLK low
     expect [regexp {vclk clk 0 pulse\(0 1.2 2e-10 5e-11 5e-11 100n 200n\)} $deck] 1 "clock"
     expect [expr {[offset::stop] < 100e-9}] 1 "no falling edge"
-    expect [regexp {xsa2 inp2 inn2 clk outp2 outn2 nb2 vdd 0 toroid_sa_latch} $deck] 1 "instance"
+    expect [regexp {xsa2 inp2 inn2 clk outp2 outn2 nb2 vdd 0 toroid_sa_isolated} $deck] 1 "instance"
     expect [regexp {Ecm3 cm3 0 ref3 0 1\nvpos3 inp3 cm3 dc 0\nvneg3 cm3 inn3 dc 0} $deck] 1 "inputs"
 }
 
