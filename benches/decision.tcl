@@ -132,33 +132,6 @@ proc decision::settle_stop {} {
     return [expr {$delay + $period + $after}]
 }
 
-# the nets between a cell's preamplifier and its latch, when it has both
-proc decision::latch_nets {cell netlist} {
-    set name [lindex $cell 0]
-    set text [string map {"\r" ""} [spice::read_text $netlist netlist]]
-    regsub -all {\n\+} $text " " text
-    set inside 0
-    set nets {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found]} {
-            set inside [expr {$found eq $name}]
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {$inside} {
-            foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
-                if {[string toupper $word] in {XP XN}} {
-                    dict set nets [string toupper $word] 1
-                }
-            }
-        }
-    }
-    return [expr {[dict size $nets] == 2 ? {xp xn} : {}}]
-}
-
 proc decision::settle_vectors {} {
     set vectors {v(clk) i(vdda)}
     foreach step [decision::steps] {
@@ -405,7 +378,7 @@ proc decision::main {argv} {
     set netlist [spice::setting SIGNOFF_NETLIST]
     set cell [sense::cell $netlist]
     set vdd [sense::supply]
-    set nets [decision::latch_nets $cell $netlist]
+    set nets [sense::latch_nets $cell $netlist]
     set text [sense::output $options decision [list decision::deck $cell [file normalize $netlist]]]
     set tables [sense::tables $text]
     decision::delays $tables $vdd

@@ -75,6 +75,33 @@ proc sense::cell {netlist} {
     return $found
 }
 
+# the nets between a cell's preamplifier and its latch, when it has both
+proc sense::latch_nets {cell netlist} {
+    set name [lindex $cell 0]
+    set text [string map {"\r" ""} [spice::read_text $netlist netlist]]
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set nets {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found]} {
+            set inside [expr {$found eq $name}]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {[string toupper $word] in {XP XN}} {
+                    dict set nets [string toupper $word] 1
+                }
+            }
+        }
+    }
+    return [expr {[dict size $nets] == 2 ? {xp xn} : {}}]
+}
+
 proc sense::instance {label cell map} {
     lassign $cell name pins
     set nodes {}
@@ -98,11 +125,12 @@ proc sense::receiver {} {
     return [list ".include $wire" ".include $receiver"]
 }
 
-# the tail bias line NB, an lvt diode on an ideal current
+# the tail bias line NB, an lvt diode on an ideal current; W 8 um keeps its
+# overdrive, and so the tail's, low enough for 100 mV of saturation margin
 proc sense::bias {label node supply ground} {
     variable bias_current
     return [list "I$label $supply $node dc $bias_current" \
-        "X$label $node $node $ground $ground sky130_fd_pr__nfet_01v8_lvt w=2 l=1"]
+        "X$label $node $node $ground $ground sky130_fd_pr__nfet_01v8_lvt w=8 l=1"]
 }
 
 # control lines that print named waveforms as one table under a marker

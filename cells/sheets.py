@@ -19,7 +19,7 @@ LATCH = {
 }
 
 # the lane amplifier's preamplifier: native pair, lvt tail on NB, poly loads
-PREAMP = dict(pair=(25, 0.8), tail=(2.2, 1), load=('res_xhigh_po_0p69', 16))
+PREAMP = dict(pair=(25, 0.8), tail=(8.8, 1), load=('res_xhigh_po_0p69', 16))
 
 
 class Sheet:

@@ -19,7 +19,7 @@ First review
      - With no tail device the pair drains sit at ground in reset while the latch NMOS sources float near VDD less a threshold. At the clock edge this charge reaches the received node through the native gates, 13 to 42 mV with three amplifiers. No isolation width alone met both 10 mV and 1.5 ns.
      - high
      - A cancelling measure (drain precharge, inverted-clock dummies or neutralising capacitors) is chosen on the cell bench. The kickback bench also prints received minus reference at the decision instant.
-     - The kickback and decision benches (``benches/kickback.tcl``, ``benches/decision.tcl``) run in ``signoff run signoff/lane.toml`` at five corners, three amplifiers on the stand-in receiver at four levels. On the thesis latch they gave 27.2 to 45.9 mV of kickback and at most 1.032 ns of decision (``doc/sense_amplifier.rst``), so R1 still holds for the bare latch. The measure is the lane's preamplifier (``toroid:cell:sa``, ``lane:spec:kickback*``).
+     - The kickback and decision benches (``benches/kickback.tcl``, ``benches/decision.tcl``) run in ``signoff run signoff/lane.toml`` at five corners, three amplifiers on the stand-in receiver at four levels. On the thesis latch they gave 27.2 to 45.9 mV of kickback and at most 1.032 ns of decision (``doc/sense_amplifier.rst``), so R1 still holds for the bare latch. The measure is the lane's preamplifier: ``toroid_sa`` gave 3.02 to 6.79 mV and at most 1.089 ns on the schematic, with every decision right (``signoff run`` on the tree of commit 7a04409). The row after extraction waits for its layout (``toroid:cell:sa``, ``lane:spec:kickback``).
    * - R2
      - Gating the mirror gates pumps about 30 fC per edge into a bias line shared with the replicas, so levels and references move with the data pattern.
      - high
@@ -39,7 +39,7 @@ First review
      - About 175 fF on the received node takes 5.3 to 6.8 ns to settle at ss, 85 C, which a falling-edge launch cannot give, and a rising-edge launch races the decision.
      - medium
      - The transmitter launches on a delayed copy of the rising edge, leaving about 7.5 ns to settle. The wire is held to 100 fF by its shield spacing.
-     - Not built. prbs at ss_hot_low with the residual at the sampling instant and a launch-delay sweep (``toroid:bench:prbs``).
+     - The settling steps of the decision bench step the stand-in receiver from L4 to L1 and back 8.8 and 7.5 ns before the sampling edge: worst residual 4.29 mV at 8.8 ns and 8.15 mV at 7.5 ns (ss_hot_low, ``toroid_sa``), every decision right. prbs at ss_hot_low with the residual at the sampling instant and a launch-delay sweep is not built (``toroid:bench:prbs``).
    * - R6
      - Five corners of prbs and ripple with fault reruns come to 60 to 75 minutes on two cores.
      - medium
@@ -49,7 +49,7 @@ First review
      - Bypassing one isolation device lowered kickback in the uncancelled cell, so this fault may not fail the kickback row.
      - medium
      - The fault is simulated on each side once R1's measure is chosen. If it still passes it stays a listed miss, and the design is not weakened.
-     - Not built (``toroid:fault:bypassed_isolation``).
+     - The measure is the preamplifier of ``toroid_sa``. ``tests/faults/bypassed_isolation.patch`` ties one isolation gate of its latch to VDD. In the make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` the latch no longer resets, so the kickback bench stops with no figure, and the same run's log shows RX moving by at most 1.60 mV at tt against 4.67 mV clean. The case is a listed miss in ``tests/misses`` and the fault is open in ``toroid:fault:bypassed_isolation``.
    * - R8
      - An aggressor at 100 MHz tests one phase of the symbol, and shields strapped to substrate taps would carry a substrate jump onto the wire.
      - medium
@@ -144,7 +144,7 @@ The four changes above alter the architecture, so they were reviewed once more b
 Review runs after the first landing
 -----------------------------------
 
-Two studies with short ngspice runs of their own sizing changed the transmitter and the sense amplifier. The rows that bear on the mirror primitive carry the runs of this project. The sense amplifier rows (K1 to K12 of the plan's review) are held by ``toroid:cell:sa`` and the sense amplifier benches, and none of them is built yet.
+Two studies with short ngspice runs of their own sizing changed the transmitter and the sense amplifier. The rows that bear on the mirror primitive carry the runs of this project. The sense amplifier rows (K1 to K12) are covered by the lane's amplifier ``toroid_sa`` and its benches, on the schematic. Their figures come from ``signoff run signoff/lane.toml`` on the tree of commit 7a04409 unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,66 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
      - low
      - The reference uses the unit's own stack, its cascode draining into the diode node.
      - The mirror generator draws the reference as a unit with its cascode draining into G. The mirror bench, in the ``signoff run`` of ``.ci/run`` at commit 4da971b, gives the branches of ``mirror_plvt_tx`` 0.020% at ss_cold_low and 0.610% at tt against their ideal ratio. At ff_hot_high see M1.
+   * - K1
+     - Precharging the pair drains met kickback only with a native pair of 1.2 um2, whose mismatch breaks the offset row.
+     - high
+     - Superseded by K6 to K12: the offset is carried by a preamplifier, and no drain precharge is drawn, so there is no precharge source to budget.
+     - The kickback, decision and offset rows of ``toroid_sa`` in ``signoff run signoff/lane.toml`` on one sizing (``doc/sense_amplifier.rst``, Results): 3.02 to 6.79 mV, at most 1.089 ns, 3.15 to 3.94 mV of sigma on the schematic.
+   * - K2
+     - A segmented native pair of about 8 um2 on the received node breaks kickback at ff, 85 C.
+     - high
+     - The received node sees the preamplifier's native pair, whose drains stay at the preamplifier's outputs and never swing with the latch.
+     - Kickback row of ``toroid_sa`` at five corners, worst 6.79 mV at ff_hot_high; the layout of the pair in segments comes with ``toroid:cell:sa``.
+   * - K3
+     - The same segmented pairs break the decision row at ss, -20 C, 1.08 V.
+     - high
+     - As K2. The latch's own pair is lvt, W 2 um, L 0.5 um, in one segment.
+     - Decision row of ``toroid_sa``, 1.089 ns at ss_cold_low.
+   * - K4
+     - A precharge source carries 41 to 91 uA for three amplifiers with large peaks.
+     - medium
+     - No precharge. The decision bench prints the amplifiers' own supply current against the energy table.
+     - ``supply_reset_ua`` 36.9 to 39.5 uA and ``supply_cycle_ua`` 50.8 to 66.2 uA for three amplifiers (decision bench, five corners); the energy row waits for prbs (``lane:spec:energy*``).
+   * - K5
+     - A precharge line droops and clock skew changes the kick.
+     - medium
+     - No precharge line. The latch sees one clock. Skew between the three amplifiers' clocks is not swept.
+     - Not covered: the clock skew sweep waits for the lane's clock tree (``toroid:cell:lane``).
+   * - K6
+     - The thesis cell with a W 5 um, L 0.8 um native pair has 15.9 mV of offset sigma, set by its latch and isolation devices.
+     - high
+     - A static native preamplifier ahead of the latch divides the latch's share by its gain.
+     - Offset rows: the thesis cell ``toroid_sa_isolated`` had 10.75 to 23.39 mV of sigma (CI at 273a6ff), ``toroid_sa`` 3.15 to 3.94 mV (``signoff run`` on the tree of 7a04409).
+   * - K7
+     - Matched input resistors and opposite-charge injection fail the decision, the offset or kickback.
+     - medium
+     - Both dropped.
+     - No run of this project. The candidates are recorded in the plan's review.
+   * - K8
+     - A slow preamplifier (time constant 4.4 ns) leaves its output far from final 5 ns after a symbol change.
+     - high
+     - Sized for bandwidth: loads of about 33 kOhm with the latch input as load give 0.70 to 0.92 ns, and the launch delay of 1.2 ns leaves 8.8 ns.
+     - Preamplifier bench (``tau_max_ns`` at five corners) and the settling steps of the decision bench, which step the received level 8.8 and 7.5 ns before the sampling edge.
+   * - K9
+     - The latch flips more than once on a slow staircase near its trip, so an offset found by a staircase depends on earlier cycles.
+     - low
+     - Every offset trial starts from a full reset, and the bench prints the difference between the two searches.
+     - Offset bench (``saK_search_mv``), ``offset/deck_settings``.
+   * - K10
+     - A preamplifier sized for bandwidth with a small pair missed the offset, and the references, disturbed through the reference-side gates, recovered over nanoseconds.
+     - high
+     - Native pair of W 25 um, L 0.8 um (20 um2). Each reference of the stand-in receiver is decoupled by about 10 pF of native MOS capacitance, and the lane's receiver takes the same.
+     - Settling steps: every reference moved by at most 0.57 mV (ss_hot_low). Offset rows on the schematic. The drawn decoupling comes with ``toroid:cell:rx``.
+   * - K11
+     - With decoupled references the received node's own time constant leaves 5.9 mV of residual at ss, 85 C, and the latch's offset through a gain of 5.4 gives most of 6.72 mV.
+     - high
+     - The residual is printed beside the half step at every corner, the latch is sized for its own offset, and the preamplifier's gain is raised to 4.3 to 5.8.
+     - Settling steps: worst residual 4.29 mV at 8.8 ns against a half step of 53.2 mV (ss_hot_low), every decision right. Judged against the margin rows when the levels bench exists (``toroid:bench:levels``).
+   * - K12
+     - Check of K11's fix at tt and one common mode: 3.34 mV of sigma with isolation W 3 um and cross-coupled W 3 um, L 0.7 um.
+     - held
+     - Started from it. The cross-coupled devices went to W 6 um, L 0.35 um, because at L 0.7 um 19 of 90 amplifier runs of the offset bench failed on trials that had not decided after 4 ns, and the isolation devices to W 1.5 um, because the latch's clock edge kicks the preamplifier outputs and that reaches the received node (11.3 mV at ff_hot_high with W 3 um).
+     - Offset rows at the three thresholds (3.15 to 3.94 mV), decision at every corner (1.089 ns worst), settling steps (``doc/sense_amplifier.rst``, Sizing).
 
 Mirror primitive
 ----------------
@@ -315,8 +375,8 @@ Building the offset, decision and kickback benches on the thesis latch and its c
    * - B1
      - The stand-in receiver's references are bare replica diodes. Three amplifiers clocking on them move each reference by about 73 mV with the thesis latch and 230 mV with the conventional cell at tt, far beyond the 2.5 mV that R1 assumed, so received minus reference at the decision instant is set by the references as much as by the received node. The conventional cell also decides wrongly 4 times in two cycles at every corner, and still did with 10 pF on each reference in a trial run, because its own kick moves the received node by about 100 mV.
      - high
-     - Not fixed here. The references get a low impedance at the symbol rate, by drawn MOS decoupling or a buffer, with the lane's amplifier (K10, K11).
-     - ``toroid:cell:sa``, ``toroid:cell:rx``; the kickback bench prints the reference excursion at each level
+     - Each reference of the stand-in receiver is decoupled to VSSA by about 10 pF of native MOS capacitance (K10), and the lane's receiver takes the same.
+     - With ``toroid_sa`` the references moved by at most 0.036 mV in the kickback bench and 0.57 mV in the settling steps. The conventional cell still decides wrongly (6 to 8 times in the comparison bench), through its own kick on the received node. The drawn decoupling comes with ``toroid:cell:rx``.
    * - B2
      - At ss, -20 C, 1.08 V the thesis latch regenerates slowly near its trip point (a time constant of about 0.6 ns), so offset trials there do not split the outputs by half the supply within 4 ns and the search fails.
      - medium

@@ -1,19 +1,161 @@
 Sense amplifiers
 ================
 
-Two latched sense amplifiers are drawn in xschem in ``cells/``. ``toroid_sa_latch`` is the isolated differential pair of thesis section 4.3 (figure 4.4), and ``toroid_sa_conventional`` is the clocked-tail amplifier of thesis section 4.2 (figure 4.2) at the same input pair size. The isolated cell is the latch that the lane's amplifier will place behind its native preamplifier, and the conventional cell is kept for the comparison rows. Both have the same ports, so every sense-amplifier bench runs on either cell.
+The lane decides each received level with three copies of ``toroid_sa``, a static native preamplifier followed by an isolated-pair latch (``toroid_sa_latch``). Two cells of the thesis are drawn beside it for the comparison rows: ``toroid_sa_isolated`` is the isolated differential pair of thesis section 4.3 (figure 4.4) and ``toroid_sa_conventional`` the clocked-tail amplifier of thesis section 4.2 (figure 4.2), both with the same native input pair of W 5 um and L 0.8 um, placed directly on the received node. All four are xschem sheets in ``cells/``. ``toroid_sa`` and the two thesis cells have the same eight ports, so every sense-amplifier bench runs on any of them.
+
+Lane amplifier
+--------------
+
+The preamplifier is a resistively loaded differential pair. Its native pair (MPAP, MPAN) takes the received node on INP and a reference on INN, its tail MTAIL mirrors the lane's bias line NB, and two poly resistors load the drains XN and XP. The INP device pulls XN down, so XP - XN has the sign of INP - INN. The preamplifier runs continuously, and its outputs drive the latch, whose input pair is nfet_01v8_lvt because the outputs sit 0.1 to 0.35 V below VDD, where an lvt gate has ample drive.
+
+.. list-table:: Preamplifier
+   :header-rows: 1
+
+   * - device
+     - function
+     - model
+     - W (um)
+     - L (um)
+     - terminals
+   * - MPAP, MPAN
+     - input pair
+     - nfet_03v3_nvt
+     - 25
+     - 0.8
+     - drain XN, XP, gate INP, INN, source TAIL, body VSSA
+   * - MTAIL
+     - tail, mirrors NB
+     - nfet_01v8_lvt
+     - 2.2
+     - 1
+     - drain TAIL, gate NB, source and body VSSA
+   * - RLP, RLN
+     - loads, about 33 kOhm
+     - res_xhigh_po_0p69
+     - 0.69
+     - 16
+     - VDD to XN, XP, body VSSA
+   * - XLATCH
+     - latch
+     - ``toroid_sa_latch``
+     -
+     -
+     - INP XP, INN XN, CLK, OUTP, OUTN
+
+``toroid_sa_latch`` has the topology of the thesis's isolated cell (``toroid_sa_isolated`` below) with its own sizes and no NB port.
+
+.. list-table:: Latch
+   :header-rows: 1
+
+   * - device
+     - function
+     - model
+     - W (um)
+     - L (um)
+   * - MINP, MINN
+     - input pair
+     - nfet_01v8_lvt
+     - 2
+     - 0.5
+   * - MISOP, MISON
+     - isolation
+     - nfet_01v8_lvt
+     - 1.5
+     - 0.35
+   * - MNLP, MNLN
+     - latch NMOS
+     - nfet_01v8_lvt
+     - 6
+     - 0.35
+   * - MPLP, MPLN
+     - latch PMOS
+     - pfet_01v8_lvt
+     - 6
+     - 0.35
+   * - MRSTP, MRSTN
+     - reset
+     - pfet_01v8_lvt
+     - 1
+     - 0.35
+   * - MNOP, MNON
+     - output inverter NMOS
+     - nfet_01v8_lvt
+     - 0.5
+     - 0.35
+   * - MPOP, MPON
+     - output inverter PMOS
+     - pfet_01v8_lvt
+     - 1
+     - 0.35
+
+The NB line of the benches is an nfet_01v8_lvt diode of W 2 um and L 1 um on 12 uA, so MTAIL carries about 12.3 uA. The lane's bias block is not drawn yet, and its NB diode must have the same device and length.
+
+.. list-table:: Preamplifier on the schematic, three threshold common modes
+   :header-rows: 1
+
+   * - corner
+     - ``gain_saK``
+     - ``tau_saK_ns``
+     - ``cm_saK_v``
+   * - tt
+     - 5.05 to 5.19
+     - 0.80 to 0.83
+     - 0.88 to 0.89
+   * - ss_cold_low
+     - 5.51 to 5.77
+     - 0.85 to 0.89
+     - 0.72 to 0.73
+   * - ss_hot_low
+     - 4.64 to 4.85
+     - 0.87 to 0.92
+     - 0.71 to 0.72
+   * - ff_cold_high
+     - 5.28 to 5.34
+     - 0.70 to 0.72
+     - 1.05 to 1.06
+   * - ff_hot_high
+     - 4.29 to 4.34
+     - 0.70 to 0.72
+     - 1.05 to 1.06
+
+``benches/preamp.tcl`` measures these figures (see Preamplifier bench below). They come from ``signoff sim signoff/lane.toml preamp`` on the tree of this document's commit, and ``.ci/run`` repeats them in ``signoff run signoff/lane.toml``. The time constant stays under 1 ns at every corner with the latch input in reset as the load, and the slowest is ss_hot_low, where the poly loads and the native pair's transconductance are both lowest.
+
+Sizing
+~~~~~~
+
+The sizes started from review study K12 (design review, review runs after the first landing) and were set on this project's own benches. The figures of this section come from runs of the offset, decision and kickback benches on netlist variants written by hand in the working tree before commit 7a04409, with the stand-in receiver before its references were decoupled unless noted. The offset figures use 30 mismatch samples at tt with seeds 1 to 30 in the ``.option seed`` line, which are not the seeds of signoff's samples, so they differ from the rows below by up to 1 mV.
+
+#. With the latch sizes of K12 (latch NMOS and PMOS W 3 um, L 0.7 um, isolation W 3 um) and loads of L 9.5 um, 19 of the 90 amplifier runs (three amplifiers, 30 samples) failed on a trial that had not decided 4 ns after the edge. The decision at 10 mV and at 0.1 mV of overdrive gave a regeneration time constant of 0.35 ns at tt, and at ss_cold_low no decision came within 6 ns at 0.1 mV. L 0.35 um brought it to 0.09 to 0.10 ns at tt and 0.25 to 0.31 ns at ss_cold_low. The latch devices were widened to W 6 um at that length to keep their area.
+#. The latch alone, driven 0.7 V above the references through ideal sources, had 9.0 to 11.0 mV of offset sigma. Its lvt input pair (about 7.8 mV for the pair by the model's mismatch) dominates, so the latch's share at the amplifier input is its offset over the preamplifier's gain.
+#. Loads of L 9.5 um gave a gain of 3.5 and 0.55 ns at tt. L 13 um gave 4.5 and 0.71 ns, with 2.8 to 4.1 mV of offset sigma. L 16 um gives 4.3 to 5.8 and at most 0.92 ns (ss_hot_low). Widening the loads to W 1.41 um changed the offset by less than 0.2 mV, so the resistors' mismatch is not the limit.
+#. The latch's clock edge kicks XP and XN upward together (58 mV at ff_hot_high with isolation W 3 um), and the kick reaches the received node through the preamplifier. With XP and XN buffered by ideal sources the kickback fell to zero, and 1 pF on TAIL cut it by 30%, so about two thirds travels through the input pair's gate-drain capacitance and one third through its tail node. A narrower input pair (W 20 um) did not lower it. Isolation devices of W 3, 2, 1.5 and 1 um gave 11.3, 9.8, 8.8 and 7.3 mV at ff_hot_high, and W 1.5 um was kept as the narrowest that held the offset: it raised the sigma by up to 0.6 mV against W 3 um.
+#. A wider latch input pair (W 2.5 um) with a native pair of W 28 um took the time constant to 1.02 ns at ss_hot_low and was dropped.
+
+Three amplifiers draw 36.9 to 39.5 uA in reset and 50.8 to 66.2 uA averaged over a cycle, against the 40 uA that the energy table gives to the three preamplifiers (decision bench, ``supply_reset_ua`` and ``supply_cycle_ua``). The cycle average includes the latches' switching, which the table counts with the latches, decoder and flip-flops.
+
+References
+----------
+
+The stand-in receiver (``benches/receiver.sp``) decouples each of its three references to VSSA with 42 native MOS units of W 100 um and L 0.8 um (gate on the reference, drain, source and body on VSSA), about 10 pF each. An AC run of one unit gave 226 to 250 fF between 0.15 and 0.45 V at tt, ss_cold_low and ff_hot_high. Without it, a step of the received node moved each reference through the reference-side gate of every preamplifier, and the two diode units of a reference took several nanoseconds to recover. With it, the references moved by at most 0.57 mV during the settling steps (ss_hot_low) and by at most 0.036 mV while the amplifiers clock. The decoupling is a design decision of the lane: the receiver and its replica array, when drawn, carry the same 10 pF per reference, about 3,400 um2 of native gate each.
+
+The units are one instance with ``m=`` in the stand-in, which is a bench part. A drawn receiver repeats the unit.
+
+Latches and thesis cells
+------------------------
+
+The three latched cells share their reset, latch and output devices in topology. ``toroid_sa_isolated`` and ``toroid_sa_conventional`` keep the plain sizes of the thesis cells and the native pair on the received node.
 
 Operation
----------
+~~~~~~~~~
 
-While CLK is low, the reset devices pull both latch nodes (LP and LN) to VDD, so both outputs are low. When CLK rises, the reset devices turn off and the input pair starts to discharge the latch through the latch NMOS. The side whose input is higher draws more current, so its latch node falls first and the cross-coupled inverters complete the decision. OUTP is the inverted LP, so OUTP goes to VDD and OUTN stays at VSSA when INP is above INN, and the reverse when INP is below INN.
+While CLK is low, the reset devices pull both latch nodes (LP and LN) to VDD, so both outputs are low. When CLK rises, the reset devices turn off and the input pair starts to discharge the latch through the latch NMOS (in ``toroid_sa``, the latch's own lvt pair driven by the preamplifier). The side whose input is higher draws more current, so its latch node falls first and the cross-coupled inverters complete the decision. OUTP is the inverted LP, so OUTP goes to VDD and OUTN stays at VSSA when INP is above INN, and the reverse when INP is below INN.
 
 Each latch node drives an inverter of its own, so the latch sees the same load whatever is connected to the outputs. Every NMOS body is on VSSA and every PMOS body is on VDD.
 
 Isolated differential pair
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In ``toroid_sa_latch`` the input pair has no tail, and its sources are on VSSA. Two clocked isolation devices connect the pair drains (DP, DN) to the sources of the latch NMOS (SP, SN). In reset they are off, so the pair drains stay near VSSA while the latch sources float up to about a threshold below VDD. The pair drains therefore do not follow the large swing of the latch, and the energy of a cycle does not depend on the size of the pair (thesis equations 4.4 and 4.7).
+In ``toroid_sa_isolated`` the input pair has no tail, and its sources are on VSSA. Two clocked isolation devices connect the pair drains (DP, DN) to the sources of the latch NMOS (SP, SN). In reset they are off, so the pair drains stay near VSSA while the latch sources float up to about a threshold below VDD. The pair drains therefore do not follow the large swing of the latch, and the energy of a cycle does not depend on the size of the pair (thesis equations 4.4 and 4.7).
 
 .. list-table::
    :header-rows: 1
@@ -83,10 +225,10 @@ In ``toroid_sa_latch`` the input pair has no tail, and its sources are on VSSA. 
      - LP, LN
      - VDD
 
-The input pair has 4 um2 of gate per device, and its L of 0.8 um lies inside the upper length bin of the native model. The other sizes are the plain sizes of the thesis cell and have not been tuned. In review runs a cell of this kind had 15.9 mV of offset sigma, and three of them kicked the received node by 13 to 42 mV (design review R1). It is expected to miss the offset and kickback rows, which is why the lane's amplifier adds a preamplifier and widens the latch.
+The input pair has 4 um2 of gate per device, and its L of 0.8 um lies inside the upper length bin of the native model. The other sizes are the plain sizes of the thesis cell and have not been tuned. In review runs a cell of this kind had 15.9 mV of offset sigma, and three of them kicked the received node by 13 to 42 mV (design review R1). It misses the offset and kickback rows (Results), which is why the lane's amplifier adds a preamplifier and resizes the latch.
 
 Conventional amplifier
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 ``toroid_sa_conventional`` has the same input pair, latch, reset devices and output inverters. The pair drains connect straight to the latch NMOS sources (SP, SN), and a clocked tail device connects the pair sources (TAIL) to VSSA. In reset the tail is off, and the pair drains are charged with the latch sources to about a threshold below VDD. At the clock edge they swing with the latch, and this swing reaches the inputs through the gate-drain capacitance of the pair (thesis section 4.4.3).
 
@@ -123,7 +265,7 @@ The latch, reset and output devices are those of the isolated cell. The tail is 
 Ports
 -----
 
-The ports are listed in the order of the ``.subckt`` line and of the symbol pins.
+The ports of ``toroid_sa``, ``toroid_sa_isolated`` and ``toroid_sa_conventional`` are listed in the order of the ``.subckt`` line and of the symbol pins. ``toroid_sa_latch`` has the same ports without NB.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +290,7 @@ The ports are listed in the order of the ``.subckt`` line and of the symbol pins
      - high when INP is below INN
    * - NB
      - input
-     - tail bias of the preamplifier in the lane's amplifier, not connected in these two cells
+     - tail bias of the preamplifier of ``toroid_sa``, an lvt diode's gate; left open in the two thesis cells
    * - VDD
      - supply
      - 1.2 V supply, PMOS bodies
@@ -159,15 +301,17 @@ The ports are listed in the order of the ``.subckt`` line and of the symbol pins
 Netlists
 --------
 
-The two sheets are generated by ``cells/sheets.py``, which places every device and label of both cells (``python3 cells/sheets.py cells toroid_sa_latch toroid_sa_conventional``), and are committed with it. A change is made in the script and the sheets are written again; the test ``cells/sheets_match_their_generator`` holds the committed sheets to the script's output. ``make lane`` netlists each schematic into ``build/spice/NAME.spice`` with xschem in batch mode:
+The four sheets are generated by ``cells/sheets.py``, which places every device and label of each cell (``python3 cells/sheets.py cells toroid_sa toroid_sa_latch toroid_sa_isolated toroid_sa_conventional``), and are committed with it. The symbols are drawn by hand. A change is made in the script and the sheets are written again; the test ``cells/sheets_match_their_generator`` holds the committed sheets to the script's output. ``make lane`` netlists each schematic into ``build/spice/NAME.spice`` with xschem in batch mode:
 
 .. code-block:: sh
 
-   xschem -q -x -n -s --rcfile cells/xschemrc -o build/spice -N toroid_sa_latch.spice cells/toroid_sa_latch.sch
+   xschem -q -x -n -s --rcfile cells/xschemrc -o build/spice -N toroid_sa.spice cells/toroid_sa.sch
 
-``cells/xschemrc`` sets the symbol path to the cells folder, the PDK's xschem symbols and xschem's own device library, and writes the top level as a subcircuit. Because the rc file is given on the command line, xschem does not read one from HOME, although it still creates ``~/.xschem``. The kit's device symbols add ``mult=`` and ``m=`` to every device line, so every device instance carries its own format attribute without them. xschem exits with a non-zero status on a dangling pin, which stops the build.
+The netlist of ``toroid_sa`` holds the subcircuit ``toroid_sa_latch`` too, so it is made again when the latch's sheet or symbol changes.
 
-``tests/unit/test_cells.tcl`` checks that each netlist has the eight ports in order and exactly the devices in the tables above, with no ``m=`` and no element other than a kit device. It also simulates each cell once at tt with INP 10 mV above INN and once with INP 10 mV below, at a common mode of 0.3 V and VDD of 1.2 V, with CLK rising at 2 ns. Both outputs must be below 0.3 V in reset, and at 4 ns the high output must be above 0.9 V and the low output below 0.3 V.
+``cells/xschemrc`` sets the symbol path to the cells folder, the PDK's xschem symbols and xschem's own device library, and writes the top level as a subcircuit. Because the rc file is given on the command line, xschem does not read one from HOME, although it still creates ``~/.xschem``. The kit's device and resistor symbols add ``mult=`` and ``m=`` to every line, so every instance carries its own format attribute without them. xschem exits with a non-zero status on a dangling pin, which stops the build.
+
+``tests/unit/test_cells.tcl`` checks that each netlist has its ports in order and exactly the devices, poly resistors and latch instance in the tables above, with no ``m=`` and no element other than a kit device or the latch. It also simulates each cell once at tt with INP 10 mV above INN and once with INP 10 mV below, with VDD of 1.2 V, NB on the benches' bias diode and CLK rising at 2 ns. The common mode is 0.3 V, and 1.0 V for ``toroid_sa_latch`` alone, whose inputs sit at the preamplifier's outputs. Both outputs must be below 0.3 V in reset, and at 4 ns the high output must be above 0.9 V and the low output below 0.3 V.
 
 Offset bench
 ------------
@@ -198,16 +342,16 @@ The search runs in a loop of the control section, because a run keeps its mismat
 
 The scorer rebuilds each bracket from the decisions printed in the log rather than trusting the loop. An amplifier gets no figure, and the run fails, when one of its trials did not decide or ended before the read time, when a search does not start at its two range ends or decides the wrong way at one of them (the trip lies outside the range), when the decisions of one search or of both together are not monotonic in the input, or when a bracket is wider than 0.05 mV. A marked line that cannot be read voids the whole log. ``--log FILE`` scores a saved log again, and ``--max-step SECONDS`` runs with another step.
 
-The figures of this paragraph and the next come from runs of copies of the offset deck on the working tree before commit 273a6ff, with the search range then at 100 mV; ``make test`` does not repeat them. On the first mismatch sample of ``toroid_sa_latch`` at tt, a maximum step of 1.25 ps moved the trip points by at most 0.07 mV and one of 5 ps by up to 0.31 mV. The trip point depends on the clock edge. In the same sample sa3 tripped at 13.2 mV with a 20 ps edge and at 23.5 mV with a 100 ps edge, so the edge must be revisited when the lane's clock driver is drawn. One sample takes about 11 s on one core at tt.
+The figures of this paragraph and the next come from runs of copies of the offset deck on the working tree before commit 273a6ff, with the search range then at 100 mV; ``make test`` does not repeat them. On the first mismatch sample of the isolated cell (then named ``toroid_sa_latch``) at tt, a maximum step of 1.25 ps moved the trip points by at most 0.07 mV and one of 5 ps by up to 0.31 mV. The trip point depends on the clock edge. In the same sample sa3 tripped at 13.2 mV with a 20 ps edge and at 23.5 mV with a 100 ps edge, so the edge must be revisited when the lane's clock driver is drawn. One sample takes about 11 s on one core at tt.
 
 The test ``offset/known_shift_moves_the_trip`` checks the figure against a known offset. It wraps the cell with a source in series with INP, which lowers the input device's gate, and so shifts its threshold as seen from the input, by exactly the source voltage. At tt without mismatch the three trip points were 0.0000 mV with the source at 0 V and 9.9976 mV with it at 10 mV, and the test requires a move of 10 mV within 0.5 mV. Applying the whole probe to each input instead of half moved them by 4.9988 mV, and swapped inputs failed the bracket, so the test catches both.
 
-At ss_cold_low the thesis cell regenerates slowly near its trip point (a time constant of about 0.6 ns), so a probe that lands within about a microvolt of the trip has not decided after 4 ns. Both samples tried at that corner failed, and one of three still failed with a 7 ns wait. At tt the slowest decision seen near the trip came about 1.4 ns after the edge.
+At ss_cold_low the thesis's isolated cell regenerates slowly near its trip point (a time constant of about 0.6 ns), so a probe that lands within about a microvolt of the trip has not decided after 4 ns. Both samples tried at that corner failed, and one of three still failed with a 7 ns wait. At tt the slowest decision seen near the trip came about 1.4 ns after the edge.
 
 Kickback and decision benches
 -----------------------------
 
-``benches/kickback.tcl`` and ``benches/decision.tcl`` are command benches of ``signoff/lane.toml`` that share ``benches/sense.tcl`` with the offset bench. Each writes its own ngspice deck around the amplifier in ``$SIGNOFF_NETLIST``, which must define exactly one subcircuit with the eight ports above. The amplifier is taken from that netlist, because signoff passes the bench's cell (``-D sa=toroid_sa_conventional`` selects the other one) but not the entries of ``[vars]``. Every deck includes ``$SIGNOFF_HEADER`` for the models, temperature and seed, and the stand-in receiver ``benches/receiver.sp`` with the extracted wire ``build/extracted/shield_m3_lane.spice``. It runs with gear integration and a maximum step of 5 ps, on one ngspice thread. Clocks, supplies and inputs are ideal sources. NB is held by an nfet_01v8_lvt diode of W 2 um and L 1 um on an ideal 12 uA, so the bias line of the lane's amplifier is never a current into an open node.
+``benches/kickback.tcl`` and ``benches/decision.tcl`` are command benches of ``signoff/lane.toml`` that share ``benches/sense.tcl`` with the offset bench. Each writes its own ngspice deck around the amplifier in ``$SIGNOFF_NETLIST``, which must define exactly one subcircuit with the eight ports above. The amplifier is taken from that netlist, because signoff passes the bench's cell (``-D sa=toroid_sa_isolated`` or ``-D sa=toroid_sa_conventional`` selects a thesis cell) but not the entries of ``[vars]``. Every deck includes ``$SIGNOFF_HEADER`` for the models, temperature and seed, and the stand-in receiver ``benches/receiver.sp`` with the extracted wire ``build/extracted/shield_m3_lane.spice``. It runs with gear integration and a maximum step of 5 ps, on one ngspice thread. Clocks, supplies and inputs are ideal sources. NB is held by an nfet_01v8_lvt diode of W 2 um and L 1 um on an ideal 12 uA, so the bias line of the lane's amplifier is never a current into an open node.
 
 The deck prints its waveforms as tables in the ngspice log, and the Tcl scorer reads them and prints the figures as ``name = value``. Any unreadable row, missing column or table, or run that ends before its stop time fails the bench with no figure. A saved log is scored again with ``--log FILE``, and ``--max-step SECONDS`` sets another maximum step.
 
@@ -232,7 +376,7 @@ The settled value of RX is taken at the last time point before CLK leaves ground
    * - ``wrong_decisions``
      - decisions of every amplifier, level and edge that reached half the supply with the wrong sign
 
-The log notes for each level the settled value, the time and sign of the excursion and how far the references move. The stand-in receiver has no decoupling on its references, which in the kickback logs of ``signoff sim signoff/lane.toml kickback --corner tt`` on the working tree before commit 273a6ff moved by about 73 mV with the isolated cell and by about 230 mV with the conventional one at tt. ``rx_refK_lN_mv`` therefore differs from the settled difference by more than the excursion of RX alone.
+The log notes for each level the settled value, the time and sign of the excursion and how far the references move. The references of the stand-in receiver are decoupled (References), and with ``toroid_sa`` they moved by at most 0.036 mV while the amplifiers clocked, so ``rx_refK_lN_mv`` differs from the settled difference by about the excursion of RX alone. Before the decoupling they moved by about 73 mV with the isolated cell and by about 230 mV with the conventional one at tt.
 
 Decision
 ~~~~~~~~
@@ -253,10 +397,47 @@ The delay runs from CLK crossing half the supply to the time when OUTP minus OUT
    * - ``delay_saK_below_ns``
      - delay with INP 10 mV below REFK
 
+Settling steps
+~~~~~~~~~~~~~~
+
+After the delay run the decision bench runs a second deck. Four stand-in receivers each change their level once, from L4 to L1 or from L1 to L4, 8.8 ns or 7.5 ns before the sampling edge, as a transmitter launching 1.2 ns or 2.5 ns after the previous rising edge would (architecture, Settling). The wire current moves over 100 ps. Two more receivers are held at L1 and L4. Each receiver carries three amplifiers with INP on RX and INN on its own references, and the amplifiers have a supply of their own, apart from the NB diodes. CLK is a 100 MHz clock whose rising edges fall at 1 ns and 11 ns, so the amplifiers decide and reset once before the step, as in the lane, and the sampling edge is the second.
+
+The residual is taken on the amplifier next to the new level (sa1 at L1, sa3 at L4), at the instant CLK starts its second rise. It is the difference of XP - XN between the stepped receiver and the held one, divided by the preamplifier's small-signal gain from INP to XP - XN, which ngspice's ``tf`` gives at the held receiver's operating point with CLK low. A positive residual lies toward the old level. For a cell without a preamplifier the residual is RX less the reference, with a gain of 1. The half step is the held receiver's RX less that reference. Every amplifier on a stepped receiver must decide after the sampling edge, and a decision the wrong way is named and counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ``settle_lA_lB_8p8_residual_mv``, ``settle_lA_lB_7p5_residual_mv``
+     - residual at the amplifier input after a step from LA to LB launched 8.8 or 7.5 ns before the sampling edge
+   * - ``settle_lA_lB_8p8_half_step_mv``
+     - distance of the settled level LB from the nearest threshold
+   * - ``settle_lA_lB_8p8_right``
+     - 1 when all three amplifiers decided the right way, else 0
+   * - ``settle_refK_excursion_mv``
+     - largest move of reference K on any stepped receiver between the step and the sampling instant
+   * - ``supply_reset_ua``, ``supply_cycle_ua``
+     - supply current of three amplifiers in reset, and averaged over the cycle before the sampling edge
+
+The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. The slowest decision of ``toroid_sa`` is 1.089 ns (ss_cold_low), and the launch delay of 1.2 ns that leaves 8.8 ns of settling keeps 0.11 ns of margin at that corner. The delay chain of the transmitter, when drawn, must give at least that at ss_cold_low and track it at the other corners. A launch delay of 2.5 ns (7.5 ns of settling) leaves 1.4 ns.
+
+Preamplifier bench
+~~~~~~~~~~~~~~~~~~
+
+``benches/preamp.tcl`` places three amplifiers with their inputs split evenly about the three references and CLK held low, so the latch in reset loads the preamplifier. From an operating point it prints the output common mode (``cm_saK_v``), and from an AC sweep of 1 MHz to 100 GHz the differential gain at 1 MHz (``gain_saK``) and the time constant of the -3 dB frequency (``tau_saK_ns``), with ``gain_min`` and ``tau_max_ns`` over the three. It refuses a cell without the nets XP and XN. No row reads these figures. The test ``preamp/behavioural_pole_matches_hand_calculation`` runs the bench on a behavioural preamplifier of gain 5 with 10 kOhm and 50 fF on each output, and the bench gives 5.000 and 0.500 ns, as by hand.
+
+Comparison bench
+~~~~~~~~~~~~~~~~
+
+``benches/compare.tcl`` places three amplifiers of ``toroid_sa_isolated`` and three of ``toroid_sa_conventional`` on their own stand-in receivers at each level in one run, with the clock and scoring of the kickback bench. It prints the largest kick of each cell and their ratio (``kickback_ratio``), and the energy per decision of each cell and their ratio (``energy_ratio``). The energy is taken from a supply that feeds the amplifiers alone, not the NB bias diodes, over one clock period that starts 1 ns before the second rising edge, and is divided by the three decisions of each level and averaged over the four levels. The conventional cell is read from ``build/spice/toroid_sa_conventional.spice``, and the bench fails when that file is missing. Both cells have the native pair of W 5 um and L 0.8 um, as the thesis compares them.
+
+The test ``compare/energy_matches_a_separate_meas`` integrates the supply current with ngspice's own ``meas`` in a separate deck over the same window, which gave 25.78 fJ against the bench's 25.80 fJ for the isolated cell and 39.09 against 39.10 fJ for the conventional one at tt. The test ``compare/switched_capacitor_costs_c_vdd_squared`` runs the bench on two behavioural cells that empty 50 fF and 100 fF at each rising edge, which gave 71.81 and 143.80 fJ against 72 and 144 fJ for C VDD squared at 1.2 V.
+
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-``tests/unit/test_kickback.tcl`` and ``tests/unit/test_decision.tcl`` score made-up logs with a case just past each limit of the scorers, the worst level and the slowest case in more than one order, and garbled, cut and missing output. They also run both benches on the behavioural amplifiers in ``tests/cases/sense`` (one that takes no input charge, one that decides the wrong way and one whose outputs stop at 0.49 VDD) and on ``toroid_sa_latch`` at tt.
+``tests/unit/test_kickback.tcl`` and ``tests/unit/test_decision.tcl`` score made-up logs with a case just past each limit of the scorers, the worst level and the slowest case in more than one order, and garbled, cut and missing output. They also run both benches on the behavioural amplifiers in ``tests/cases/sense`` (one that takes no input charge, one that decides the wrong way and one whose outputs stop at 0.49 VDD) and on ``toroid_sa_isolated`` at tt. The settling part is scored on made-up logs whose residuals, half steps, references and supply current are known (``settle/residual_half_step_and_current_by_hand``: 10 mV at the latch over a gain of 5 gives 2 mV), with the largest reference move in both orders, a wrong decision, and a missing gain, a gain below 1, a missing current, one clock edge and an undecided amplifier, each of which fails. The test ``settle/lane_amplifier_gain_matches_a_dc_shift`` runs the bench on ``toroid_sa`` at tt and compares the gain of the level 1 amplifier (4.767) with the move of XP - XN for a 1 mV shift of its input in a separate operating point (4.767), and requires the residual at 7.5 ns to exceed the one at 8.8 ns.
 
 In the test ``kickback/halved_step_moves_peak_under_1mv``, halving the maximum step to 2.5 ps moved ``peak_mv`` of the isolated cell at tt from 36.8349 to 36.8346 mV, and no level by more than 0.08 mV. The test allows 1 mV (design review R11).
 
@@ -267,7 +448,168 @@ The delay figure is checked by a second simulation, in the test ``decision/latch
 Results
 -------
 
-The figures of ``toroid_sa_latch`` come from ``signoff run signoff/lane.toml`` inside ``.ci/run`` on a clean clone of commit 273a6ff. Those of ``toroid_sa_conventional`` come from ``signoff sim signoff/lane.toml kickback decision --corner CORNER -D sa=toroid_sa_conventional`` at each corner and ``signoff sim signoff/lane.toml offset --samples 30 -D sa=toroid_sa_conventional``, on another clean clone of the same commit. Both are schematics, and the offset rows hold at tt only, with 30 mismatch samples.
+Lane amplifier
+~~~~~~~~~~~~~~
+
+The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the tree of commit 7a04409, on the schematic. The offset rows hold at tt with 30 mismatch samples, the others at the five corners of the lane table. Every binding row of the amplifier is met on the schematic. The rows themselves stay open in ``signoff/pending``, because they hold the amplifier after extraction and it has no layout yet.
+
+.. list-table:: Offset at tt, 30 samples (mV)
+   :header-rows: 1
+
+   * - amplifier
+     - mean
+     - sigma
+     - mean less and plus three sigma
+   * - sa1
+     - -0.16
+     - 3.94
+     - -11.99 to 11.67
+   * - sa2
+     - 0.61
+     - 3.15
+     - -8.83 to 10.05
+   * - sa3
+     - 0.66
+     - 3.82
+     - -10.80 to 12.13
+
+.. list-table:: Kickback, decision and supply current at each corner
+   :header-rows: 1
+
+   * - corner
+     - ``peak_mv``
+     - ``delay_ns``
+     - ``supply_reset_ua``
+     - ``supply_cycle_ua``
+   * - tt
+     - 4.67
+     - 0.484
+     - 37.4
+     - 55.1
+   * - ss_cold_low
+     - 3.02
+     - 1.089
+     - 37.2
+     - 50.8
+   * - ss_hot_low
+     - 4.07
+     - 0.937
+     - 37.9
+     - 53.4
+   * - ff_cold_high
+     - 6.00
+     - 0.332
+     - 36.9
+     - 57.6
+   * - ff_hot_high
+     - 6.79
+     - 0.489
+     - 39.5
+     - 66.2
+
+The limits are 10 mV of kickback and 1.5 ns of decision. No amplifier decided the wrong way in the kickback runs. The largest kick is at ff_hot_high, where the latch's lvt devices switch fastest.
+
+.. list-table:: Settling residual at the amplifier input against the half step (mV)
+   :header-rows: 1
+
+   * - corner
+     - L4 to L1, 8.8 ns
+     - L4 to L1, 7.5 ns
+     - L1 to L4, 8.8 ns
+     - L1 to L4, 7.5 ns
+     - largest reference move
+   * - tt
+     - 2.15 of 44.2
+     - 4.05 of 44.2
+     - 0.65 of 27.7
+     - 1.17 of 27.7
+     - 0.48
+   * - ss_cold_low
+     - 2.19 of 41.3
+     - 4.09 of 41.3
+     - 0.94 of 26.3
+     - 1.63 of 26.3
+     - 0.47
+   * - ss_hot_low
+     - 4.29 of 53.2
+     - 8.15 of 53.2
+     - 2.46 of 33.9
+     - 4.03 of 33.9
+     - 0.57
+   * - ff_cold_high
+     - 1.03 of 36.9
+     - 1.91 of 36.9
+     - 0.37 of 22.9
+     - 0.54 of 22.9
+     - 0.41
+   * - ff_hot_high
+     - 1.54 of 43.7
+     - 2.93 of 43.7
+     - 0.47 of 29.1
+     - 0.80 of 29.1
+     - 0.45
+
+Every amplifier decided the right way after every step. The worst residual with the 8.8 ns window is 4.29 mV at ss_hot_low, against the target of 3 mV in the settling budget and a half step of 53.2 mV at that corner. It is set by the received node's own time constant with three preamplifier inputs on it (design review K11), and it is judged against the threshold margin rows when the lane's levels bench is built. The lane's lever, if those rows need it, is driver pre-emphasis at the transmitter, or a higher unit current.
+
+The three amplifiers draw about 37 to 40 uA in reset, the energy table's 40 uA for the preamplifiers. Averaged over a cycle they draw 51 to 66 uA, which adds the latches' switching, about 20 to 35 fJ per decision at 100 MHz, to the preamplifiers.
+
+Comparison with the conventional latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch rows compare the thesis's two cells, each directly on the stand-in receiver with the same native pair, in the same run of ``signoff run signoff/lane.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - isolated kick (mV)
+     - conventional kick (mV)
+     - ``kickback_ratio``
+     - isolated energy (fJ)
+     - conventional energy (fJ)
+     - ``energy_ratio``
+   * - tt
+     - 36.83
+     - 118.61
+     - 0.311
+     - 25.80
+     - 39.10
+     - 0.660
+   * - ss_cold_low
+     - 27.23
+     - 112.56
+     - 0.242
+     - 17.55
+     - 29.36
+     - 0.598
+   * - ss_hot_low
+     - 30.89
+     - 132.94
+     - 0.232
+     - 21.33
+     - 34.84
+     - 0.612
+   * - ff_cold_high
+     - 41.68
+     - 104.12
+     - 0.400
+     - 31.85
+     - 44.53
+     - 0.715
+   * - ff_hot_high
+     - 45.90
+     - 121.73
+     - 0.377
+     - 50.13
+     - 63.44
+     - 0.790
+
+The isolated cell kicks the received node 2.5 to 4.3 times less and takes 60 to 79% of the energy per decision, as thesis sections 4.4 and 7.2 describe: its pair drains stay near ground instead of swinging with the latch. The conventional cell made 6 to 8 wrong decisions in its two cycles at every corner and the isolated cell none, because the conventional kick exceeds the half step. These counts are larger than in the earlier runs without reference decoupling (4 at every corner), where the references moved with the kick and kept part of the difference.
+
+Thesis cells alone
+~~~~~~~~~~~~~~~~~~
+
+The thesis cells were held to the rows before the lane amplifier existed. The figures of the isolated cell, then named ``toroid_sa_latch`` and the cell of the rows, come from ``signoff run signoff/lane.toml`` inside ``.ci/run`` on a clean clone of commit 273a6ff, before the references were decoupled. Those of ``toroid_sa_conventional`` come from ``signoff sim signoff/lane.toml kickback decision --corner CORNER -D sa=toroid_sa_conventional`` at each corner and ``signoff sim signoff/lane.toml offset --samples 30 -D sa=toroid_sa_conventional``, on another clean clone of the same commit. Both are schematics, and the offset rows hold at tt only, with 30 mismatch samples.
 
 .. list-table:: Offset at tt, 30 samples (mV)
    :header-rows: 1
@@ -277,7 +619,7 @@ The figures of ``toroid_sa_latch`` come from ``signoff run signoff/lane.toml`` i
      - mean
      - sigma
      - mean less and plus three sigma
-   * - ``toroid_sa_latch``
+   * - ``toroid_sa_isolated``
      - sa1
      - 0.38
      - 10.75
@@ -314,8 +656,8 @@ Every offset row is missed by both cells (limits 5 mV of sigma and a band within
    :header-rows: 1
 
    * - corner
-     - ``toroid_sa_latch`` peak_mv
-     - ``toroid_sa_latch`` delay_ns
+     - ``toroid_sa_isolated`` peak_mv
+     - ``toroid_sa_isolated`` delay_ns
      - ``toroid_sa_conventional`` peak_mv
      - ``toroid_sa_conventional`` delay_ns
    * - tt
@@ -346,10 +688,98 @@ Every offset row is missed by both cells (limits 5 mV of sigma and a band within
 
 Both cells miss the kickback row (10 mV) at every corner and meet the decision row (1.5 ns). The isolated latch made no wrong decision on the stand-in receiver. The conventional cell made 4 in its two cycles at every corner, at L2 and L3, because its kick of about 100 mV on the received node exceeds the half step. The isolated latch is slowest at ss_cold_low, where its pair has the least overdrive. The conventional cell is faster there, because its pair drains are precharged with the latch.
 
-Planted fault
-~~~~~~~~~~~~~
+Planted faults
+--------------
 
-``tests/faults/narrow_input_pair.patch`` draws the INP half of the thesis latch's pair 20% narrower (W 4 um against 5 um). On a clean clone of commit 273a6ff with the patch applied, ``signoff sim signoff/lane.toml offset --samples 30`` moved the mean offset from 0.38 to 42.89 mV (sa1), from -5.95 to 56.18 mV (sa2) and from -5.55 to 73.26 mV (sa3), with sigmas of 11.02, 10.73 and 21.91 mV, so the band rows would catch it by far. A square-law estimate for a pair in saturation at equal currents, Vov (1/sqrt(0.8) - 1), gives 28 to 45 mV at the three common modes (an overdrive of about 0.24 to 0.38 V, the native threshold being near 0 V). The simulated shifts are 1.5 to 1.8 times that. The estimate assumes saturation at equal currents, which the tailless pair does not have while it decides (design review R4). The thesis latch misses the offset rows without the fault, so signoff could not judge the fault there, and its entry waits for an amplifier that passes them (``signoff/pending``).
+``tests/faults/narrow_input_pair.patch`` draws the INP half of the preamplifier's native pair 20% narrower (MPAP W 20 um against 25 um). It is a ``[[fault]]`` entry of ``signoff/lane.toml`` on the row ``offset_band_sa3``, and in ``signoff run signoff/lane.toml`` on the tree of commit 7a04409 it failed that row as it must. ``signoff sim signoff/lane.toml offset --samples 30`` on a copy of the same tree with the patch applied gave these figures.
+
+.. list-table:: Offset at tt with the narrowed pair, 30 samples (mV)
+   :header-rows: 1
+
+   * - amplifier
+     - mean
+     - sigma
+     - mean less and plus three sigma
+   * - sa1
+     - 10.36
+     - 4.16
+     - -2.11 to 22.83
+   * - sa2
+     - 11.36
+     - 3.27
+     - 1.54 to 21.19
+   * - sa3
+     - 11.48
+     - 3.98
+     - -0.46 to 23.41
+
+The means moved by 10.5 to 10.8 mV, and every band row fails by 6 mV or more. By hand, a pair at equal currents whose one device is 20% narrower needs a gate difference of (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion. With gm/I of 23.1 per volt for MPAP at tt (6.15 uA, 142 uS, from an operating point of the preamplifier deck), these give 9.6 and 10.2 mV. The native pair sits between the two regions, so the simulated shift lies within 10% of both.
+
+``tests/faults/bypassed_isolation.patch`` ties the gate of MISON in ``toroid_sa_latch`` to VDD, so that isolation device never opens. It is not a ``[[fault]]`` entry. The make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` runs the kickback bench on ``toroid_sa`` netlisted from a patched copy of the sheets and requires the row to fail, and it is a listed miss in ``tests/misses``. With the device always on, the reset device of LN fights the path through MNLN, MISON and MINN, so OUTN is high before the edge and the bench stops with its reset error and no figure, which signoff would count as no catch. Read from the same run's log, RX moved by at most 1.60 mV at tt against 4.67 mV for the clean amplifier, because the preamplifier keeps the latch away from the received node. This is what design review R7 expected, and the design is not changed to catch it.
+
+Before the lane amplifier existed, the narrowed-pair patch drew the INP half of the thesis latch's pair 20% narrower (W 4 um against 5 um). On a clean clone of commit 273a6ff with that patch applied, ``signoff sim signoff/lane.toml offset --samples 30`` moved the mean offset of the latch from 0.38 to 42.89 mV (sa1), from -5.95 to 56.18 mV (sa2) and from -5.55 to 73.26 mV (sa3). A square-law estimate, Vov (1/sqrt(0.8) - 1), gives 28 to 45 mV at the three common modes. The simulated shifts are 1.5 to 1.8 times that, because the tailless pair is not in saturation at equal currents while it decides (design review R4).
+
+Crossings
+---------
+
+The decision and kickback benches of ``toroid_sa`` were run once outside CI at the two crossings that the ranges allow, with ``make crossings``. Each takes the RC corner opposite to that of the locked corner at its process and temperature, and both are defined in ``tests/crossings/lane.toml``, which includes ``signoff/lane.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+     - VDD
+     - R and C
+   * - ss_cold_low_rclow
+     - ss
+     - -20 C
+     - 1.08 V
+     - low
+   * - ff_hot_low_rchigh
+     - ff
+     - 85 C
+     - 1.08 V
+     - high
+
+The figures come from the four ``signoff sim tests/crossings/lane.toml BENCH --corner CORNER`` commands of ``make crossings`` on the tree of commit 7a04409, and those of the locked corners from the signoff run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_low
+     - ss_cold_low_rclow
+     - ff_hot_high
+     - ff_hot_low_rchigh
+   * - ``delay_ns``
+     - 1.089
+     - 0.862
+     - 0.489
+     - 0.628
+   * - ``peak_mv``
+     - 3.02
+     - 3.63
+     - 6.79
+     - 5.74
+   * - ``settle_l4_l1_8p8_residual_mv``
+     - 2.19
+     - 1.29
+     - 1.54
+     - 2.40
+   * - ``settle_l4_l1_7p5_residual_mv``
+     - 4.09
+     - 2.46
+     - 2.93
+     - 4.58
+   * - ``supply_reset_ua``
+     - 37.2
+     - 37.3
+     - 39.5
+     - 39.0
+
+Both crossings meet the decision and kickback rows, with no wrong decision, and neither is worse than the locked corner beside it. The RC corner reaches the amplifier through the poly loads, whose sheet resistance is 1700 ohm at low and 2300 ohm at high. In operating points of copies of the decks, the output common mode of sa3's preamplifier was 0.810 V at ss_cold_low_rclow against 0.715 V at ss_cold_low, and 0.712 V at ff_hot_low_rchigh against 1.047 V at ff_hot_high. The decision follows the drive that this gives the latch's lvt input pair: faster at the slow crossing and slower at the fast one. The kick is lower at the fast crossing, whose supply is 1.08 V. The settling residuals stay within those of the locked corners (worst 4.29 mV at ss_hot_low).
 
 Aspect ratio of the input pair
 ------------------------------
@@ -360,7 +790,7 @@ The kickback bench was run on both cells with the input pair (MINP, MINN) at thr
 
    make aspect
 
-The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, pinned to two CPUs. The six runs took 53 s in all, one after the other on one ngspice thread each. The tests ``aspect/widths_near_a_bin_edge_are_refused`` and ``aspect/failed_run_stops_without_a_table`` hold the study's refusals.
+The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, pinned to two CPUs, when the isolated cell was named ``toroid_sa_latch`` and the references were not decoupled. The six runs took 53 s in all, one after the other on one ngspice thread each. The tests ``aspect/widths_near_a_bin_edge_are_refused`` and ``aspect/failed_run_stops_without_a_table`` hold the study's refusals.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +804,7 @@ The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, 
      - ``peak_l3_mv``
      - ``peak_l4_mv``
      - ``wrong_decisions``
-   * - toroid_sa_latch
+   * - toroid_sa_isolated
      - 2.5
      - 3.1
      - 27.557
@@ -383,7 +813,7 @@ The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, 
      - 27.207
      - 27.152
      - 0
-   * - toroid_sa_latch
+   * - toroid_sa_isolated
      - 5
      - 6.25
      - 36.835
@@ -392,7 +822,7 @@ The figures below come from ``make aspect`` on a clean clone of commit 273a6ff, 
      - 34.186
      - 32.266
      - 0
-   * - toroid_sa_latch
+   * - toroid_sa_isolated
      - 10
      - 12.5
      - 41.011

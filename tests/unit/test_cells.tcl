@@ -42,7 +42,7 @@ namespace eval cells_test {
     variable preamp {
         XMPAP XN INP TAIL VSSA nfet_03v3_nvt 25 0.8
         XMPAN XP INN TAIL VSSA nfet_03v3_nvt 25 0.8
-        XMTAIL TAIL NB VSSA VSSA nfet_01v8_lvt 2.2 1
+        XMTAIL TAIL NB VSSA VSSA nfet_01v8_lvt 8.8 1
     }
     variable devices [dict create toroid_sa_isolated [concat $latch_devices $thesis_pair] \
         toroid_sa_conventional [concat $latch_devices {
@@ -133,7 +133,7 @@ proc cells_test::decide {cell common} {
     set lines [list "* decision of $cell at $common V common mode" \
         ".include [tt_header_with_resistors [file join $run tt.spice]]" ".include [cells_test::netlist $cell]" \
         "Vdd vdd 0 1.2" "Vclk clk 0 pwl 0 0 2n 0 2.05n 1.2" "Vhigh high 0 [expr {$common + 0.005}]" \
-        "Vlow low 0 [expr {$common - 0.005}]" "Inb vdd nb 12u" "Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1" \
+        "Vlow low 0 [expr {$common - 0.005}]" "Inb vdd nb 12u" "Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1" \
         "Xabove high low clk outp_above outn_above ${bias}vdd 0 $cell" \
         "Xbelow low high clk outp_below outn_below ${bias}vdd 0 $cell" \
         ".option method=gear" ".control" "set num_threads=1" "tran 5p 4n 0 5p"]

@@ -321,7 +321,7 @@ case compare/energy_matches_a_separate_meas {
             set rx rx_${cell}_$level
             lappend lines "Xrx_${cell}_$level $rx ${rx}_1 ${rx}_2 ${rx}_3 0 toroid_rx_standin level=$level" \
                 "Ib_${cell}_$level bias nb_${cell}_$level dc 12u" \
-                "Xb_${cell}_$level nb_${cell}_$level nb_${cell}_$level 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1"
+                "Xb_${cell}_$level nb_${cell}_$level nb_${cell}_$level 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1"
             foreach k {1 2 3} {
                 lappend lines "Xa_${cell}_${level}_$k $rx ${rx}_$k clk p_${cell}_${level}_$k n_${cell}_${level}_$k\
                     nb_${cell}_$level supply_$cell 0 $name"

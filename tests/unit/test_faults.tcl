@@ -133,3 +133,10 @@ case faults/bypassed_isolation_fails_kickback_at_tt {
         error "peak_mv with the bypassed isolation device is '$peak', within the 10 mV row"
     }
 }
+
+case faults/bypassed_isolation_p_fails_kickback_at_tt {
+    set peak [fault_test::kickback bypassed_isolation_p tests/faults/bypassed_isolation_p.patch]
+    if {![spice::finite $peak] || $peak <= 10.0} {
+        error "peak_mv with the bypassed isolation device is '$peak', within the 10 mV row"
+    }
+}
