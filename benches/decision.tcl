@@ -251,8 +251,6 @@ proc decision::settle_points {text} {
 # residual, half step, decisions and reference excursions of every step,
 # and the amplifiers' supply current, as a dict
 proc decision::settle_scores {tables text vdd latched} {
-    variable delay
-    variable period
     set wave [sense::columns $tables settle [decision::settle_vectors]]
     set times [dict get $wave time]
     sense::reached $times [decision::settle_stop]

@@ -19,7 +19,7 @@ First review
      - With no tail device the pair drains sit at ground in reset while the latch NMOS sources float near VDD less a threshold. At the clock edge this charge reaches the received node through the native gates, 13 to 42 mV with three amplifiers. No isolation width alone met both 10 mV and 1.5 ns.
      - high
      - A cancelling measure (drain precharge, inverted-clock dummies or neutralising capacitors) is chosen on the cell bench. The kickback bench also prints received minus reference at the decision instant.
-     - The kickback and decision benches (``benches/kickback.tcl``, ``benches/decision.tcl``) run in ``signoff run signoff/lane.toml`` at five corners, three amplifiers on the stand-in receiver at four levels. On the thesis latch they gave 27.2 to 45.9 mV of kickback and at most 1.032 ns of decision (``doc/sense_amplifier.rst``), so R1 still holds for the bare latch. The measure is the lane's preamplifier: ``toroid_sa`` gave 3.02 to 6.79 mV and at most 1.089 ns on the schematic, with every decision right (``signoff run`` on the tree of commit 7a04409). The row after extraction waits for its layout (``toroid:cell:sa``, ``lane:spec:kickback``).
+     - The kickback and decision benches (``benches/kickback.tcl``, ``benches/decision.tcl``) run in ``signoff run signoff/lane.toml`` at five corners, three amplifiers on the stand-in receiver at four levels. On the thesis latch they gave 27.2 to 45.9 mV of kickback and at most 1.032 ns of decision (``doc/sense_amplifier.rst``), so R1 still holds for the bare latch. The measure is the lane's preamplifier: ``toroid_sa`` gave 3.00 to 6.67 mV and at most 1.075 ns on the schematic, with every decision right (``signoff run`` on the tree of commit 25f426e). The row after extraction waits for its layout (``toroid:cell:sa``, ``lane:spec:kickback``).
    * - R2
      - Gating the mirror gates pumps about 30 fC per edge into a bias line shared with the replicas, so levels and references move with the data pattern.
      - high
@@ -34,12 +34,12 @@ First review
      - The pair runs near triode while deciding, so the latch devices set most of the input offset (13 to 53 mV for a 10 mV latch shift).
      - high
      - The pair is kept in saturation by series segments at the same area, and the latch share is budgeted at 3.5 mV or less at each common mode.
-     - The offset bench (``benches/offset.tcl``) runs in ``signoff run signoff/lane.toml`` with 30 samples at tt at each threshold's common mode. The thesis latch gave 10.75, 12.75 and 23.39 mV of sigma, so the latch share is as R4 warned (``lane:spec:offset_sa1*`` to ``offset_band_sa3*``). The run at ss_cold_low is not made, because the thesis latch does not regenerate within 4 ns near its trip point there (B2 below).
+     - The offset bench (``benches/offset.tcl``) runs in ``signoff run signoff/lane.toml`` with 30 samples at tt at each threshold's common mode. The thesis latch gave 10.75, 12.75 and 23.39 mV of sigma, so the latch share is as R4 warned (``lane:spec:offset_sa1`` to ``lane:spec:offset_band_sa3``). On ``toroid_sa`` the three sigmas are 3.89, 3.14 and 3.80 mV (``signoff run`` on the tree of commit 25f426e). The run at ss_cold_low is not made, because neither cell decides within the bench's 4 ns near its trip point there (B2 and L7 below).
    * - R5
      - About 175 fF on the received node takes 5.3 to 6.8 ns to settle at ss, 85 C, which a falling-edge launch cannot give, and a rising-edge launch races the decision.
      - medium
      - The transmitter launches on a delayed copy of the rising edge, leaving about 7.5 ns to settle. The wire is held to 100 fF by its shield spacing.
-     - The settling steps of the decision bench step the stand-in receiver from L4 to L1 and back 8.8 and 7.5 ns before the sampling edge: worst residual 4.29 mV at 8.8 ns and 8.15 mV at 7.5 ns (ss_hot_low, ``toroid_sa``), every decision right. prbs at ss_hot_low with the residual at the sampling instant and a launch-delay sweep is not built (``toroid:bench:prbs``).
+     - The settling steps of the decision bench step the stand-in receiver from L4 to L1 and back 8.8 and 7.5 ns before the sampling edge: worst residual 4.12 mV at 8.8 ns and 7.95 mV at 7.5 ns (ss_hot_low, ``toroid_sa``), every decision right. prbs at ss_hot_low with the residual at the sampling instant and a launch-delay sweep is not built (``toroid:bench:prbs``).
    * - R6
      - Five corners of prbs and ripple with fault reruns come to 60 to 75 minutes on two cores.
      - medium
@@ -49,7 +49,7 @@ First review
      - Bypassing one isolation device lowered kickback in the uncancelled cell, so this fault may not fail the kickback row.
      - medium
      - The fault is simulated on each side once R1's measure is chosen. If it still passes it stays a listed miss, and the design is not weakened.
-     - The measure is the preamplifier of ``toroid_sa``. ``tests/faults/bypassed_isolation.patch`` ties one isolation gate of its latch to VDD. In the make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` the latch no longer resets, so the kickback bench stops with no figure, and the same run's log shows RX moving by at most 1.60 mV at tt against 4.67 mV clean. The case is a listed miss in ``tests/misses`` and the fault is open in ``toroid:fault:bypassed_isolation``.
+     - The measure is the preamplifier of ``toroid_sa``. ``tests/faults/bypassed_isolation.patch`` ties one isolation gate of its latch to VDD. In the make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` the latch no longer resets, so the kickback bench stops with no figure, and the same run's log shows RX moving by at most 1.60 mV at tt against 4.62 mV clean. ``tests/faults/bypassed_isolation_p.patch`` does the same on the other side, with 4.41 mV. Both cases are listed misses in ``tests/misses`` and the fault is open in ``toroid:fault:bypassed_isolation``.
    * - R8
      - An aggressor at 100 MHz tests one phase of the symbol, and shields strapped to substrate taps would carry a substrate jump onto the wire.
      - medium
@@ -144,7 +144,7 @@ The four changes above alter the architecture, so they were reviewed once more b
 Review runs after the first landing
 -----------------------------------
 
-Two studies with short ngspice runs of their own sizing changed the transmitter and the sense amplifier. The rows that bear on the mirror primitive carry the runs of this project. The sense amplifier rows (K1 to K12) are covered by the lane's amplifier ``toroid_sa`` and its benches, on the schematic. Their figures come from ``signoff run signoff/lane.toml`` on the tree of commit 7a04409 unless the row says otherwise.
+Two studies with short ngspice runs of their own sizing changed the transmitter and the sense amplifier. The rows that bear on the mirror primitive carry the runs of this project. The sense amplifier rows (K1 to K12) are covered by the lane's amplifier ``toroid_sa`` and its benches, on the schematic. Their figures come from ``signoff run signoff/lane.toml`` on the tree of commit 25f426e unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -169,22 +169,22 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
      - Precharging the pair drains met kickback only with a native pair of 1.2 um2, whose mismatch breaks the offset row.
      - high
      - Superseded by K6 to K12: the offset is carried by a preamplifier, and no drain precharge is drawn, so there is no precharge source to budget.
-     - The kickback, decision and offset rows of ``toroid_sa`` in ``signoff run signoff/lane.toml`` on one sizing (``doc/sense_amplifier.rst``, Results): 3.02 to 6.79 mV, at most 1.089 ns, 3.15 to 3.94 mV of sigma on the schematic.
+     - The kickback, decision and offset rows of ``toroid_sa`` in ``signoff run signoff/lane.toml`` on one sizing (``doc/sense_amplifier.rst``, Results): 3.00 to 6.67 mV, at most 1.075 ns, 3.14 to 3.89 mV of sigma on the schematic.
    * - K2
      - A segmented native pair of about 8 um2 on the received node breaks kickback at ff, 85 C.
      - high
      - The received node sees the preamplifier's native pair, whose drains stay at the preamplifier's outputs and never swing with the latch.
-     - Kickback row of ``toroid_sa`` at five corners, worst 6.79 mV at ff_hot_high; the layout of the pair in segments comes with ``toroid:cell:sa``.
+     - Kickback row of ``toroid_sa`` at five corners, worst 6.67 mV at ff_hot_high; the layout of the pair in segments comes with ``toroid:cell:sa``.
    * - K3
      - The same segmented pairs break the decision row at ss, -20 C, 1.08 V.
      - high
      - As K2. The latch's own pair is lvt, W 2 um, L 0.5 um, in one segment.
-     - Decision row of ``toroid_sa``, 1.089 ns at ss_cold_low.
+     - Decision row of ``toroid_sa``, 1.075 ns at ss_cold_low.
    * - K4
      - A precharge source carries 41 to 91 uA for three amplifiers with large peaks.
      - medium
      - No precharge. The decision bench prints the amplifiers' own supply current against the energy table.
-     - ``supply_reset_ua`` 36.9 to 39.5 uA and ``supply_cycle_ua`` 50.8 to 66.2 uA for three amplifiers (decision bench, five corners); the energy row waits for prbs (``lane:spec:energy*``).
+     - ``supply_reset_ua`` 37.1 to 40.1 uA and ``supply_cycle_ua`` 50.6 to 66.7 uA for three amplifiers (decision bench, five corners); the energy row waits for prbs (``lane:spec:energy*``).
    * - K5
      - A precharge line droops and clock skew changes the kick.
      - medium
@@ -194,7 +194,7 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
      - The thesis cell with a W 5 um, L 0.8 um native pair has 15.9 mV of offset sigma, set by its latch and isolation devices.
      - high
      - A static native preamplifier ahead of the latch divides the latch's share by its gain.
-     - Offset rows: the thesis cell ``toroid_sa_isolated`` had 10.75 to 23.39 mV of sigma (CI at 273a6ff), ``toroid_sa`` 3.15 to 3.94 mV (``signoff run`` on the tree of 7a04409).
+     - Offset rows: the thesis cell ``toroid_sa_isolated`` had 10.75 to 23.39 mV of sigma (CI at 273a6ff), ``toroid_sa`` 3.14 to 3.89 mV (``signoff run`` on the tree of 25f426e).
    * - K7
      - Matched input resistors and opposite-charge injection fail the decision, the offset or kickback.
      - medium
@@ -203,7 +203,7 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
    * - K8
      - A slow preamplifier (time constant 4.4 ns) leaves its output far from final 5 ns after a symbol change.
      - high
-     - Sized for bandwidth: loads of about 33 kOhm with the latch input as load give 0.70 to 0.92 ns, and the launch delay of 1.2 ns leaves 8.8 ns.
+     - Sized for bandwidth: loads of about 33 kOhm with the latch input as load give 0.70 to 0.91 ns, and the launch delay of 1.2 ns leaves 8.8 ns.
      - Preamplifier bench (``tau_max_ns`` at five corners) and the settling steps of the decision bench, which step the received level 8.8 and 7.5 ns before the sampling edge.
    * - K9
      - The latch flips more than once on a slow staircase near its trip, so an offset found by a staircase depends on earlier cycles.
@@ -214,17 +214,17 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
      - A preamplifier sized for bandwidth with a small pair missed the offset, and the references, disturbed through the reference-side gates, recovered over nanoseconds.
      - high
      - Native pair of W 25 um, L 0.8 um (20 um2). Each reference of the stand-in receiver is decoupled by about 10 pF of native MOS capacitance, and the lane's receiver takes the same.
-     - Settling steps: every reference moved by at most 0.57 mV (ss_hot_low). Offset rows on the schematic. The drawn decoupling comes with ``toroid:cell:rx``.
+     - Settling steps: every reference moved by at most 0.58 mV (ss_hot_low). Offset rows on the schematic. The drawn decoupling comes with ``toroid:cell:rx``.
    * - K11
      - With decoupled references the received node's own time constant leaves 5.9 mV of residual at ss, 85 C, and the latch's offset through a gain of 5.4 gives most of 6.72 mV.
      - high
-     - The residual is printed beside the half step at every corner, the latch is sized for its own offset, and the preamplifier's gain is raised to 4.3 to 5.8.
-     - Settling steps: worst residual 4.29 mV at 8.8 ns against a half step of 53.2 mV (ss_hot_low), every decision right. Judged against the margin rows when the levels bench exists (``toroid:bench:levels``).
+     - The residual is printed beside the half step at every corner, the latch is sized for its own offset, and the preamplifier's gain is raised to 4.3 to 5.8 (preamplifier bench).
+     - Settling steps: worst residual 4.12 mV at 8.8 ns against a half step of 53.2 mV (ss_hot_low), every decision right. Judged against the margin rows when the levels bench exists (``toroid:bench:levels``).
    * - K12
      - Check of K11's fix at tt and one common mode: 3.34 mV of sigma with isolation W 3 um and cross-coupled W 3 um, L 0.7 um.
      - held
      - Started from it. The cross-coupled devices went to W 6 um, L 0.35 um, because at L 0.7 um 19 of 90 amplifier runs of the offset bench failed on trials that had not decided after 4 ns, and the isolation devices to W 1.5 um, because the latch's clock edge kicks the preamplifier outputs and that reaches the received node (11.3 mV at ff_hot_high with W 3 um).
-     - Offset rows at the three thresholds (3.15 to 3.94 mV), decision at every corner (1.089 ns worst), settling steps (``doc/sense_amplifier.rst``, Sizing).
+     - Offset rows at the three thresholds (3.14 to 3.89 mV), decision at every corner (1.075 ns worst), settling steps (``doc/sense_amplifier.rst``, Sizing).
 
 Mirror primitive
 ----------------
@@ -376,14 +376,81 @@ Building the offset, decision and kickback benches on the thesis latch and its c
      - The stand-in receiver's references are bare replica diodes. Three amplifiers clocking on them move each reference by about 73 mV with the thesis latch and 230 mV with the conventional cell at tt, far beyond the 2.5 mV that R1 assumed, so received minus reference at the decision instant is set by the references as much as by the received node. The conventional cell also decides wrongly 4 times in two cycles at every corner, and still did with 10 pF on each reference in a trial run, because its own kick moves the received node by about 100 mV.
      - high
      - Each reference of the stand-in receiver is decoupled to VSSA by about 10 pF of native MOS capacitance (K10), and the lane's receiver takes the same.
-     - With ``toroid_sa`` the references moved by at most 0.036 mV in the kickback bench and 0.57 mV in the settling steps. The conventional cell still decides wrongly (6 to 8 times in the comparison bench), through its own kick on the received node. The drawn decoupling comes with ``toroid:cell:rx``.
+     - With ``toroid_sa`` the references moved by at most 0.036 mV in the kickback bench and 0.58 mV in the settling steps. The conventional cell still decides wrongly (6 to 8 times in the comparison bench), through its own kick on the received node. The drawn decoupling comes with ``toroid:cell:rx``.
    * - B2
      - At ss, -20 C, 1.08 V the thesis latch regenerates slowly near its trip point (a time constant of about 0.6 ns), so offset trials there do not split the outputs by half the supply within 4 ns and the search fails.
      - medium
-     - Not fixed. The offset rows hold at tt only, and R4's run at ss_cold_low waits for the lane's amplifier, whose preamplifier gain shortens the regeneration.
-     - ``toroid:cell:sa``
+     - Not fixed. The offset rows hold at tt only. The lane's amplifier regenerates faster (0.25 to 0.31 ns at ss_cold_low against about 0.6 ns), but its offset search at ss_cold_low still failed in all 30 runs (L7).
+     - R4's run at ss_cold_low is not made (L7).
    * - B3
      - The trip point depends on the clock edge. On one sample of the thesis latch at tt, sa3 tripped at 13.2 mV with a 20 ps edge, 16.1 mV with 50 ps and 23.5 mV with 100 ps. The benches use an ideal 50 ps edge.
      - medium
      - Not fixed. The edge is checked against the lane's drawn clock driver once it exists.
      - ``toroid:cell:lane``
+
+Lane sense amplifier
+--------------------
+
+The lane's amplifier ``toroid_sa`` (native preamplifier, latch sized for its own offset, decoupled references, settling steps) was reviewed by a reviewer who saw the requirements, the plan, the plan's review, the limits, the cells, the benches and the figures above, but not the work that led to them. Its figures come from its own ngspice runs on copies of the project's decks and netlists before commit 25f426e (tail of W 2.2 um), gear, 5 ps maximum step and one thread, after it had reproduced the project's settling, decision and kickback figures exactly. Where a row says reasoned, nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The decision slows steeply below the corner's supply at ss, -20 C: 1.089 ns at 1.08 V, 1.29 ns at 1.06 V, 1.43 ns at 1.05 V, 1.78 ns at 1.03 V and 2.66 ns at 1.00 V, and at ss, 85 C 1.25 ns at 1.03 V. The latch's lvt input pair sits at the preamplifier's output, about 0.35 V below VDD at these corners, with about 0.13 V of overdrive at 1.08 V. The ripple row holds VDD 50 mV lower for half of each ripple period, and the launch delay of 1.2 ns assumes decisions near 1 ns.
+     - high
+     - Not fixed here. In this project's runs at ss, -20 C, 1.03 V, loads of L 13 um gave 1.11 ns but about 0.6 mV more offset sigma, and a native latch input pair (W 2 um, L 0.7 um) gave 1.38 ns. The launch delay must be sized against the decision at the ripple's trough, or the latch given more overdrive.
+     - ``toroid:bench:ripple`` carries the requirement. The ripple bench and the delay chain are not built.
+   * - L2
+     - The latch remembers its previous decision. The next trip point moves against the last decision by 0.5 to 1 mV at tt, 0.25 to 0.5 mV at ss_cold_low, 0.5 to 1 mV at ss_hot_low and 1 to 2 mV at ff_hot_high, because SP and SN are not fully reset in 5 ns. Every offset trial starts from a DC reset, so the offset rows cannot see it.
+     - medium
+     - Not fixed. An equaliser between SP and SN in reset is the candidate, with kickback and decision checked again. Until then the shift is a term of the decision margin.
+     - Not covered. An offset variant that decides a full-scale cycle of each sign before each trial is not written, and the margin rows wait for the levels bench (``toroid:bench:levels``).
+   * - L3
+     - The stand-in receiver carries the extracted wire (about 50 fF of the 100 fF budget) but no transmitter output or wiring. At ss_hot_low, L4 to L1, 30 fF more on RX took the residual from 4.29 to 6.36 mV at 8.8 ns, and 60 fF more to 8.92 mV.
+     - medium
+     - Not fixed in the stand-in. The lane's own RX capacitance decides, and the residual is judged against the margin rows (K11).
+     - prbs on the extracted lane at ss_hot_low (``toroid:bench:prbs``).
+   * - L4
+     - At ff_cold_high L4 lies only 22.9 mV above threshold 3 (half step of the settling steps). With the offset band, the latch's memory (L2), the residual and the diode and mirror mismatch, about 5 mV would be left. The sum is reasoned from the figures above.
+     - medium
+     - Not fixed. The receiver unit is sized when the receiver is drawn.
+     - ``threshold_margin`` and ``threshold_margin_mismatch`` (``toroid:bench:levels``, ``toroid:cell:rx``).
+   * - L5
+     - References decoupled by 10 pF have a time constant of 100 to 210 ns and do not follow a supply-driven change of the replica currents within a symbol, while RX follows its own within about 2 ns. Reasoned, 1 to 2.5 mV.
+     - medium
+     - Not fixed. The ripple bench places the real replicas with their decoupling and prints RX less each reference at every decision.
+     - ``toroid:bench:ripple``.
+   * - L6
+     - With 10 pF each the references take 0.68 to 1.08 us to come within 0.5 mV of final after their currents start. Every bench starts from an operating point.
+     - low
+     - The datasheet states the wake-up time.
+     - ``toroid:doc:datasheet``.
+   * - L7
+     - The offset bench reads the decision 4 ns after the edge. At ss_cold_low a probe within about 1 uV of the trip has not decided by then, so most searches there fail.
+     - low
+     - Not fixed. ``signoff sim signoff/lane.toml offset --corner ss_cold_low --samples 30`` with the cells of commit 7a04409 (tail of W 2.2 um) failed in all 30 runs on trials that had not decided. The bench fails loudly, so it cannot pass a wrong design. A later read or a rule for undecided trials is needed before R4's run at ss_cold_low.
+     - R4 and B2 stay open. The offset rows hold at tt, as the lane table gives them.
+   * - L8
+     - The tail kept only 30 to 44 mV of saturation margin with RX at L1, against 50 mV for every mirror device.
+     - low
+     - Fixed in commit 25f426e: the benches' NB diode is W 8 um and the tail W 8.8 um, which gave 105 to 134 mV at the five corners with the same current.
+     - Operating points of this project (``doc/sense_amplifier.rst``, Sizing). The rows above ran with the wider tail.
+   * - L9
+     - Averaged over a cycle the three amplifiers draw 51 to 67 uA, above the 40 uA of the preamplifiers' line in the energy table. Reasoned, about 1.37 pJ/bit against 1.5.
+     - low
+     - The reset current (37 to 40 uA) is the preamplifiers' line. The rest is the latches' switching, which the table counts with the latches, decoder and flip-flops.
+     - ``supply_reset_ua`` and ``supply_cycle_ua`` of the decision bench; the energy row waits for prbs (``lane:spec:energy*``).
+   * - L10
+     - The bypass fault was planted on the MISON side only, where R7 asks for each side.
+     - low
+     - ``tests/faults/bypassed_isolation_p.patch`` plants it on MISOP too.
+     - ``faults/bypassed_isolation_fails_kickback_at_tt`` and ``faults/bypassed_isolation_p_fails_kickback_at_tt``, both listed misses.
+
+The reviewer also checked and found no fault in the decoupling (158 to 162 ohm at 100 MHz, so ``m=`` on the kit subcircuit takes effect), the kickback's independence of the decoupling (6.79, 6.84 and 6.99 mV at ff_hot_high with 42, 4 and 1 units, 6.97 mV with 20 ps clock edges), the native pair's saturation at each threshold at five corners, the settling bench's sampling instant and its referral through the gain, the load and tail mismatch being inside the offset samples, and 200 ps clock edges (0.03 to 0.04 ns slower).

@@ -26,7 +26,7 @@ The preamplifier is a resistively loaded differential pair. Its native pair (MPA
    * - MTAIL
      - tail, mirrors NB
      - nfet_01v8_lvt
-     - 2.2
+     - 8.8
      - 1
      - drain TAIL, gate NB, source and body VSSA
    * - RLP, RLN
@@ -88,7 +88,7 @@ The preamplifier is a resistively loaded differential pair. Its native pair (MPA
      - 1
      - 0.35
 
-The NB line of the benches is an nfet_01v8_lvt diode of W 2 um and L 1 um on 12 uA, so MTAIL carries about 12.3 uA. The lane's bias block is not drawn yet, and its NB diode must have the same device and length.
+The NB line of the benches is an nfet_01v8_lvt diode of W 8 um and L 1 um on 12 uA, so MTAIL carries 12.1 to 12.5 uA and NB sits at 0.52 to 0.61 V. The lane's bias block is not drawn yet, and its NB diode must have the same device and size, because the tail's saturation margin rests on the diode's low overdrive.
 
 .. list-table:: Preamplifier on the schematic, three threshold common modes
    :header-rows: 1
@@ -98,27 +98,27 @@ The NB line of the benches is an nfet_01v8_lvt diode of W 2 um and L 1 um on 12 
      - ``tau_saK_ns``
      - ``cm_saK_v``
    * - tt
-     - 5.05 to 5.19
+     - 5.06 to 5.22
      - 0.80 to 0.83
      - 0.88 to 0.89
    * - ss_cold_low
-     - 5.51 to 5.77
+     - 5.50 to 5.77
      - 0.85 to 0.89
      - 0.72 to 0.73
    * - ss_hot_low
-     - 4.64 to 4.85
-     - 0.87 to 0.92
+     - 4.65 to 4.89
+     - 0.86 to 0.91
      - 0.71 to 0.72
    * - ff_cold_high
-     - 5.28 to 5.34
+     - 5.28 to 5.38
      - 0.70 to 0.72
      - 1.05 to 1.06
    * - ff_hot_high
-     - 4.29 to 4.34
+     - 4.32 to 4.40
      - 0.70 to 0.72
-     - 1.05 to 1.06
+     - 1.04 to 1.05
 
-``benches/preamp.tcl`` measures these figures (see Preamplifier bench below). They come from ``signoff sim signoff/lane.toml preamp`` on the tree of this document's commit, and ``.ci/run`` repeats them in ``signoff run signoff/lane.toml``. The time constant stays under 1 ns at every corner with the latch input in reset as the load, and the slowest is ss_hot_low, where the poly loads and the native pair's transconductance are both lowest.
+``benches/preamp.tcl`` measures these figures (see Preamplifier bench below). They come from ``signoff sim signoff/lane.toml preamp`` on the tree of commit 25f426e. ``signoff run`` does not run that bench, because no row reads its figures. The time constant stays under 1 ns at every corner with the latch input in reset as the load, and the slowest is ss_hot_low, where the poly loads and the native pair's transconductance are both lowest.
 
 Sizing
 ~~~~~~
@@ -130,13 +130,14 @@ The sizes started from review study K12 (design review, review runs after the fi
 #. Loads of L 9.5 um gave a gain of 3.5 and 0.55 ns at tt. L 13 um gave 4.5 and 0.71 ns, with 2.8 to 4.1 mV of offset sigma. L 16 um gives 4.3 to 5.8 and at most 0.92 ns (ss_hot_low). Widening the loads to W 1.41 um changed the offset by less than 0.2 mV, so the resistors' mismatch is not the limit.
 #. The latch's clock edge kicks XP and XN upward together (58 mV at ff_hot_high with isolation W 3 um), and the kick reaches the received node through the preamplifier. With XP and XN buffered by ideal sources the kickback fell to zero, and 1 pF on TAIL cut it by 30%, so about two thirds travels through the input pair's gate-drain capacitance and one third through its tail node. A narrower input pair (W 20 um) did not lower it. Isolation devices of W 3, 2, 1.5 and 1 um gave 11.3, 9.8, 8.8 and 7.3 mV at ff_hot_high, and W 1.5 um was kept as the narrowest that held the offset: it raised the sigma by up to 0.6 mV against W 3 um.
 #. A wider latch input pair (W 2.5 um) with a native pair of W 28 um took the time constant to 1.02 ns at ss_hot_low and was dropped.
+#. The tail started at W 2.2 um on an NB diode of W 2 um. With RX at L1 on sa1 its drain kept only 30 to 44 mV above its saturation voltage at the five corners, against the 50 mV that every mirror device must keep (design review L8). The NB diode was widened to W 8 um and the tail to W 8.8 um, which gave 105 to 134 mV in operating points at the five corners with the same current. The rows below were run with the wider tail, and the items above with the narrow one.
 
-Three amplifiers draw 36.9 to 39.5 uA in reset and 50.8 to 66.2 uA averaged over a cycle, against the 40 uA that the energy table gives to the three preamplifiers (decision bench, ``supply_reset_ua`` and ``supply_cycle_ua``). The cycle average includes the latches' switching, which the table counts with the latches, decoder and flip-flops.
+Three amplifiers draw 37.1 to 40.1 uA in reset and 50.6 to 66.7 uA averaged over a cycle, against the 40 uA that the energy table gives to the three preamplifiers (decision bench, ``supply_reset_ua`` and ``supply_cycle_ua``). The cycle average includes the latches' switching, which the table counts with the latches, decoder and flip-flops.
 
 References
 ----------
 
-The stand-in receiver (``benches/receiver.sp``) decouples each of its three references to VSSA with 42 native MOS units of W 100 um and L 0.8 um (gate on the reference, drain, source and body on VSSA), about 10 pF each. An AC run of one unit gave 226 to 250 fF between 0.15 and 0.45 V at tt, ss_cold_low and ff_hot_high. Without it, a step of the received node moved each reference through the reference-side gate of every preamplifier, and the two diode units of a reference took several nanoseconds to recover. With it, the references moved by at most 0.57 mV during the settling steps (ss_hot_low) and by at most 0.036 mV while the amplifiers clock. The decoupling is a design decision of the lane: the receiver and its replica array, when drawn, carry the same 10 pF per reference, about 3,400 um2 of native gate each.
+The stand-in receiver (``benches/receiver.sp``) decouples each of its three references to VSSA with 42 native MOS units of W 100 um and L 0.8 um (gate on the reference, drain, source and body on VSSA), about 10 pF each. An AC run of one unit gave 226 to 250 fF between 0.15 and 0.45 V at tt, ss_cold_low and ff_hot_high. Without it, a step of the received node moved each reference through the reference-side gate of every preamplifier, and the two diode units of a reference took several nanoseconds to recover. With it, the references moved by at most 0.58 mV during the settling steps (ss_hot_low) and by at most 0.036 mV while the amplifiers clock. The decoupling is a design decision of the lane: the receiver and its replica array, when drawn, carry the same 10 pF per reference, about 3,400 um2 of native gate each.
 
 The units are one instance with ``m=`` in the stand-in, which is a bench part. A drawn receiver repeats the unit.
 
@@ -420,12 +421,12 @@ The residual is taken on the amplifier next to the new level (sa1 at L1, sa3 at 
    * - ``supply_reset_ua``, ``supply_cycle_ua``
      - supply current of three amplifiers in reset, and averaged over the cycle before the sampling edge
 
-The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. The slowest decision of ``toroid_sa`` is 1.089 ns (ss_cold_low), and the launch delay of 1.2 ns that leaves 8.8 ns of settling keeps 0.11 ns of margin at that corner. The delay chain of the transmitter, when drawn, must give at least that at ss_cold_low and track it at the other corners. A launch delay of 2.5 ns (7.5 ns of settling) leaves 1.4 ns.
+The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. The slowest decision of ``toroid_sa`` is 1.075 ns (ss_cold_low), and the launch delay of 1.2 ns that leaves 8.8 ns of settling keeps 0.125 ns of margin at that corner. The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough. The delay chain of the transmitter, when drawn, must give at least that at ss_cold_low and track it at the other corners. A launch delay of 2.5 ns (7.5 ns of settling) leaves 1.4 ns.
 
 Preamplifier bench
 ~~~~~~~~~~~~~~~~~~
 
-``benches/preamp.tcl`` places three amplifiers with their inputs split evenly about the three references and CLK held low, so the latch in reset loads the preamplifier. From an operating point it prints the output common mode (``cm_saK_v``), and from an AC sweep of 1 MHz to 100 GHz the differential gain at 1 MHz (``gain_saK``) and the time constant of the -3 dB frequency (``tau_saK_ns``), with ``gain_min`` and ``tau_max_ns`` over the three. It refuses a cell without the nets XP and XN. No row reads these figures. The test ``preamp/behavioural_pole_matches_hand_calculation`` runs the bench on a behavioural preamplifier of gain 5 with 10 kOhm and 50 fF on each output, and the bench gives 5.000 and 0.500 ns, as by hand.
+``benches/preamp.tcl`` is a bench of ``signoff/lane.toml`` on ``toroid_sa`` that ``signoff sim`` runs and ``signoff run`` skips, because no row reads it. It places three amplifiers with their inputs split evenly about the three references and CLK held low, so the latch in reset loads the preamplifier. From an operating point it prints the output common mode (``cm_saK_v``), and from an AC sweep of 1 MHz to 100 GHz the differential gain at 1 MHz (``gain_saK``) and the time constant of the -3 dB frequency (``tau_saK_ns``), with ``gain_min`` and ``tau_max_ns`` over the three. It refuses a cell without the nets XP and XN. The test ``preamp/behavioural_pole_matches_hand_calculation`` runs the bench on a behavioural preamplifier of gain 5 with 10 kOhm and 50 fF on each output, and the bench gives 5.000 and 0.500 ns, as by hand.
 
 Comparison bench
 ~~~~~~~~~~~~~~~~
@@ -437,7 +438,7 @@ The test ``compare/energy_matches_a_separate_meas`` integrates the supply curren
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-``tests/unit/test_kickback.tcl`` and ``tests/unit/test_decision.tcl`` score made-up logs with a case just past each limit of the scorers, the worst level and the slowest case in more than one order, and garbled, cut and missing output. They also run both benches on the behavioural amplifiers in ``tests/cases/sense`` (one that takes no input charge, one that decides the wrong way and one whose outputs stop at 0.49 VDD) and on ``toroid_sa_isolated`` at tt. The settling part is scored on made-up logs whose residuals, half steps, references and supply current are known (``settle/residual_half_step_and_current_by_hand``: 10 mV at the latch over a gain of 5 gives 2 mV), with the largest reference move in both orders, a wrong decision, and a missing gain, a gain below 1, a missing current, one clock edge and an undecided amplifier, each of which fails. The test ``settle/lane_amplifier_gain_matches_a_dc_shift`` runs the bench on ``toroid_sa`` at tt and compares the gain of the level 1 amplifier (4.767) with the move of XP - XN for a 1 mV shift of its input in a separate operating point (4.767), and requires the residual at 7.5 ns to exceed the one at 8.8 ns.
+``tests/unit/test_kickback.tcl`` and ``tests/unit/test_decision.tcl`` score made-up logs with a case just past each limit of the scorers, the worst level and the slowest case in more than one order, and garbled, cut and missing output. They also run both benches on the behavioural amplifiers in ``tests/cases/sense`` (one that takes no input charge, one that decides the wrong way and one whose outputs stop at 0.49 VDD) and on ``toroid_sa_isolated`` at tt. The settling part is scored on made-up logs whose residuals, half steps, references and supply current are known (``settle/residual_half_step_and_current_by_hand``: 10 mV at the latch over a gain of 5 gives 2 mV), with the largest reference move in both orders, a wrong decision, and a missing gain, a gain below 1, a missing current, one clock edge and an undecided amplifier, each of which fails. The test ``settle/lane_amplifier_gain_matches_a_dc_shift`` runs the bench on ``toroid_sa`` at tt and compares the gain of the level 1 amplifier (4.838) with the move of XP - XN for a 1 mV shift of its input in a separate operating point (4.838), and requires the residual at 7.5 ns to exceed the one at 8.8 ns.
 
 In the test ``kickback/halved_step_moves_peak_under_1mv``, halving the maximum step to 2.5 ps moved ``peak_mv`` of the isolated cell at tt from 36.8349 to 36.8346 mV, and no level by more than 0.08 mV. The test allows 1 mV (design review R11).
 
@@ -451,7 +452,7 @@ Results
 Lane amplifier
 ~~~~~~~~~~~~~~
 
-The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the tree of commit 7a04409, on the schematic. The offset rows hold at tt with 30 mismatch samples, the others at the five corners of the lane table. Every binding row of the amplifier is met on the schematic. The rows themselves stay open in ``signoff/pending``, because they hold the amplifier after extraction and it has no layout yet.
+The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the tree of commit 25f426e, on the schematic. The offset rows hold at tt with 30 mismatch samples, the others at the five corners of the lane table. Every binding row of the amplifier is met on the schematic. The rows themselves stay open in ``signoff/pending``, because they hold the amplifier after extraction and it has no layout yet.
 
 .. list-table:: Offset at tt, 30 samples (mV)
    :header-rows: 1
@@ -461,17 +462,17 @@ The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the 
      - sigma
      - mean less and plus three sigma
    * - sa1
-     - -0.16
-     - 3.94
-     - -11.99 to 11.67
+     - -0.17
+     - 3.89
+     - -11.85 to 11.51
    * - sa2
-     - 0.61
-     - 3.15
-     - -8.83 to 10.05
+     - 0.60
+     - 3.14
+     - -8.81 to 10.02
    * - sa3
      - 0.66
-     - 3.82
-     - -10.80 to 12.13
+     - 3.80
+     - -10.76 to 12.07
 
 .. list-table:: Kickback, decision and supply current at each corner
    :header-rows: 1
@@ -482,30 +483,30 @@ The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the 
      - ``supply_reset_ua``
      - ``supply_cycle_ua``
    * - tt
-     - 4.67
+     - 4.62
      - 0.484
-     - 37.4
-     - 55.1
+     - 37.7
+     - 55.4
    * - ss_cold_low
-     - 3.02
-     - 1.089
-     - 37.2
-     - 50.8
+     - 3.00
+     - 1.075
+     - 37.1
+     - 50.6
    * - ss_hot_low
-     - 4.07
-     - 0.937
-     - 37.9
-     - 53.4
+     - 3.96
+     - 0.944
+     - 38.3
+     - 53.7
    * - ff_cold_high
-     - 6.00
+     - 5.91
      - 0.332
-     - 36.9
-     - 57.6
+     - 37.1
+     - 57.7
    * - ff_hot_high
-     - 6.79
-     - 0.489
-     - 39.5
-     - 66.2
+     - 6.67
+     - 0.488
+     - 40.1
+     - 66.7
 
 The limits are 10 mV of kickback and 1.5 ns of decision. No amplifier decided the wrong way in the kickback runs. The largest kick is at ff_hot_high, where the latch's lvt devices switch fastest.
 
@@ -519,39 +520,39 @@ The limits are 10 mV of kickback and 1.5 ns of decision. No amplifier decided th
      - L1 to L4, 7.5 ns
      - largest reference move
    * - tt
-     - 2.15 of 44.2
-     - 4.05 of 44.2
-     - 0.65 of 27.7
-     - 1.17 of 27.7
+     - 2.06 of 44.2
+     - 3.91 of 44.2
+     - 0.58 of 27.7
+     - 1.04 of 27.7
      - 0.48
    * - ss_cold_low
-     - 2.19 of 41.3
-     - 4.09 of 41.3
-     - 0.94 of 26.3
-     - 1.63 of 26.3
-     - 0.47
+     - 2.09 of 41.3
+     - 3.95 of 41.3
+     - 0.85 of 26.3
+     - 1.48 of 26.3
+     - 0.48
    * - ss_hot_low
-     - 4.29 of 53.2
-     - 8.15 of 53.2
-     - 2.46 of 33.9
-     - 4.03 of 33.9
-     - 0.57
+     - 4.12 of 53.2
+     - 7.95 of 53.2
+     - 2.27 of 33.9
+     - 3.77 of 33.9
+     - 0.58
    * - ff_cold_high
-     - 1.03 of 36.9
-     - 1.91 of 36.9
-     - 0.37 of 22.9
-     - 0.54 of 22.9
+     - 0.99 of 36.9
+     - 1.84 of 36.9
+     - 0.34 of 22.9
+     - 0.47 of 22.9
      - 0.41
    * - ff_hot_high
-     - 1.54 of 43.7
-     - 2.93 of 43.7
-     - 0.47 of 29.1
-     - 0.80 of 29.1
-     - 0.45
+     - 1.48 of 43.7
+     - 2.84 of 43.7
+     - 0.40 of 29.1
+     - 0.67 of 29.1
+     - 0.46
 
-Every amplifier decided the right way after every step. The worst residual with the 8.8 ns window is 4.29 mV at ss_hot_low, against the target of 3 mV in the settling budget and a half step of 53.2 mV at that corner. It is set by the received node's own time constant with three preamplifier inputs on it (design review K11), and it is judged against the threshold margin rows when the lane's levels bench is built. The lane's lever, if those rows need it, is driver pre-emphasis at the transmitter, or a higher unit current.
+Every amplifier decided the right way after every step. The worst residual with the 8.8 ns window is 4.12 mV at ss_hot_low, against the target of 3 mV in the settling budget and a half step of 53.2 mV at that corner. It is set by the received node's own time constant with three preamplifier inputs on it (design review K11), and it is judged against the threshold margin rows when the lane's levels bench is built. The lane's lever, if those rows need it, is driver pre-emphasis at the transmitter, or a higher unit current.
 
-The three amplifiers draw about 37 to 40 uA in reset, the energy table's 40 uA for the preamplifiers. Averaged over a cycle they draw 51 to 66 uA, which adds the latches' switching, about 20 to 35 fJ per decision at 100 MHz, to the preamplifiers.
+The three amplifiers draw about 37 to 40 uA in reset, the energy table's 40 uA for the preamplifiers. Averaged over a cycle they draw 51 to 67 uA, which adds the latches' switching, 13 to 27 uA for three, to the preamplifiers. The energy table counts that part with the latches, decoder and flip-flops (about 40 uW), and at 1.32 V it takes 17 to 35 uW of that line (design review L9).
 
 Comparison with the conventional latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -691,7 +692,7 @@ Both cells miss the kickback row (10 mV) at every corner and meet the decision r
 Planted faults
 --------------
 
-``tests/faults/narrow_input_pair.patch`` draws the INP half of the preamplifier's native pair 20% narrower (MPAP W 20 um against 25 um). It is a ``[[fault]]`` entry of ``signoff/lane.toml`` on the row ``offset_band_sa3``, and in ``signoff run signoff/lane.toml`` on the tree of commit 7a04409 it failed that row as it must. ``signoff sim signoff/lane.toml offset --samples 30`` on a copy of the same tree with the patch applied gave these figures.
+``tests/faults/narrow_input_pair.patch`` draws the INP half of the preamplifier's native pair 20% narrower (MPAP W 20 um against 25 um). It is a ``[[fault]]`` entry of ``signoff/lane.toml`` on the row ``offset_band_sa3``, and in ``signoff run signoff/lane.toml`` on the tree of commit 25f426e it failed that row as it must. ``signoff sim signoff/lane.toml offset --samples 30`` on a copy of the same tree with the patch applied gave these figures.
 
 .. list-table:: Offset at tt with the narrowed pair, 30 samples (mV)
    :header-rows: 1
@@ -701,21 +702,21 @@ Planted faults
      - sigma
      - mean less and plus three sigma
    * - sa1
-     - 10.36
-     - 4.16
-     - -2.11 to 22.83
+     - 10.38
+     - 4.10
+     - -1.93 to 22.69
    * - sa2
-     - 11.36
+     - 11.37
      - 3.27
-     - 1.54 to 21.19
+     - 1.56 to 21.17
    * - sa3
-     - 11.48
-     - 3.98
-     - -0.46 to 23.41
+     - 11.47
+     - 3.97
+     - -0.43 to 23.37
 
-The means moved by 10.5 to 10.8 mV, and every band row fails by 6 mV or more. By hand, a pair at equal currents whose one device is 20% narrower needs a gate difference of (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion. With gm/I of 23.1 per volt for MPAP at tt (6.15 uA, 142 uS, from an operating point of the preamplifier deck), these give 9.6 and 10.2 mV. The native pair sits between the two regions, so the simulated shift lies within 10% of both.
+The means moved by 10.6 to 10.8 mV, and every band row fails by 6 mV or more. By hand, a pair at equal currents whose one device is 20% narrower needs a gate difference of (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion. With gm/I of 23.1 per volt for MPAP at tt (6.15 uA, 142 uS, from an operating point of the preamplifier's characterisation deck with the narrow tail), these give 9.6 and 10.2 mV. The native pair sits between the two regions, so the simulated shift lies within 10% of both.
 
-``tests/faults/bypassed_isolation.patch`` ties the gate of MISON in ``toroid_sa_latch`` to VDD, so that isolation device never opens. It is not a ``[[fault]]`` entry. The make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` runs the kickback bench on ``toroid_sa`` netlisted from a patched copy of the sheets and requires the row to fail, and it is a listed miss in ``tests/misses``. With the device always on, the reset device of LN fights the path through MNLN, MISON and MINN, so OUTN is high before the edge and the bench stops with its reset error and no figure, which signoff would count as no catch. Read from the same run's log, RX moved by at most 1.60 mV at tt against 4.67 mV for the clean amplifier, because the preamplifier keeps the latch away from the received node. This is what design review R7 expected, and the design is not changed to catch it.
+``tests/faults/bypassed_isolation.patch`` ties the gate of MISON in ``toroid_sa_latch`` to VDD, so that isolation device never turns off. It is not a ``[[fault]]`` entry. The make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` runs the kickback bench on ``toroid_sa`` netlisted from a patched copy of the sheets and requires the row to fail, and it is a listed miss in ``tests/misses``. With the device always on, the reset device of LN fights the path through MNLN, MISON and MINN, so OUTN is high before the edge and the bench stops with its reset error and no figure, which signoff would count as no catch. Read from the same run's log, RX moved by at most 1.60 mV at tt against 4.62 mV for the clean amplifier, because the preamplifier keeps the latch away from the received node. ``tests/faults/bypassed_isolation_p.patch`` does the same to MISOP, on the other side as R7 asks, and its case ``faults/bypassed_isolation_p_fails_kickback_at_tt`` is a listed miss for the same reason, with RX moving by at most 4.41 mV. This is what design review R7 expected, and the design is not changed to catch either.
 
 Before the lane amplifier existed, the narrowed-pair patch drew the INP half of the thesis latch's pair 20% narrower (W 4 um against 5 um). On a clean clone of commit 273a6ff with that patch applied, ``signoff sim signoff/lane.toml offset --samples 30`` moved the mean offset of the latch from 0.38 to 42.89 mV (sa1), from -5.95 to 56.18 mV (sa2) and from -5.55 to 73.26 mV (sa3). A square-law estimate, Vov (1/sqrt(0.8) - 1), gives 28 to 45 mV at the three common modes. The simulated shifts are 1.5 to 1.8 times that, because the tailless pair is not in saturation at equal currents while it decides (design review R4).
 
@@ -743,7 +744,7 @@ The decision and kickback benches of ``toroid_sa`` were run once outside CI at t
      - 1.08 V
      - high
 
-The figures come from the four ``signoff sim tests/crossings/lane.toml BENCH --corner CORNER`` commands of ``make crossings`` on the tree of commit 7a04409, and those of the locked corners from the signoff run above.
+The figures come from the four ``signoff sim tests/crossings/lane.toml BENCH --corner CORNER`` commands of ``make crossings`` on the tree of commit 25f426e, and those of the locked corners from the signoff run above.
 
 .. list-table::
    :header-rows: 1
@@ -754,32 +755,32 @@ The figures come from the four ``signoff sim tests/crossings/lane.toml BENCH --c
      - ff_hot_high
      - ff_hot_low_rchigh
    * - ``delay_ns``
-     - 1.089
+     - 1.075
      - 0.862
-     - 0.489
-     - 0.628
+     - 0.488
+     - 0.633
    * - ``peak_mv``
-     - 3.02
-     - 3.63
-     - 6.79
-     - 5.74
+     - 3.00
+     - 3.59
+     - 6.67
+     - 5.57
    * - ``settle_l4_l1_8p8_residual_mv``
-     - 2.19
-     - 1.29
-     - 1.54
-     - 2.40
+     - 2.09
+     - 1.23
+     - 1.48
+     - 2.24
    * - ``settle_l4_l1_7p5_residual_mv``
-     - 4.09
-     - 2.46
-     - 2.93
-     - 4.58
+     - 3.95
+     - 2.36
+     - 2.84
+     - 4.38
    * - ``supply_reset_ua``
+     - 37.1
      - 37.2
-     - 37.3
-     - 39.5
-     - 39.0
+     - 40.1
+     - 39.7
 
-Both crossings meet the decision and kickback rows, with no wrong decision, and neither is worse than the locked corner beside it. The RC corner reaches the amplifier through the poly loads, whose sheet resistance is 1700 ohm at low and 2300 ohm at high. In operating points of copies of the decks, the output common mode of sa3's preamplifier was 0.810 V at ss_cold_low_rclow against 0.715 V at ss_cold_low, and 0.712 V at ff_hot_low_rchigh against 1.047 V at ff_hot_high. The decision follows the drive that this gives the latch's lvt input pair: faster at the slow crossing and slower at the fast one. The kick is lower at the fast crossing, whose supply is 1.08 V. The settling residuals stay within those of the locked corners (worst 4.29 mV at ss_hot_low).
+Both crossings meet the decision and kickback rows, with no wrong decision, and neither is worse than the locked corner beside it. The RC corner reaches the amplifier through the poly loads, whose sheet resistance is 1700 ohm at low and 2300 ohm at high. In operating points of copies of the decks with the narrow tail, the output common mode of sa3's preamplifier was 0.810 V at ss_cold_low_rclow against 0.715 V at ss_cold_low, and 0.712 V at ff_hot_low_rchigh against 1.047 V at ff_hot_high. The decision follows the drive that this gives the latch's lvt input pair: faster at the slow crossing and slower at the fast one. The kick is lower at the fast crossing, whose supply is 1.08 V. The settling residuals stay within those of the locked corners (worst 4.12 mV at ss_hot_low).
 
 Aspect ratio of the input pair
 ------------------------------
