@@ -1,7 +1,7 @@
 CI time
 =======
 
-Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine, every one but the sense-amplifier benches with its processes pinned to two CPUs (``taskset -c 0,1``). The whole run and both ``signoff run`` were timed on a fresh clone of commit 273a6ff with an empty HOME (``.ci/run``), ``make -j2 all`` on a fresh clone of commit 9c77b43, and ``make test`` again on the clone of commit 273a6ff after its CI run, with everything built. The sense-amplifier benches were timed with ``signoff sim`` at one thread, not pinned, while other jobs shared the machine. The other steps were timed one by one on a clone of commit 3e0f2c2, whose transmitter case had two segments per unit, and ``make headroom`` on commit 4da971b.
+Each bench is timed as it is built, so that the whole CI run can be kept within 60 minutes on two cores. The figures below are wall-clock times on the design machine, every one but the sense-amplifier benches with its processes pinned to two CPUs (``taskset -c 0,1``). The whole run and both ``signoff run`` were timed on a fresh clone of commit 29440f2 with an empty HOME (``.ci/run``), ``make -j2 all`` on a fresh clone of commit 9c77b43, and ``make test`` again on the clone of commit 273a6ff after its CI run, with everything built. The sense-amplifier benches were timed on the tree of commit 29440f2 with ``signoff sim -j 1`` pinned to one CPU, signoff's own start included, while the CI run used two other CPUs. The other steps were timed one by one on a clone of commit 3e0f2c2, whose transmitter case had two segments per unit, and ``make headroom`` on commit 4da971b.
 
 .. list-table::
    :header-rows: 1
@@ -33,21 +33,27 @@ Each bench is timed as it is built, so that the whole CI run can be kept within 
    * - ``signoff run signoff/primitives.toml``, 32 cells, with the wire bench and five planted faults
      - once
      - 173 s, of which the faults took 132 s
-   * - offset bench (``benches/offset.tcl``, three amplifiers, 32 trials each)
-     - 30 samples at tt
-     - about 11 s a sample on one core
-   * - kickback bench (``benches/kickback.tcl``, twelve amplifiers on four stand-in receivers)
+   * - offset bench (``benches/offset.tcl``, three ``toroid_sa``, 32 trials each)
+     - 30 samples at tt, and again under the planted fault
+     - 37.4 s for two samples
+   * - kickback bench (``benches/kickback.tcl``, twelve ``toroid_sa`` on four stand-in receivers)
      - five corners
-     - 4.9 to 9.6 s each
-   * - decision bench (``benches/decision.tcl``, six amplifiers)
+     - 12.8 s at tt, 17.7 s at ss_hot_low
+   * - decision bench (``benches/decision.tcl``, six amplifiers, then the settling steps with eighteen on six receivers)
      - five corners
-     - 1.3 to 2.4 s each
-   * - ``signoff run signoff/lane.toml``, two schematics
+     - 19.5 s at tt, 18.8 s at ss_hot_low
+   * - comparison bench (``benches/compare.tcl``, twelve amplifiers of each thesis cell)
+     - five corners
+     - 16.3 s at tt, 19.0 s at ss_hot_low
+   * - preamplifier bench (``benches/preamp.tcl``), not run by ``signoff run``
+     - with ``signoff sim`` only
+     - about 1 s
+   * - ``signoff run signoff/lane.toml``, three schematics and the planted fault narrow_input_pair
      - once
-     - 301 s
+     - 707 s
    * - ``.ci/run`` on a fresh clone
      - once
-     - 696 s, of which the two ``signoff run`` took 180 s (primitives) and 301 s (lane)
+     - 1124 s, of which the two ``signoff run`` took 128 s (primitives) and 707 s (lane), and the rest (289 s) the install check, the build and ``make test`` (230 cases)
 
 The mirror cells were first extracted with wiring resistance (``parasitics = "rc"``, about 44,000 resistors for the eight cells), and one corner of the mirror bench then took 6.5 minutes. The resistance moved no ratio figure by more than 0.025 percentage points against the schematic, so the mirrors are extracted with capacitance only.
 

@@ -714,7 +714,7 @@ Planted faults
      - 3.97
      - -0.43 to 23.37
 
-The means moved by 10.6 to 10.8 mV, and every band row fails by 6 mV or more. By hand, a pair at equal currents whose one device is 20% narrower needs a gate difference of (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion. With gm/I of 23.1 per volt for MPAP at tt (6.15 uA, 142 uS, from an operating point of the preamplifier's characterisation deck with the narrow tail), these give 9.6 and 10.2 mV. The native pair sits between the two regions, so the simulated shift lies within 10% of both.
+The means moved by 10.5 to 10.8 mV, and every band row fails by 6 mV or more. By hand, a pair at equal currents whose one device is 20% narrower needs a gate difference of (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion. With gm/I of 23.1 per volt for MPAP at tt (6.15 uA, 142 uS, from an operating point of the preamplifier's characterisation deck with the narrow tail), these give 9.6 and 10.2 mV. The native pair sits between the two regions, so the simulated shift lies within 10% of both.
 
 ``tests/faults/bypassed_isolation.patch`` ties the gate of MISON in ``toroid_sa_latch`` to VDD, so that isolation device never turns off. It is not a ``[[fault]]`` entry. The make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` runs the kickback bench on ``toroid_sa`` netlisted from a patched copy of the sheets and requires the row to fail, and it is a listed miss in ``tests/misses``. With the device always on, the reset device of LN fights the path through MNLN, MISON and MINN, so OUTN is high before the edge and the bench stops with its reset error and no figure, which signoff would count as no catch. Read from the same run's log, RX moved by at most 1.60 mV at tt against 4.62 mV for the clean amplifier, because the preamplifier keeps the latch away from the received node. ``tests/faults/bypassed_isolation_p.patch`` does the same to MISOP, on the other side as R7 asks, and its case ``faults/bypassed_isolation_p_fails_kickback_at_tt`` is a listed miss for the same reason, with RX moving by at most 4.41 mV. This is what design review R7 expected, and the design is not changed to catch either.
 
