@@ -118,7 +118,7 @@ The NB line of the benches is an nfet_01v8_lvt diode of W 8 um and L 1 um on 12 
      - 0.70 to 0.72
      - 1.04 to 1.05
 
-``benches/preamp.tcl`` measures these figures (see Preamplifier bench below). They come from ``signoff sim signoff/lane.toml preamp`` on the tree of commit 25f426e. ``signoff run`` does not run that bench, because no row reads its figures. The time constant stays under 1 ns at every corner with the latch input in reset as the load, and the slowest is ss_hot_low, where the poly loads and the native pair's transconductance are both lowest.
+``benches/preamp.tcl`` measures these figures (see Preamplifier bench below). They come from ``signoff sim signoff/lane.toml preamp`` on the tree of commit 25f426e. ``signoff run`` does not run that bench, because no row reads its figures. The time constant stays under 1 ns at every corner with the latch input in reset as the load, and the slowest is ss_hot_low.
 
 Sizing
 ~~~~~~
@@ -137,7 +137,7 @@ Three amplifiers draw 37.1 to 40.1 uA in reset and 50.6 to 66.7 uA averaged over
 References
 ----------
 
-The stand-in receiver (``benches/receiver.sp``) decouples each of its three references to VSSA with 42 native MOS units of W 100 um and L 0.8 um (gate on the reference, drain, source and body on VSSA), about 10 pF each. An AC run of one unit gave 226 to 250 fF between 0.15 and 0.45 V at tt, ss_cold_low and ff_hot_high. Without it, a step of the received node moved each reference through the reference-side gate of every preamplifier, and the two diode units of a reference took several nanoseconds to recover. With it, the references moved by at most 0.58 mV during the settling steps (ss_hot_low) and by at most 0.036 mV while the amplifiers clock. The decoupling is a design decision of the lane: the receiver and its replica array, when drawn, carry the same 10 pF per reference, about 3,400 um2 of native gate each.
+The stand-in receiver (``benches/receiver.sp``) decouples each of its three references to VSSA with 42 native MOS units of W 100 um and L 0.8 um (gate on the reference, drain, source and body on VSSA), about 10 pF each. An AC run of one unit gave 226 to 250 fF between 0.15 and 0.45 V at tt, ss_cold_low and ff_hot_high. In the review runs of the plan (design review K10), a step of the received node without such decoupling moved each reference through the reference-side gate of every preamplifier, and a reference on its replica diode took several nanoseconds to recover. With it, the references moved by at most 0.58 mV during the settling steps (ss_hot_low) and by at most 0.036 mV while the amplifiers clock. The decoupling is a design decision of the lane: the receiver and its replica array, when drawn, carry the same 10 pF per reference, about 3,400 um2 of native gate each.
 
 The units are one instance with ``m=`` in the stand-in, which is a bench part. A drawn receiver repeats the unit.
 
@@ -508,7 +508,7 @@ The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the 
      - 40.1
      - 66.7
 
-The limits are 10 mV of kickback and 1.5 ns of decision. No amplifier decided the wrong way in the kickback runs. The largest kick is at ff_hot_high, where the latch's lvt devices switch fastest.
+The limits are 10 mV of kickback and 1.5 ns of decision. No amplifier decided the wrong way in the kickback runs. The largest kick is at ff_hot_high.
 
 .. list-table:: Settling residual at the amplifier input against the half step (mV)
    :header-rows: 1
