@@ -137,7 +137,7 @@ Three amplifiers draw 37.1 to 40.1 uA in reset and 50.6 to 66.7 uA averaged over
 References
 ----------
 
-The stand-in receiver (``benches/receiver.sp``) decouples each of its three references to VSSA with 42 native MOS units of W 100 um and L 0.8 um (gate on the reference, drain, source and body on VSSA), about 10 pF each. An AC run of one unit gave 226 to 250 fF between 0.15 and 0.45 V at tt, ss_cold_low and ff_hot_high. In the review runs of the plan (design review K10), a step of the received node without such decoupling moved each reference through the reference-side gate of every preamplifier, and a reference on its replica diode took several nanoseconds to recover. With it, the references moved by at most 0.58 mV during the settling steps (ss_hot_low) and by at most 0.036 mV while the amplifiers clock. The decoupling is a design decision of the lane: the receiver and its replica array, when drawn, carry the same 10 pF per reference, about 3,400 um2 of native gate each.
+The stand-in receiver (``benches/receiver.sp``) decouples each of its three references to VSSA with 42 native MOS units of W 100 um and L 0.8 um (gate on the reference, drain, source and body on VSSA), about 10 pF each. An AC run of one unit at 100 MHz, in a deck written for the sizing and not kept in the repository, gave 217 to 250 fF between 0.15 and 0.45 V at tt, ss_cold_low and ff_hot_high. In the review runs of the plan (design review K10), a step of the received node without such decoupling moved each reference through the reference-side gate of every preamplifier, and a reference on its replica diode took several nanoseconds to recover. With it, the references moved by at most 0.58 mV during the settling steps (ss_hot_low) and by at most 0.036 mV while the amplifiers clock. The decoupling is a design decision of the lane: the receiver and its replica array, when drawn, carry the same 10 pF per reference, about 3,400 um2 of native gate each.
 
 The units are one instance with ``m=`` in the stand-in, which is a bench part. A drawn receiver repeats the unit.
 
