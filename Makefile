@@ -62,11 +62,11 @@ crossings: primitives lane
 
 # saturation margins and output currents of the extracted tx mirror at two corners, outside signoff
 headroom: build/extracted/mirror_plvt_tx.spice
-	$(TCLSH) scripts/headroom.tcl
+	$(TCLSH) benches/headroom.tcl
 
 # kickback of both sense amplifiers at three widths of the input pair, tt only, outside signoff
 aspect: lane
-	$(TCLSH) scripts/aspect_study.tcl
+	$(TCLSH) benches/aspect.tcl
 
 clean:
 	rm -rf build

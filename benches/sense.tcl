@@ -1,4 +1,4 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] scripts spice.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval sense {
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -117,14 +117,14 @@ The tests damage copies of the built cells with ``tests/geometry/damage.py``. A 
 Pair bench
 ----------
 
-``scripts/pair_bench.tcl`` simulates every extracted pair at one corner in one ngspice deck (gear integration, one thread, the seed of the sign-off header). Each of GA, GB, DA and DB gets its own instance with an AC source, the gates are biased fully on, the drains sit at half the supply, and the capacitance is the imaginary part of the current at 1 MHz. ``cap_mismatch_pct`` is the larger of the gate and drain differences between A and B, as a percentage of their mean.
+``benches/pair.tcl`` simulates every extracted pair at one corner in one ngspice deck (gear integration, one thread, the seed of the sign-off header). Each of GA, GB, DA and DB gets its own instance with an AC source, the gates are biased fully on, the drains sit at half the supply, and the capacitance is the imaginary part of the current at 1 MHz. ``cap_mismatch_pct`` is the larger of the gate and drain differences between A and B, as a percentage of their mean.
 
 The AC figure was compared with a second simulation, a 10 mV gate step whose integrated current gives the charge. On ``ccpair_nlvt_small`` at tt the gate of A measured 7.012 fF by AC and 7.014 fF by charge (``make test``, case pair/ac_capacitance_matches_gate_charge, which holds them within 2%). A hand estimate of the same node, Cox W L of the two segments (8.32 fF/um2 times 0.42 um2, or 3.5 fF) plus 4.3 fF of extracted wiring on GA, gives 7.8 fF, or 11% above the simulated figure.
 
 Mirror bench
 ------------
 
-``scripts/mirror_bench.tcl`` simulates every extracted mirror at one corner, one ngspice run for each cell (one thread, DC operating points, ``reltol=1e-5``). The reference takes ``reference`` times the case's ``current`` from an ideal source on G, and every output and the dump port are held at the middle of the case's output range (``output_low`` to ``output_high``, counted up from VSS or down from VDD as ``output_from`` says). The cascode gates of a steered mirror and its reference cascode sit on the far rail (VSS for PMOS, VDD for NMOS), as the transmitter drives them. In a plain mirror every cascode gate follows the diode at ``cascode_shift`` towards the far rail, from an ideal controlled source of the bench.
+``benches/mirror.tcl`` simulates every extracted mirror at one corner, one ngspice run for each cell (one thread, DC operating points, ``reltol=1e-5``). The reference takes ``reference`` times the case's ``current`` from an ideal source on G, and every output and the dump port are held at the middle of the case's output range (``output_low`` to ``output_high``, counted up from VSS or down from VDD as ``output_from`` says). The cascode gates of a steered mirror and its reference cascode sit on the far rail (VSS for PMOS, VDD for NMOS), as the transmitter drives them. In a plain mirror every cascode gate follows the diode at ``cascode_shift`` towards the far rail, from an ideal controlled source of the bench.
 
 ``ratio_error_pct`` is the size of the error of a branch's current against its weight times the unit current, once with the branch steered to its output and, in a steered mirror, once steered to the dump. The off side of a steered branch must carry less than 0.1% of the unit current, and a cell that fails this is refused. ``compliance_v`` is the output voltage at which a branch's current first leaves a band of 1% about its held value, with the output swept in 5 mV steps from the held level towards the mirror's rail. For an NMOS mirror it is the lowest output voltage of the compliance range, for a PMOS mirror the highest. A run whose diode node G lies outside the rails is a false operating point and is refused, because an ideal current into a diode that starts off can pull the node megavolts past the rail. The first guess of G is therefore placed near the far rail, where the reference device is on.
 
@@ -133,7 +133,7 @@ The PMOS cells carry a net ``untied_substrate`` that only capacitors touch, so e
 Wire bench
 ----------
 
-``scripts/wire_bench.tcl`` measures every extracted shielded wire at one corner, one ngspice run for each cell (one thread, gear integration). The capacitance comes from an AC run at 1 MHz in which W and WB are driven together from one source and A, G and the substrate sit at ground. WB is driven with W because it is the same wire, behind the kit's 0.5 um metal resistor. ``wire_cap_ff`` is the imaginary part of the source current over 2 pi f. The extracted capacitors do not change with the corner, so this figure is the same at every corner.
+``benches/wire.tcl`` measures every extracted shielded wire at one corner, one ngspice run for each cell (one thread, gear integration). The capacitance comes from an AC run at 1 MHz in which W and WB are driven together from one source and A, G and the substrate sit at ground. WB is driven with W because it is the same wire, behind the kit's 0.5 um metal resistor. ``wire_cap_ff`` is the imaginary part of the source current over 2 pi f. The extracted capacitors do not change with the corner, so this figure is the same at every corner.
 
 In a cell with an aggressor, W and WB are held at 0 V by a source while A rises from 0 V to the corner's supply in 100 ps, in a transient run of 1 ns with a largest step of 2 ps. ``coupled_fc`` is the charge through the holding source over the run. A cell whose case names a twin (``twin shield_m3_open`` in ``shield_m3_agg``) also prints ``coupling_ratio``, its coupled charge over that of the twin, which is driven by the same step in the same run. The twin's subcircuit is taken from the bench's netlist when it holds one, and otherwise from ``TWIN.spice`` in the netlist's folder. A charge under 1 aC is taken as zero. The cell fails with no figure when the twin's netlist is missing or the twin couples no charge, and every cell fails with no figure on a missing or unreadable value in the ngspice output, a negative charge or a failed run.
 
@@ -221,7 +221,7 @@ The figures of each case come from the ``signoff run signoff/primitives.toml`` i
 Headroom study
 --------------
 
-``make headroom`` runs ``scripts/headroom.tcl`` on the extracted ``mirror_plvt_tx`` at 12 uA per unit, with the reference fed by an nfet_01v8_lvt sink (W 4 um, L 1 um, copying an ideal 12 uA), every on cascode gate at VSS, the dump held at 0.3 V, and both outputs swept together from 0.1 to 0.5 V in 10 mV steps, at the five corners of the lane (ss_cold_low, ff_hot_high, tt, ss_hot_low, ff_cold_high) and at the crossing ff, 85 C, 1.08 V. It prints the smallest saturation margin (|Vds| less |Vdsat|) of every device over the sweep and each branch's largest current change against its value at 0.1 V. It passes when every mirror, reference and sink device keeps 50 mV and every branch stays within 1%. An output cascode below 50 mV is printed as in triode and is not a failure.
+``make headroom`` runs ``benches/headroom.tcl`` on the extracted ``mirror_plvt_tx`` at 12 uA per unit, with the reference fed by an nfet_01v8_lvt sink (W 4 um, L 1 um, copying an ideal 12 uA), every on cascode gate at VSS, the dump held at 0.3 V, and both outputs swept together from 0.1 to 0.5 V in 10 mV steps, at the five corners of the lane (ss_cold_low, ff_hot_high, tt, ss_hot_low, ff_cold_high) and at the crossing ff, 85 C, 1.08 V. It prints the smallest saturation margin (|Vds| less |Vdsat|) of every device over the sweep and each branch's largest current change against its value at 0.1 V. It passes when every mirror, reference and sink device keeps 50 mV and every branch stays within 1%. An output cascode below 50 mV is printed as in triode and is not a failure.
 
 .. list-table::
    :header-rows: 1

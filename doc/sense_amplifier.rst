@@ -785,7 +785,7 @@ Both crossings meet the decision and kickback rows, with no wrong decision, and 
 Aspect ratio of the input pair
 ------------------------------
 
-The kickback bench was run on both cells with the input pair (MINP, MINN) at three widths and L kept at 0.8 um, at tt and 1.2 V. ``scripts/aspect_study.tcl`` writes a copy of each built netlist into ``build/aspect/CELL/wW/`` in which only the W of the two input devices is changed, and runs ``benches/kickback.tcl`` on it with the typical header of the test harness and the kit's resistor models, as ``tests/unit/test_kickback.tcl`` does. A failed run or a missing figure stops the study with no table. The widths stay clear of the W bin edges of the native model (0.42, 0.7, 1 and 4 um), but 2.5 um falls in the bin from 1 to 4 um and the other two widths in the bin above it.
+The kickback bench was run on both cells with the input pair (MINP, MINN) at three widths and L kept at 0.8 um, at tt and 1.2 V. ``benches/aspect.tcl`` writes a copy of each built netlist into ``build/aspect/CELL/wW/`` in which only the W of the two input devices is changed, and runs ``benches/kickback.tcl`` on it with the typical header of the test harness and the kit's resistor models, as ``tests/unit/test_kickback.tcl`` does. A failed run or a missing figure stops the study with no table. The widths stay clear of the W bin edges of the native model (0.42, 0.7, 1 and 4 um), but 2.5 um falls in the bin from 1 to 4 um and the other two widths in the bin above it.
 
 .. code-block:: sh
 
@@ -864,4 +864,4 @@ The thesis ran the same sweep in a 0.35 um process at 1.8 V and reports that the
 
 SKY130 shows the same trend. Over the fourfold width the conventional peak grows from 73 to 181 mV (2.46 times, somewhat less than in proportion) with three to five wrong decisions, and the isolated peak grows from 28 to 41 mV (1.49 times) with none. The reason is the one given in thesis section 4.4.3. In copies of the same decks that also measured the pair drains at levels 1 and 4, the conventional pair drains were precharged to 0.94 to 0.97 V and fell by more than 1 V at every width, so the charge coupled through Cgd grows with W. The isolated pair drains rest at ground and moved by at most 0.61 V at 2.5 um and 0.26 V at 10 um, because the charge of the latch sources is shared over a larger drain.
 
-Further runs of the script at 3.9, 4.1 and 20 um (``tclsh scripts/aspect_study.tcl --widths 3.9,4.1,20``) check the bin change. Either side of the edge at 4 um, ``peak_mv`` differs by 1.9% for the isolated cell and 3.6% for the conventional one, about what the slope between 2.5 and 5 um gives for a 5% change of W, so the change of bin does not distort that step. At 20 um the peaks were 33.6 mV (isolated) and 239.4 mV (conventional).
+Further runs of the script at 3.9, 4.1 and 20 um (``tclsh benches/aspect.tcl --widths 3.9,4.1,20``) check the bin change. Either side of the edge at 4 um, ``peak_mv`` differs by 1.9% for the isolated cell and 3.6% for the conventional one, about what the slope between 2.5 and 5 um gives for a 5% change of W, so the change of bin does not distort that step. At 20 um the peaks were 33.6 mV (isolated) and 239.4 mV (conventional).

@@ -1,5 +1,5 @@
 namespace eval aspect_test {
-    variable script [file join $harness::root scripts aspect_study.tcl]
+    variable script [file join $harness::root benches aspect.tcl]
 }
 
 # the study refuses a width on or near a bin edge of the native model

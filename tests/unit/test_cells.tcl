@@ -1,4 +1,4 @@
-source [file join $harness::root scripts spice.tcl]
+source [file join $harness::root benches spice.tcl]
 
 namespace eval cells_test {
     variable folder [file join $harness::root build tests cells]

@@ -1,4 +1,4 @@
-source [file join $harness::root scripts spice.tcl]
+source [file join $harness::root benches spice.tcl]
 
 namespace eval fault_test {
     variable folder [file join $harness::root build tests faults]
@@ -10,7 +10,7 @@ proc fault_test::copy {name {patch ""}} {
     set copy [file join $folder $name]
     file delete -force $copy
     file mkdir $copy
-    foreach part {lib scripts tests/cases} {
+    foreach part {lib scripts benches tests/cases} {
         file mkdir [file dirname [file join $copy $part]]
         file copy [file join $harness::root $part] [file join $copy $part]
     }
@@ -37,7 +37,7 @@ proc fault_test::ratios {copy cell} {
         set ::env(SIGNOFF_HEADER) [tt_header [file join $copy tt.spice]]
         set ::env(SIGNOFF_VDD) 1.2
         set ::env(SIGNOFF_DIR) [file join $copy run]
-        lassign [run tclsh [file join $copy scripts mirror_bench.tcl] --cases [file join $copy tests cases]] code output
+        lassign [run tclsh [file join $copy benches mirror.tcl] --cases [file join $copy tests cases]] code output
     } finally {
         foreach name [array names ::env SIGNOFF_*] {
             unset ::env($name)

@@ -1,8 +1,8 @@
-source [file join $harness::root scripts headroom.tcl]
+source [file join $harness::root benches headroom.tcl]
 
 namespace eval headroom_test {
     variable folder [file join $harness::root build tests headroom unit]
-    variable driver [file join $harness::root scripts headroom.tcl]
+    variable driver [file join $harness::root benches headroom.tcl]
     variable extracted [file join $harness::root build extracted mirror_plvt_tx.spice]
     variable case [file join $harness::root tests cases mirror_plvt_tx.case]
     variable sample [file join $harness::root tests cases headroom mirror_plvt_tx.case]

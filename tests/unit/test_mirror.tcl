@@ -1,8 +1,8 @@
-source [file join $harness::root scripts mirror_bench.tcl]
+source [file join $harness::root benches mirror.tcl]
 
 namespace eval mirror_test {
     variable folder [file join $harness::root build tests mirror unit]
-    variable bench [file join $harness::root scripts mirror_bench.tcl]
+    variable bench [file join $harness::root benches mirror.tcl]
     variable extracted [file join $harness::root build extracted mirror_nlvt_plain3.spice]
     variable schematic [file join $harness::root build spice mirror_nlvt_plain3.spice]
     variable case [file join $harness::root tests cases mirror_nlvt_plain3.case]

@@ -1,8 +1,8 @@
-source [file join $harness::root scripts pair_bench.tcl]
+source [file join $harness::root benches pair.tcl]
 
 namespace eval pair_test {
     variable folder [file join $harness::root build tests pair unit]
-    variable bench [file join $harness::root scripts pair_bench.tcl]
+    variable bench [file join $harness::root benches pair.tcl]
     variable fixture [file join $harness::root build extracted ccpair_nlvt_small.spice]
 }
 

@@ -1,9 +1,9 @@
-source [file join $harness::root scripts wire_bench.tcl]
+source [file join $harness::root benches wire.tcl]
 
 namespace eval wire_test {
     variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     variable folder [file join $harness::root build tests wire unit]
-    variable bench [file join $harness::root scripts wire_bench.tcl]
+    variable bench [file join $harness::root benches wire.tcl]
     variable extracted [file join $harness::root build extracted]
 
     # a clean log, capacitance in F and coupled charge in C

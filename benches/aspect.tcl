@@ -1,5 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] tests harness.tcl]
-source [file join $harness::root scripts spice.tcl]
+source [file join $harness::root benches spice.tcl]
 
 namespace eval aspect {
     variable root $harness::root

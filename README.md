@@ -133,7 +133,7 @@ The eight parameter sets of each generator in `tests/cases` are built into `buil
 
 ## Checks
 
-`checks/geometry.py` reads a built GDS and its parameter set and prints, for each cell, the distance between the gate-area centroids of A and B (of each mirror branch and the reference), the number of dummies missing from the row ends, the number of tap and n-well rings that do not close around their devices (`open_rings`), and for a shielded wire the longest run of shield between ground straps (`shield_gap_um`) and the shields that have no metal path to G, reach a tap or diffusion, or leave part of the wire bare (`floating_shields`). The wire bench (`scripts/wire_bench.tcl`) prints the wire's capacitance and resistance and the charge coupled from an aggressor edge, and its ratio with and without shields. The pair bench (`scripts/pair_bench.tcl`) prints the mismatch of gate and drain capacitance between A and B on the extracted cell. The mirror bench (`scripts/mirror_bench.tcl`) prints each branch's current error against its ideal ratio and its output compliance. All four run as benches of `signoff/primitives.toml`. `make headroom` runs the DC headroom study of the transmitter-size mirror, `make aspect` the kickback of both thesis sense amplifiers at three input pair widths, and `make crossings` the pair, mirror, decision and kickback benches at the crossings of the ranges. `doc/checks.rst` describes each of them.
+`checks/geometry.py` reads a built GDS and its parameter set and prints, for each cell, the distance between the gate-area centroids of A and B (of each mirror branch and the reference), the number of dummies missing from the row ends, the number of tap and n-well rings that do not close around their devices (`open_rings`), and for a shielded wire the longest run of shield between ground straps (`shield_gap_um`) and the shields that have no metal path to G, reach a tap or diffusion, or leave part of the wire bare (`floating_shields`). The wire bench (`benches/wire.tcl`) prints the wire's capacitance and resistance and the charge coupled from an aggressor edge, and its ratio with and without shields. The pair bench (`benches/pair.tcl`) prints the mismatch of gate and drain capacitance between A and B on the extracted cell. The mirror bench (`benches/mirror.tcl`) prints each branch's current error against its ideal ratio and its output compliance. All four run as benches of `signoff/primitives.toml`. `make headroom` runs the DC headroom study of the transmitter-size mirror (`benches/headroom.tcl`), `make aspect` the kickback of both thesis sense amplifiers at three input pair widths (`benches/aspect.tcl`), and `make crossings` the pair, mirror, decision and kickback benches at the crossings of the ranges. `doc/checks.rst` describes each of them.
 
 ## Layout of the repository
 
@@ -141,8 +141,8 @@ The eight parameter sets of each generator in `tests/cases` are built into `buil
 |---|---|
 | lib/toroid | the generator package and the netlister |
 | cells | xschem schematics and symbols of the lane's cells, and `cells/xschemrc` |
-| benches | the sense-amplifier benches (offset, decision with settling steps, kickback, preamp, compare) and the stand-in receiver with decoupled references |
-| scripts | build and bench drivers |
+| benches | every bench and study, named as signoff or make calls it: the primitives' pair, mirror and wire benches, the sense-amplifier benches (offset, decision with settling steps, kickback, preamp, compare), the headroom and aspect studies, the stand-in receiver with decoupled references, and the shared ngspice runner (`spice.tcl`) |
+| scripts | the build drivers of the primitive cases (layout and netlist) |
 | checks | the geometric check and the wire's resistance from the GDS |
 | signoff | sign-off configuration, the specification's limits and the open items |
 | tests | the test runner, own cases (tests/cases), planted faults (tests/faults) |
