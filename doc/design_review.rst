@@ -288,7 +288,7 @@ The transmitter unit above and rows M1 to M3 were reviewed by a reviewer who saw
    * - V4
      - M1's error cancels only where the transmitter and the replica branches are biased by the same reference stack. With a fix on one side only, the worst margin at ff, 85 C, 1.32 V fell from 28.8 to 19.6 mV.
      - medium
-     - The transmitter and replica PMOS bias diodes are one cell, and any cure for M1 goes into both.
+     - The transmitter and replica PMOS bias diodes are one cell, and any cure for M1 goes into both. Superseded by T3 and Y1, where one regulated reference and one gate line serve both.
      - Not built (``toroid:cell:tx``, ``toroid:cell:rx``, ``toroid:bench:levels``)
    * - V5
      - M1 named only ff, 85 C, 1.32 V, while the reference cascode also leaves saturation at tt, ff, -20 C and ff at 1.08 V, and ``make headroom`` ran only two corners.
@@ -454,3 +454,67 @@ The lane's amplifier ``toroid_sa`` (native preamplifier, latch sized for its own
      - ``faults/bypassed_isolation_fails_kickback_at_tt`` and ``faults/bypassed_isolation_p_fails_kickback_at_tt``, both listed misses.
 
 The reviewer also checked and found no fault in the decoupling (158 to 162 ohm at 100 MHz, so ``m=`` on the kit subcircuit takes effect), the kickback's independence of the decoupling (6.79, 6.84 and 6.99 mV at ff_hot_high with 42, 4 and 1 units, 6.97 mV with 20 ps clock edges), the native pair's saturation at each threshold at five corners, the settling bench's sampling instant and its referral through the gain, the load and tail mismatch being inside the offset samples, and 200 ps clock edges (0.03 to 0.04 ns slower).
+
+Review runs after the fourth landing
+------------------------------------
+
+After the mirror, ring, shielded wire and sense amplifier had landed (commit 10847aa), a study of the transmitter's reference and a fresh review of the revised bias, ripple, logic, energy and CI parts of the plan changed the plan again. Their figures come from the reviews' own ngspice runs on schematics (sky130A combined models, ideal sources and capacitors), not from this project's cells, and are indicative. X1 and X2 concern this project's files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T3
+     - No diode-connected reference copies a unit whose cascode gate is at VSS. A copy of the project's reference gave +6.6% against its own stack current at ff, 85 C, 1.32 V with its cascode 0.48 V out of saturation, and a level-shifting common-gate reference without an amplifier gave 4.2 to 7.3% at every corner. A reference stack equal to one unit with its drain held at the level diode's node by a small amplifier that drives the gate line kept every branch within 0.46% at the lane's five corners and 0.87% at ff, 85 C, 1.08 V, with 64 to 69 degrees of phase margin and start-up within 1.8 us.
+     - high
+     - Not fixed yet. The bias cell holds one regulated reference, a quarter-unit segment stack whose drain the amplifier holds at the level diode's node. Its native devices keep L between 0.65 and 0.9 um, its capacitors are drawn, and the mirror primitive gains a reference whose drain is a port of its own.
+     - Not built (``toroid:cell:bias``, ``toroid:bench:bias``). The rows ``bias_phase_margin`` and ``bias_startup`` and ``mirror_ratio`` on the regulated cases at every corner (``primitives:spec:mirror_ratio*``) will cover it.
+   * - T4
+     - An NMOS copy of IREF whose drain sits at 0.2 to 0.3 V carried 3 to 9% less than its diode-connected device, and 3 to 3.7% less even at L 8 um.
+     - medium
+     - Not fixed yet. The IREF diode's drain sits below a native level diode, at the drain voltage of its copies (about 0.31 V), which took the copies within 0.11% of IREF in the study.
+     - Not built (``toroid:cell:bias``). The row ``bias_copy_error`` will print every copy against IREF at every corner (``lane:spec:bias_copy_error*``).
+   * - X1
+     - The pending row of the primitives' removed-unit fault called the fault a fault of signoff, while signoff judges a fault only on a row that passes without it, and ``mirror_ratio`` misses at ff_hot_high (M1).
+     - low
+     - Fixed in commit fee44da. The row ``primitives:faults:removed_mirror_unit`` gives the design reason (M1) and names the regulated references of T3 that will close it, without ``tool:``.
+     - ``signoff lock`` (the row is on the locked list). signoff judges the fault once ``mirror_ratio`` passes on every case (``toroid:cell:bias``).
+   * - X2
+     - The lane's sign-off took 951 s on two pinned CPUs on schematics alone, 423 s of it the narrowed-pair fault's rerun of 30 offset samples, while extraction, levels, prbs and ripple were still to come in a 60-minute run.
+     - high
+     - Each part of the CI run has a share of the 60 minutes, kept beside its measured time in ``doc/ci_time.rst``. A part over its share is made shorter before anything is added to it.
+     - ``doc/ci_time.rst``, timed on two pinned CPUs in the closing note of every change that adds to the run.
+   * - Y1
+     - Two regulated references, one for the transmitter and one for the replicas, each a quarter-unit stack with its own NMOS copy, differ at random by about 7 to 10% sigma, or 16 to 22 mV sigma at the L4 to threshold 3 decision against a 27 mV half step.
+     - high
+     - Not fixed yet. One regulated reference and one gate line serve the transmitter and the replicas. The replica branches are segments of the transmitter's own mirror array about its centre, and their currents run to the receiver beside the wire. The pending rows of the transmitter and the receiver say so.
+     - Not built (``toroid:cell:tx``, ``toroid:cell:rx``). ``threshold_margin_mismatch`` with mismatch in the bias, the transmitter and the replica array (``toroid:bench:levels``) will cover it.
+   * - Y2
+     - prbs and ripple at five corners with the fault's rerun come to 44 to 55 minutes on two cores at the plan's 8 to 10 CPU minutes a run, against 25 minutes of shares, and the lane's drc, lvs, extraction and layout faults had no share.
+     - high
+     - The shares are rebalanced with slack and a share for the lane's layout checks, and ``doc/ci_time.rst`` keeps them beside the measured times (fixed here). Not done yet: one 127-symbol run of the first assembled path is timed when the levels bench exists, prbs takes a maximum step chosen for the decisions, and the offset search is shortened when the amplifier is extracted.
+     - ``doc/ci_time.rst``. The timed run comes with ``toroid:bench:levels``, the step with ``toroid:bench:prbs``, and the shorter offset search with ``toroid:cell:sa``.
+   * - Y3
+     - An inverter chain does not track the decision with supply. Ten lvt stages at ss, -20 C slowed 14% from 1.08 to 1.03 V (1.351 to 1.538 ns), while the decision slowed 63% (L1). A chain that clears the trough costs about 0.6 ns of settling at ss, 85 C.
+     - medium
+     - Not fixed yet. The launch is timed by a replica of the sense amplifier at the transmitter's end that decides a fixed, large input, followed by a short chain. The plain chain is the fallback.
+     - Not built (``toroid:cell:logic``, ``toroid:bench:timing``). The row ``launch_margin`` at each corner and at the ripple's trough, with the settling window printed, will cover it (``lane:spec:launch_margin*``).
+   * - Y4
+     - With the cascode gate at VSS the mirror's source-drain voltage moves one for one with VDD. Under 100 mV of ripple at ss, -20 C a unit on the regulated line moved -3.5% and +4% 3 ns after each edge and 0.5 to 1% late in the half period, while the decoupled references stayed put, so L4 against threshold 3 moved 7 to 9 mV. More capacitance on the reference drain made it worse.
+     - medium
+     - Not fixed yet. The transmitter bench reads the received node 1, 3 and 8.8 ns after a 100 mV supply step with the real loop and load. The levers are a longer mirror, a loop that does not react to one edge, cascode wells tied to the mirror drain, and replica lines that respond as the received node does.
+     - Not built (``toroid:bench:tx_supply``, the stretch row ``tx_supply_step``), then ``ripple_errors`` (``toroid:bench:ripple``).
+   * - Y5
+     - The logic draws about 80 uW at ff, 85 C, 1.32 V (ten chain stages 24 uW, four flip-flops and clock buffers about 40 uW, cascode drivers about 10 uW), not 40 uW, which takes the lane to about 1.43 pJ/bit.
+     - medium
+     - Not fixed yet. The energy table carries 80 uW for the logic and one reference. The logic is measured at ff, 85 C, 1.32 V as it is built, and the replicas' scale and the logic sizes are the levers.
+     - Not built (``toroid:cell:logic``). The logic bench's supply current, then the ``energy`` row from prbs (``lane:spec:energy*``).
+
+The study of the transmitter's reference also ran the project's sense-amplifier benches on the amplifier's schematic outside its locked corners and seed, and found no fault: offset sigma of 3.43, 3.42 and 4.09 mV with seed 4242 (bands within -12.8 and +11.8 mV), and at sf and fs at -20 C, 1.08 V and at 85 C, 1.32 V, ss at -20 C, 1.32 V and ff at 85 C, 1.08 V, a decision of 0.84 ns at worst, kickback of 6.8 mV at worst, settling residuals of 2.7 mV at worst at 8.8 ns, and no wrong decision. These runs are the study's, and this project has not repeated them.
+
+The fresh review found these parts of the plan sound: the amplifier reaches the gate line it needs at ss, -20 C, 1.03 V (0.193 V, with its tail node at 0.158 V), the transmitter keeps 0.245 V across the mirror and 0.285 V across the cascode at the ripple's trough with L4 at 0.5 V, the amplifier's own offset moves the current negligibly, and no dead state at start-up was found by reasoning.
