@@ -24,7 +24,7 @@ The library holds four primitives: the two-dimensional common-centroid pair, the
     make signoff      # build every layout and netlist from source, then run the sign-off
     make test         # build, then run the project's own tests
 
-CI runs `.ci/run`, which installs what is missing, builds from a clean tree, runs `make test`, `signoff run signoff/primitives.toml` and `signoff run signoff/lane.toml`, and prints the open items. The test runner ends with a line of the form `N passed, N failed`. Cases that fail and are kept are listed in `tests/misses`.
+CI runs `.ci/run`, which installs what is missing, builds from a clean tree, runs `make test`, `signoff run signoff/primitives.toml` and `signoff run signoff/lane.toml`, and prints the open items and the time of each part, which `doc/ci_time.rst` holds against its share of the 60 minutes. The test runner ends with a line of the form `N passed, N failed`. Cases that fail and are kept are listed in `tests/misses`.
 
 ## Generators
 
