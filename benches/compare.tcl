@@ -82,7 +82,7 @@ proc compare::deck {cells header vdd max_step} {
             "Xrx RX REF1 REF2 REF3 0 toroid_rx_standin level={level}" {*}[sense::bias nb NB BIAS 0]
         foreach k {1 2 3} {
             lappend lines "Vin$k RX IN$k dc 0" [sense::instance X$k [lrange $found 0 1] \
-                [dict create INP IN$k INN REF$k CLK CLK OUTP OUTP$k OUTN OUTN$k NB NB VDD VDD VSSA 0]]
+                [dict create INP IN$k INN REF$k CLK CLK OUTP OUTP$k OUTN OUTN$k NB NB VDD VDD VSSA 0 VSUB 0]]
         }
         lappend lines ".ends ${cell}_level"
     }

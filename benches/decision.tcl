@@ -55,7 +55,7 @@ proc decision::deck {cell netlist header vdd max_step {control {}}} {
         lappend lines "Binp_$name inp_$name 0 v=v(ref$k)$sign$overdrive" \
             "Binn_$name inn_$name 0 v=v(ref$k)" {*}[sense::bias nb_$name nb_$name vdd 0] \
             [sense::instance x_$name $cell [dict create INP inp_$name INN inn_$name CLK clk \
-                OUTP outp_$name OUTN outn_$name NB nb_$name VDD vdd VSSA 0]]
+                OUTP outp_$name OUTN outn_$name NB nb_$name VDD vdd VSSA 0 VSUB 0]]
     }
 
     lappend lines ".control" {*}[sense::print_settings [llength [decision::vectors]]] \
@@ -166,7 +166,7 @@ proc decision::settle_deck {cell netlist nets header vdd max_step {control {}}} 
             {*}[sense::bias nb_$tag nb_$tag vdd 0]
         foreach k {1 2 3} {
             lappend lines [sense::instance x_${tag}_$k $cell [dict create INP rx_$tag INN r${k}_$tag CLK clk \
-                OUTP outp_${tag}_$k OUTN outn_${tag}_$k NB nb_$tag VDD vdda VSSA 0]]
+                OUTP outp_${tag}_$k OUTN outn_${tag}_$k NB nb_$tag VDD vdda VSSA 0 VSUB 0]]
         }
     }
 
@@ -177,7 +177,7 @@ proc decision::settle_deck {cell netlist nets header vdd max_step {control {}}} 
         foreach k {1 2 3} {
             lappend lines "vin_q${level}_$k in_q${level}_$k rx_q$level dc 0" \
                 [sense::instance x_q${level}_$k $cell [dict create INP in_q${level}_$k INN r${k}_q$level CLK clk \
-                    OUTP outp_q${level}_$k OUTN outn_q${level}_$k NB nb_q$level VDD vdda VSSA 0]]
+                    OUTP outp_q${level}_$k OUTN outn_q${level}_$k NB nb_q$level VDD vdda VSSA 0 VSUB 0]]
         }
     }
 

@@ -44,7 +44,7 @@ proc kickback::deck {cell netlist header vdd max_step {control {}}} {
     foreach k {1 2 3} {
         # ammeters on the amplifier inputs
         lappend lines "Vin$k RX IN$k dc 0" [sense::instance X$k $cell \
-            [dict create INP IN$k INN REF$k CLK CLK OUTP OUTP$k OUTN OUTN$k NB NB VDD VDD VSSA 0]]
+            [dict create INP IN$k INN REF$k CLK CLK OUTP OUTP$k OUTN OUTN$k NB NB VDD VDD VSSA 0 VSUB 0]]
     }
     lappend lines ".ends kick_level"
 

@@ -107,7 +107,7 @@ proc offset::deck {cell netlist header vdd max_step} {
     foreach k $amplifiers {
         lappend lines "Ecm$k cm$k 0 ref$k 0 1" "vpos$k inp$k cm$k dc 0" "vneg$k cm$k inn$k dc 0" \
             {*}[sense::bias nb$k nb$k vdd 0] [sense::instance xsa$k $cell \
-                [dict create INP inp$k INN inn$k CLK clk OUTP outp$k OUTN outn$k NB nb$k VDD vdd VSSA 0]]
+                [dict create INP inp$k INN inn$k CLK clk OUTP outp$k OUTN outn$k NB nb$k VDD vdd VSSA 0 VSUB 0]]
     }
 
     set saved {}

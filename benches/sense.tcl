@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval sense {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable ports {INP INN CLK OUTP OUTN NB VDD VSSA}
+    variable ports {INP INN CLK OUTP OUTN NB VDD VSSA VSUB}
     variable bias_current 12e-6
     variable clock_rise 50e-12
 }

@@ -2,7 +2,7 @@ source [file join $harness::root benches spice.tcl]
 
 namespace eval cells_test {
     variable folder [file join $harness::root build tests cells]
-    variable ports {INP INN CLK OUTP OUTN NB VDD VSSA}
+    variable ports {INP INN CLK OUTP OUTN NB VDD VSSA VSUB}
 
     # name drain gate source body model w l
     variable latch_devices {
@@ -130,12 +130,13 @@ proc cells_test::decide {cell common} {
     set run [file join $folder $cell]
     file mkdir $run
     set bias [expr {$cell eq "toroid_sa_latch" ? "" : "nb "}]
+    set substrate [expr {$cell eq "toroid_sa_latch" ? "" : "vsub "}]
     set lines [list "* decision of $cell at $common V common mode" \
         ".include [tt_header_with_resistors [file join $run tt.spice]]" ".include [cells_test::netlist $cell]" \
-        "Vdd vdd 0 1.2" "Vclk clk 0 pwl 0 0 2n 0 2.05n 1.2" "Vhigh high 0 [expr {$common + 0.005}]" \
+        "Vdd vdd 0 1.2" "Vsub vsub 0 0" "Vclk clk 0 pwl 0 0 2n 0 2.05n 1.2" "Vhigh high 0 [expr {$common + 0.005}]" \
         "Vlow low 0 [expr {$common - 0.005}]" "Inb vdd nb 12u" "Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1" \
-        "Xabove high low clk outp_above outn_above ${bias}vdd 0 $cell" \
-        "Xbelow low high clk outp_below outn_below ${bias}vdd 0 $cell" \
+        "Xabove high low clk outp_above outn_above ${bias}vdd 0 $substrate$cell" \
+        "Xbelow low high clk outp_below outn_below ${bias}vdd 0 $substrate$cell" \
         ".option method=gear" ".control" "set num_threads=1" "tran 5p 4n 0 5p"]
     foreach side {above below} {
         foreach output {outp outn} {

@@ -315,7 +315,7 @@ case compare/energy_matches_a_separate_meas {
         ".option method=gear" "vbias bias 0 dc $vdd" "vclk clk 0 pulse(0 $vdd 2n 50p 50p 4.95n 10n)"]
     foreach {cell name} {isolated toroid_sa_isolated conventional toroid_sa_conventional} {
         set pins [lindex [sense::cell [set compare_test::$cell]] 1]
-        expect $pins {INP INN CLK OUTP OUTN NB VDD VSSA} "$cell ports"
+        expect $pins {INP INN CLK OUTP OUTN NB VDD VSSA VSUB} "$cell ports"
         lappend lines "v$cell supply_$cell 0 dc $vdd"
         foreach level {1 2 3 4} {
             set rx rx_${cell}_$level
@@ -324,7 +324,7 @@ case compare/energy_matches_a_separate_meas {
                 "Xb_${cell}_$level nb_${cell}_$level nb_${cell}_$level 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1"
             foreach k {1 2 3} {
                 lappend lines "Xa_${cell}_${level}_$k $rx ${rx}_$k clk p_${cell}_${level}_$k n_${cell}_${level}_$k\
-                    nb_${cell}_$level supply_$cell 0 $name"
+                    nb_${cell}_$level supply_$cell 0 0 $name"
             }
         }
     }

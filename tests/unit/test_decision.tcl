@@ -214,7 +214,7 @@ case decision/missing_inputs_fail {
     set cases $decision_test::cases
     foreach {netlist message} [list \
         [file join $decision_test::folder absent.spice] "cannot be read" \
-        [file join $cases ports.spice] "defines no subcircuit with the ports INP INN CLK OUTP OUTN NB VDD VSSA" \
+        [file join $cases ports.spice] "defines no subcircuit with the ports INP INN CLK OUTP OUTN NB VDD VSSA VSUB" \
         [file join $cases two.spice] "defines 2 amplifiers (sense_one, sense_two)*" \
     ] {
         lassign [decision_test::bench [list SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.2] --log $log \
@@ -420,8 +420,8 @@ case settle/lane_amplifier_gain_matches_a_dc_shift {
         {*}[sense::receiver] ".include $netlist" "vdd vdd 0 1.2" "vclk clk 0 dc 0" \
         "Xrx rx ref1 ref2 ref3 0 toroid_rx_standin level=1" {*}[sense::bias nb nb vdd 0] \
         "vup up rx dc 0.5m" "vdown down rx dc -0.5m" \
-        [sense::instance xa $cell [dict create INP up INN ref1 CLK clk OUTP pa NA na NB nb VDD vdd VSSA 0 OUTN na]] \
-        [sense::instance xb $cell [dict create INP down INN ref1 CLK clk OUTP pb OUTN nb2 NB nb VDD vdd VSSA 0]] \
+        [sense::instance xa $cell [dict create INP up INN ref1 CLK clk OUTP pa NA na NB nb VDD vdd VSSA 0 VSUB 0 OUTN na]] \
+        [sense::instance xb $cell [dict create INP down INN ref1 CLK clk OUTP pb OUTN nb2 NB nb VDD vdd VSSA 0 VSUB 0]] \
         ".control" "set num_threads=1" "op" "let shift = (v(xa.xp) - v(xa.xn) - v(xb.xp) + v(xb.xn)) / 1m" \
         "echo shift_gain \$&shift" ".endc" ".end"]
     set text [spice::run "[join $lines \n]\n" [file join $decision_test::folder shift] shift]

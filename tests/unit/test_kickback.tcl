@@ -234,7 +234,7 @@ case kickback/missing_inputs_fail {
     set cases $kickback_test::cases
     foreach {netlist message} [list \
         [file join $kickback_test::folder absent.spice] "cannot be read" \
-        [file join $cases ports.spice] "defines no subcircuit with the ports INP INN CLK OUTP OUTN NB VDD VSSA" \
+        [file join $cases ports.spice] "defines no subcircuit with the ports INP INN CLK OUTP OUTN NB VDD VSSA VSUB" \
         [file join $cases two.spice] "defines 2 amplifiers (sense_one, sense_two)*" \
     ] {
         lassign [kickback_test::bench [list SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.2] --log $log] code output

@@ -26,7 +26,7 @@ proc offset_test::header {} {
 
 # an empty amplifier, enough to score a saved log
 proc offset_test::netlist {} {
-    return [offset_test::write amplifier.spice ".subckt toroid_sa_isolated INP INN CLK OUTP OUTN NB VDD VSSA\n.ends\n"]
+    return [offset_test::write amplifier.spice ".subckt toroid_sa_isolated INP INN CLK OUTP OUTN NB VDD VSSA VSUB\n.ends\n"]
 }
 
 proc offset_test::score {log} {
@@ -297,7 +297,7 @@ case offset/amplifier_taken_from_the_netlist {
     expect [expr {$code != 0}] 1 "no amplifier exit code"
     expect [string match "*defines no subcircuit with the ports*" $output] 1 "no amplifier message"
 
-    set cell ".subckt NAME INP INN CLK OUTP OUTN NB VDD VSSA\n.ends\n"
+    set cell ".subckt NAME INP INN CLK OUTP OUTN NB VDD VSSA VSUB\n.ends\n"
     set two [offset_test::write two.spice "[string map {NAME one} $cell][string map {NAME two} $cell]"]
     lassign [offset_test::bench [list SIGNOFF_NETLIST $two SIGNOFF_VDD 1.2] --log $log] code output
     expect [expr {$code != 0}] 1 "two amplifiers exit code"
@@ -310,7 +310,7 @@ case offset/amplifier_taken_from_the_netlist {
 }
 
 case offset/deck_settings {
-    set cell [list toroid_sa_isolated {INP INN CLK OUTP OUTN NB VDD VSSA}]
+    set cell [list toroid_sa_isolated {INP INN CLK OUTP OUTN NB VDD VSSA VSUB}]
     set deck [offset::deck $cell /cells.spice /header.spice 1.2 2.5e-12]
     set lines [split $deck \n]
     expect [lindex $lines 1] ".include /header.spice" "header first"
@@ -334,7 +334,7 @@ case offset/deck_settings {
     # one rising edge in the run, from a DC start with CLK low
     expect [regexp {vclk clk 0 pulse\(0 1.2 2e-10 5e-11 5e-11 100n 200n\)} $deck] 1 "clock"
     expect [expr {[offset::stop] < 100e-9}] 1 "no falling edge"
-    expect [regexp {xsa2 inp2 inn2 clk outp2 outn2 nb2 vdd 0 toroid_sa_isolated} $deck] 1 "instance"
+    expect [regexp {xsa2 inp2 inn2 clk outp2 outn2 nb2 vdd 0 0 toroid_sa_isolated} $deck] 1 "instance"
     expect [regexp {Ecm3 cm3 0 ref3 0 1\nvpos3 inp3 cm3 dc 0\nvneg3 cm3 inn3 dc 0} $deck] 1 "inputs"
 }
 

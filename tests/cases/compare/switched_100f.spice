@@ -3,7 +3,7 @@
 * fills again while CLK is low, so VDD gives 100 fF times VDD squared a cycle.
 * The two switches never conduct together. 0.5 fF from CLK to INP kicks the
 * received node at every clock edge.
-.subckt sense_switched_100f INP INN CLK OUTP OUTN NB VDD VSSA
+.subckt sense_switched_100f INP INN CLK OUTP OUTN NB VDD VSSA VSUB
 Bp up VSSA v = v(VDD,VSSA) * (1 + v(CLK,VSSA) / v(VDD,VSSA) * tanh(1000 * v(INP,INN))) / 2
 Bn un VSSA v = v(VDD,VSSA) * (1 - v(CLK,VSSA) / v(VDD,VSSA) * tanh(1000 * v(INP,INN))) / 2
 Rp up OUTP 1k

@@ -1,5 +1,5 @@
 * behavioural amplifier whose outputs never part by more than 0.49 VDD
-.subckt sense_short INP INN CLK OUTP OUTN NB VDD VSSA
+.subckt sense_short INP INN CLK OUTP OUTN NB VDD VSSA VSUB
 Bp up VSSA v = v(VDD,VSSA) * (1 + 0.49 * v(CLK,VSSA) / v(VDD,VSSA) * tanh(1000 * v(INP,INN))) / 2
 Bn un VSSA v = v(VDD,VSSA) * (1 - 0.49 * v(CLK,VSSA) / v(VDD,VSSA) * tanh(1000 * v(INP,INN))) / 2
 Rp up OUTP 1k

@@ -1,5 +1,5 @@
 * behavioural amplifier that decides every input the wrong way
-.subckt sense_swapped INP INN CLK OUTP OUTN NB VDD VSSA
+.subckt sense_swapped INP INN CLK OUTP OUTN NB VDD VSSA VSUB
 Bp up VSSA v = v(VDD,VSSA) * (1 + v(CLK,VSSA) / v(VDD,VSSA) * tanh(1000 * v(INN,INP))) / 2
 Bn un VSSA v = v(VDD,VSSA) * (1 - v(CLK,VSSA) / v(VDD,VSSA) * tanh(1000 * v(INN,INP))) / 2
 Rp up OUTP 1k
