@@ -3,24 +3,24 @@ source [file join [file dirname [file normalize [info script]]] sense.tcl]
 namespace eval offset {
     variable amplifiers {1 2 3}
 
-    # search in mV of INP - INN
-    variable range 250.0
-    variable resolution 0.05
-    variable lead 50.0
+    # search in mV of INP - INN. The narrowed-pair fault trips at up to 18 mV
+    # on the schematic, and it must still be measured, not fail the range.
+    variable range 64.0
+    variable resolution 0.125
 
-    # trial timing
+    # trial timing. A probe within a nanovolt of the trip took up to 3.2 ns
+    # to decide on the schematic, so the wait after the edge stays at 4 ns.
     variable reset 0.2e-9
     variable wait 4e-9
-    variable max_step 2.5e-12
+    variable max_step 10e-12
 }
 
-# bisections after the lead probe that bring every bracket within the resolution
+# bisections after the two end probes that bring the bracket within the resolution
 proc offset::bisections {} {
     variable range
     variable resolution
-    variable lead
     set count 0
-    set width [expr {$range + $lead}]
+    set width [expr {2.0 * $range}]
     while {$width > $resolution} {
         set width [expr {$width / 2.0}]
         incr count
@@ -36,7 +36,7 @@ proc offset::stop {} {
 
 # one trial: every amplifier at its own probe, from a DC reset through one
 # rising edge, read at the end of the run
-proc offset::trial {direction max_step} {
+proc offset::trial {max_step} {
     variable amplifiers
     set lines {}
     foreach k $amplifiers {
@@ -52,7 +52,7 @@ proc offset::trial {direction max_step} {
     # dropped, so the run does not grow with the number of trials
     lappend lines {set trial = $curplot} "setplot const" {let reached = {$trial}.reached}
     foreach k $amplifiers {
-        lappend lines "let split$k = {\$trial}.last$k" "echo offset_trial $k $direction \$&vd$k \$&split$k \$&reached"
+        lappend lines "let split$k = {\$trial}.last$k" "echo offset_trial $k \$&vd$k \$&split$k \$&reached"
     }
     lappend lines {destroy $trial}
     return $lines
@@ -67,30 +67,26 @@ proc offset::narrow {} {
     return $lines
 }
 
-# the search from above probes +range, -range, then +lead before bisecting,
-# and the search from below mirrors it, so for a trip within +-lead the two
-# share no probe but the range ends
-proc offset::search {direction max_step} {
+# the range ends first, which must decide opposite ways, then a bisection
+# of the whole range
+proc offset::search {max_step} {
     variable amplifiers
     variable range
-    variable lead
-    set sign [expr {$direction eq "down" ? 1 : -1}]
     set lines {}
-    foreach value [list [expr {$sign * $range}] [expr {-$sign * $range}]] {
+    foreach value [list $range [expr {-$range}]] {
         foreach k $amplifiers {
             lappend lines "let vd$k = $value"
         }
-        lappend lines {*}[offset::trial $direction $max_step]
+        lappend lines {*}[offset::trial $max_step]
     }
     foreach k $amplifiers {
-        lappend lines "let lo$k = [expr {-$range}]" "let hi$k = $range" "let vd$k = [expr {$sign * $lead}]"
+        lappend lines "let lo$k = [expr {-$range}]" "let hi$k = $range"
     }
-    lappend lines {*}[offset::trial $direction $max_step] {*}[offset::narrow]
     lappend lines "repeat [offset::bisections]"
     foreach k $amplifiers {
         lappend lines "let vd$k = (lo$k + hi$k) / 2"
     }
-    lappend lines {*}[offset::trial $direction $max_step] {*}[offset::narrow] "end"
+    lappend lines {*}[offset::trial $max_step] {*}[offset::narrow] "end"
     return $lines
 }
 
@@ -118,17 +114,12 @@ proc offset::deck {cell netlist header vdd max_step} {
     foreach k $amplifiers {
         lappend lines "echo offset_ref $k \$&v(ref$k)"
     }
-    lappend lines "setplot const" "save $saved" {*}[offset::search down $max_step] \
-        {*}[offset::search up $max_step] ".endc" ".end"
+    lappend lines "setplot const" "save $saved" {*}[offset::search $max_step] ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-proc offset::direction_name {direction} {
-    return [dict get {down "from above" up "from below"} $direction]
-}
-
-# {refs {k volts} trials {k {direction {{probe split reached} ...}}}} of a log;
-# a marked line that cannot be read voids the whole log
+# {refs {k volts} trials {k {{probe split reached} ...}}} of a log; a marked
+# line that cannot be read voids the whole log
 proc offset::parse {text} {
     variable amplifiers
     set refs {}
@@ -150,17 +141,16 @@ proc offset::parse {text} {
                 dict set refs $k $volts
             }
             offset_trial {
-                if {[llength $words] != 6 || [lindex $words 1] ni $amplifiers || [lindex $words 2] ni {down up}} {
+                if {[llength $words] != 5 || [lindex $words 1] ni $amplifiers} {
                     error "unreadable line '[string trim $line]'"
                 }
-                lassign $words - k direction probe split reached
+                lassign $words - k probe split reached
                 foreach what {probe split reached} {
                     if {![spice::finite [set $what]]} {
-                        error "sa$k: the $what of a trial [offset::direction_name $direction] is not a number: '[set $what]'"
+                        error "sa$k: the $what of a trial is not a number: '[set $what]'"
                     }
                 }
-                set done [expr {[dict exists $trials $k $direction] ? [dict get $trials $k $direction] : {}}]
-                dict set trials $k $direction [linsert $done end [list $probe $split $reached]]
+                dict lappend trials $k [list $probe $split $reached]
             }
         }
     }
@@ -182,73 +172,55 @@ proc offset::sides {trials} {
     return [list $lo $hi]
 }
 
-# {lo hi} of one search, every trial checked
-proc offset::bracket {trials direction vdd} {
+# {lo hi} of the search, every trial checked
+proc offset::bracket {trials vdd} {
     variable range
     variable resolution
-    set name [offset::direction_name $direction]
     if {[llength $trials] < 2} {
-        error "the search $name has [llength $trials] trials"
+        error "the search has [llength $trials] trials"
     }
     set stop [offset::stop]
     foreach trial $trials {
         lassign $trial probe split reached
         if {abs($reached - $stop) > 1e-4 * $stop} {
-            error [format "the trial at %s mV %s ends at %.4f ns, not at %.4f ns" $probe $name \
+            error [format "the trial at %s mV ends at %.4f ns, not at %.4f ns" $probe \
                 [expr {$reached * 1e9}] [expr {$stop * 1e9}]]
         }
         if {abs($split) < $vdd / 2.0} {
-            error "the trial at $probe mV $name did not decide: OUTP - OUTN is $split V, less than half the supply"
+            error "the trial at $probe mV did not decide: OUTP - OUTN is $split V, less than half the supply"
         }
         if {abs($split) > 1.5 * $vdd} {
-            error "the trial at $probe mV $name gave OUTP - OUTN of $split V, beyond the supply"
+            error "the trial at $probe mV gave OUTP - OUTN of $split V, beyond the supply"
         }
     }
 
-    set sign [expr {$direction eq "down" ? 1 : -1}]
-    set ends [list [expr {$sign * $range}] [expr {-$sign * $range}]]
+    set ends [list $range [expr {-$range}]]
     foreach trial [lrange $trials 0 1] end $ends {
         if {abs([lindex $trial 0] - $end) > 1e-6 * $range} {
-            error "the search $name does not start at [join $ends " and "] mV"
+            error "the search does not start at [join $ends " and "] mV"
         }
     }
     foreach trial [lrange $trials 0 1] end $ends {
         lassign $trial probe split
         if {($split > 0) != ($end > 0)} {
             set side [expr {$split > 0 ? "INP > INN" : "INP < INN"}]
-            error "the search $name does not bracket the trip: it decided $side at $probe mV, so the trip lies outside +-$range mV"
+            error "the search does not bracket the trip: it decided $side at $probe mV, so the trip lies outside +-$range mV"
         }
     }
     lassign [offset::sides $trials] lo hi
     if {$lo >= $hi} {
-        error "the decisions $name are not monotonic: INP < INN at $lo mV, INP > INN at $hi mV"
+        error "the decisions are not monotonic: INP < INN at $lo mV, INP > INN at $hi mV"
     }
 
     # the log keeps six digits, so allow for its rounding
     if {$hi - $lo > 1.01 * $resolution} {
-        error [format "the search %s ended with a bracket of %.4f mV, wider than %s mV" $name [expr {$hi - $lo}] $resolution]
+        error [format "the search ended with a bracket of %.4f mV, wider than %s mV" [expr {$hi - $lo}] $resolution]
     }
     return [list $lo $hi]
 }
 
-# {trip difference down up} of one amplifier in mV, the trip being the mean
-# of the two searches and the difference the one from above less the other
-proc offset::trip {searches vdd} {
-    foreach direction {down up} {
-        if {![dict exists $searches $direction]} {
-            error "no search [offset::direction_name $direction] in the ngspice output"
-        }
-        lassign [offset::bracket [dict get $searches $direction] $direction $vdd] lo hi
-        set middle($direction) [expr {($lo + $hi) / 2.0}]
-    }
-    lassign [offset::sides [concat [dict get $searches down] [dict get $searches up]]] lo hi
-    if {$lo >= $hi} {
-        error "the two searches disagree: INP < INN at $lo mV, INP > INN at $hi mV"
-    }
-    return [list [expr {($middle(down) + $middle(up)) / 2.0}] [expr {$middle(down) - $middle(up)}] $middle(down) $middle(up)]
-}
-
-# print every amplifier's figures, return the number without them
+# print every amplifier's trip, the middle of its final bracket, and return
+# the number without one
 proc offset::report {found vdd} {
     variable amplifiers
     set refs [dict get $found refs]
@@ -271,17 +243,15 @@ proc offset::report {found vdd} {
             incr failures
             continue
         }
-        if {[catch {offset::trip [dict get $trials $k] $vdd} result]} {
+        if {[catch {offset::bracket [dict get $trials $k] $vdd} result]} {
             puts stderr "error: sa$k: $result"
             incr failures
             continue
         }
-        lassign $result trip difference down up
-        set count [expr {[llength [dict get $trials $k down]] + [llength [dict get $trials $k up]]}]
-        puts [format "sa%d at %.2f mV common mode, trip from above %.4f mV, from below %.4f mV, %d trials" \
-            $k [expr {1000.0 * $ref}] $down $up $count]
-        puts [format "sa%d_mv = %.4f" $k $trip]
-        puts [format "sa%d_search_mv = %.4f" $k $difference]
+        lassign $result lo hi
+        puts [format "sa%d at %.2f mV common mode, trip between %.4f and %.4f mV, %d trials" \
+            $k [expr {1000.0 * $ref}] $lo $hi [llength [dict get $trials $k]]]
+        puts [format "sa%d_mv = %.4f" $k [expr {($lo + $hi) / 2.0}]]
     }
     return $failures
 }

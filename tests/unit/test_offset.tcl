@@ -34,8 +34,8 @@ proc offset_test::score {log} {
     return [offset_test::bench [list SIGNOFF_NETLIST [offset_test::netlist] SIGNOFF_VDD $vdd] --log $log]
 }
 
-# the search that the deck runs, replayed on given trip points in mV ({k trip}
-# or {k {down trip up trip}}), as the log of ngspice would print it
+# the search that the deck runs, replayed on given trip points in mV {k trip},
+# as the log of ngspice would print it
 proc offset_test::replay {trips} {
     variable vdd
     variable references
@@ -43,38 +43,31 @@ proc offset_test::replay {trips} {
     foreach k {1 2 3} {
         append text "offset_ref $k [dict get $references $k]\n"
     }
+    set range $offset::range
     set count [offset::bisections]
-    foreach direction {down up} {
-        set sign [expr {$direction eq "down" ? 1 : -1}]
-        set probes {}
-        foreach k {1 2 3} {
-            set trip [dict get $trips $k]
-            if {[llength $trip] > 1} {
-                set trip [dict get $trip $direction]
+    set probes {}
+    foreach k {1 2 3} {
+        set trip [dict get $trips $k]
+        set lo [expr {-$range}]
+        set hi $range
+        set sequence [list $range [expr {-$range}]]
+        for {set step 0} {$step < $count} {incr step} {
+            set probe [expr {($lo + $hi) / 2.0}]
+            lappend sequence $probe
+            if {$probe > $trip} {
+                set hi $probe
+            } else {
+                set lo $probe
             }
-            set lo [expr {-$offset::range}]
-            set hi $offset::range
-            set sequence [list [expr {$sign * $offset::range}] [expr {-$sign * $offset::range}]]
-            set probe [expr {$sign * $offset::lead}]
-            for {set step 0} {$step <= $count} {incr step} {
-                lappend sequence $probe
-                if {$probe > $trip} {
-                    set hi $probe
-                } else {
-                    set lo $probe
-                }
-                set probe [expr {($lo + $hi) / 2.0}]
-            }
-            dict set probes $k [list $trip $sequence]
         }
-        for {set index 0} {$index < $count + 3} {incr index} {
-            append text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
-            foreach k {1 2 3} {
-                lassign [dict get $probes $k] trip sequence
-                set probe [lindex $sequence $index]
-                set split [expr {$probe > $trip ? 0.99998 * $vdd : -0.99997 * $vdd}]
-                append text [format "offset_trial %d %s %.6g %.6g %.6g\n" $k $direction $probe $split [offset::stop]]
-            }
+        dict set probes $k $sequence
+    }
+    for {set index 0} {$index < $count + 2} {incr index} {
+        append text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+        foreach k {1 2 3} {
+            set probe [lindex [dict get $probes $k] $index]
+            set split [expr {$probe > [dict get $trips $k] ? 0.99998 * $vdd : -0.99997 * $vdd}]
+            append text [format "offset_trial %d %.6g %.6g %.6g\n" $k $probe $split [offset::stop]]
         }
     }
     return $text
@@ -100,76 +93,61 @@ proc offset_test::edit {text marker index replacement} {
 proc offset_test::no_figures {output what} {
     foreach k {1 2 3} {
         expect [figures $output sa${k}_mv] {} "$what sa${k}_mv"
-        expect [figures $output sa${k}_search_mv] {} "$what sa${k}_search_mv"
     }
 }
 
-case offset/trip_from_both_directions {
+case offset/trip_within_the_resolution {
     set trips {1 3.21 2 -7.65 3 0.0}
-    lassign [offset_test::score [offset_test::write both.log [offset_test::replay $trips]]] code output
+    lassign [offset_test::score [offset_test::write within.log [offset_test::replay $trips]]] code output
     expect $code 0 "exit code: $output"
     foreach k {1 2 3} {
         expect_near [figures $output sa${k}_mv] [dict get $trips $k] [expr {$offset::resolution / 2}] "sa$k"
-        set difference [figures $output sa${k}_search_mv]
-        expect [expr {abs($difference) <= $offset::resolution}] 1 "sa$k search difference $difference"
+        expect [figures $output sa${k}_search_mv] {} "sa$k search figure"
     }
-    expect [regexp {sa2 at 310.00 mV common mode, trip from above (\S+) mV, from below (\S+) mV, 32 trials} $output] 1 "summary line"
+    set trials [expr {[offset::bisections] + 2}]
+    expect [regexp "sa2 at 310.00 mV common mode, trip between (\\S+) and (\\S+) mV, $trials trials" $output -> lo hi] 1 "summary line: $output"
+    expect [expr {$lo <= -7.65 && -7.65 < $hi}] 1 "bracket $lo to $hi"
 }
 
 # a saved ngspice log of toroid_sa_isolated in signoff's first mismatch sample at tt
 case offset/saved_log_scores_again {
     lassign [offset_test::score [file join $offset_test::cases latch_tt_sample1.txt]] code output
     expect $code 0 "exit code: $output"
-    expect [figures $output sa1_mv] 2.6001 "sa1"
-    expect [figures $output sa2_mv] -8.0566 "sa2"
-    expect [figures $output sa3_mv] 16.0767 "sa3"
-    expect [figures $output sa1_search_mv] -0.0122 "sa1 search"
-    expect [figures $output sa3_search_mv] -0.0123 "sa3 search"
-    expect [regexp {sa3 at 377.94 mV common mode, trip from above 16.0705 mV, from below 16.0828 mV, 32 trials} $output] 1 "summary"
+    expect [figures $output sa1_mv] 4.6875 "sa1"
+    expect [figures $output sa2_mv] -5.9375 "sa2"
+    expect [figures $output sa3_mv] -2.0625 "sa3"
+    expect [regexp {sa3 at 377.94 mV common mode, trip between -2.1250 and -2.0000 mV, 12 trials} $output] 1 "summary"
 }
 
-# trials of one search: its two range ends in its own order, then the given
-# {probe split} pairs
-proc offset_test::search {direction probes} {
+# trials of the search: its two range ends, then the given {probe split} pairs
+proc offset_test::search {probes} {
     set range $offset::range
-    set ends [expr {$direction eq "down" ? [list [list $range 1.2] [list -$range -1.2]] : [list [list -$range -1.2] [list $range 1.2]]}]
-    return [lmap trial [concat $ends $probes] {linsert $trial end [offset::stop]}]
+    return [lmap trial [concat [list [list $range 1.2] [list -$range -1.2]] $probes] {linsert $trial end [offset::stop]}]
 }
 
-case offset/search_difference_in_both_orders {
-    set searches [dict create down [offset_test::search down {{1.20 -1.2} {1.24 1.2}}] \
-        up [offset_test::search up {{1.22 -1.2} {1.26 1.2}}]]
-    lassign [offset::trip $searches 1.2] trip difference down up
-    expect_near $trip 1.23 1e-9 "trip"
-    expect_near $difference -0.02 1e-9 "above lower"
-    expect_near $down 1.22 1e-9 "from above"
-    expect_near $up 1.24 1e-9 "from below"
+case offset/bracket_from_the_closest_decisions {
+    set trials [offset_test::search {{0 -1.2} {32 1.2} {1.20 -1.2} {1.24 1.2} {1.22 -1.2}}]
+    expect [offset::bracket $trials 1.2] {1.22 1.24} "bracket"
 
-    set searches [dict create down [offset_test::search down {{1.22 -1.2} {1.26 1.2}}] \
-        up [offset_test::search up {{1.20 -1.2} {1.24 1.2}}]]
-    lassign [offset::trip $searches 1.2] trip difference
-    expect_near $trip 1.23 1e-9 "swapped trip"
-    expect_near $difference 0.02 1e-9 "above higher"
+    # the order of the probes does not matter, only the closest on each side
+    set trials [offset_test::search {{1.22 -1.2} {32 1.2} {1.24 1.2} {0 -1.2}}]
+    expect [offset::bracket $trials 1.2] {1.22 1.24} "shuffled bracket"
 
-    set trips {1 {down 5.1 up 5.1} 2 {down -20.0 up -20.0} 3 {down 0.7 up 0.7}}
-    lassign [offset_test::score [offset_test::write orders.log [offset_test::replay $trips]]] code output
-    expect $code 0 "exit code: $output"
-    expect_near [figures $output sa1_mv] 5.1 [expr {$offset::resolution / 2}] "replayed sa1"
+    # a bracket of exactly the resolution, and one just wider
+    set wide [expr {1.2 + 1.02 * $offset::resolution}]
+    set trials [offset_test::search [list {1.2 -1.2} [list [expr {1.2 + $offset::resolution}] 1.2]]]
+    expect [llength [offset::bracket $trials 1.2]] 2 "bracket at the resolution"
+    set trials [offset_test::search [list {1.2 -1.2} [list $wide 1.2]]]
+    expect_error {offset::bracket $trials 1.2} "the search ended with a bracket of * mV, wider than $offset::resolution mV"
 }
 
-case offset/searches_that_disagree_fail {
-    foreach {high low} {down up up down} {
-        set searches [dict create $high [offset_test::search $high {{1.30 -1.2} {1.34 1.2}}] \
-            $low [offset_test::search $low {{1.18 -1.2} {1.22 1.2}}]]
-        expect_error {offset::trip $searches 1.2} "the two searches disagree: INP < INN at 1.3 mV, INP > INN at 1.22 mV"
-    }
+case offset/decisions_that_cross_fail {
+    set trials [offset_test::search {{1.30 -1.2} {1.22 1.2} {1.26 -1.2}}]
+    expect_error {offset::bracket $trials 1.2} "the decisions are not monotonic: INP < INN at 1.3 mV, INP > INN at 1.22 mV"
 
-    set text [offset_test::replay {1 {down 2.0 up 2.5} 2 1.0 3 1.0}]
-    lassign [offset_test::score [offset_test::write disagree.log $text]] code output
-    expect [expr {$code != 0}] 1 "exit code"
-    expect [string match "*error: sa1: the two searches disagree*" $output] 1 "message: $output"
-    expect [figures $output sa1_mv] {} "sa1 figure"
-    expect_near [figures $output sa2_mv] 1.0 [expr {$offset::resolution / 2}] "other amplifiers"
+    # a probe decided both ways
+    set trials [offset_test::search {{1.25 -1.2} {1.25 1.2}}]
+    expect_error {offset::bracket $trials 1.2} "the decisions are not monotonic: INP < INN at 1.25 mV, INP > INN at 1.25 mV"
 }
 
 case offset/just_past_the_range {
@@ -179,7 +157,7 @@ case offset/just_past_the_range {
         lassign [offset_test::score [offset_test::write past_$name.log [offset_test::replay $trips]]] code output
         expect [expr {$code != 0}] 1 "$name exit code"
         set k [expr {$name eq "above" ? 1 : 3}]
-        expect [regexp "error: sa$k: the search from \\S+ does not bracket the trip: it decided INP \[<>\] INN at \\S+ mV, so the trip lies outside \\+-[format %.1f $offset::range] mV" $output] 1 "$name message: $output"
+        expect [regexp "error: sa$k: the search does not bracket the trip: it decided INP \[<>\] INN at \\S+ mV, so the trip lies outside \\+-[format %.1f $offset::range] mV" $output] 1 "$name message: $output"
         expect [figures $output sa${k}_mv] {} "$name figure"
         expect [llength [figures $output sa2_mv]] 1 "$name other amplifiers"
     }
@@ -196,8 +174,8 @@ case offset/trial_that_never_decides_fails {
     set clean [offset_test::replay {1 3.0 2 -4.0 3 5.0}]
     foreach {name split pass} {under 0.599 0 over 0.601 1 negative -0.599 0 negative_over -0.601 1 zero 0 0 beyond 1.81 0} {
         set probe [expr {$split > 0 ? round($offset::range) : -round($offset::range)}]
-        set line [format "offset_trial 2 up %d %s %.6g" $probe $split [offset::stop]]
-        set text [offset_test::edit $clean "offset_trial 2 up $probe " 0 [list $line]]
+        set line [format "offset_trial 2 %d %s %.6g" $probe $split [offset::stop]]
+        set text [offset_test::edit $clean "offset_trial 2 $probe " 0 [list $line]]
         lassign [offset_test::score [offset_test::write split_$name.log $text]] code output
         if {$pass} {
             expect $code 0 "$name exit code: $output"
@@ -209,27 +187,40 @@ case offset/trial_that_never_decides_fails {
         }
     }
     set end [expr {-round($offset::range)}]
-    set text [offset_test::edit $clean "offset_trial 2 up $end " 0 [list [format "offset_trial 2 up %d -0.3 %.6g" $end [offset::stop]]]]
+    set text [offset_test::edit $clean "offset_trial 2 $end " 0 [list [format "offset_trial 2 %d -0.3 %.6g" $end [offset::stop]]]]
     lassign [offset_test::score [offset_test::write split_message.log $text]] code output
-    expect [string match "*error: sa2: the trial at $end mV from below did not decide: OUTP - OUTN is -0.3 V, less than half the supply*" $output] 1 "message: $output"
+    expect [string match "*error: sa2: the trial at $end mV did not decide: OUTP - OUTN is -0.3 V, less than half the supply*" $output] 1 "message: $output"
 
-    set text [offset_test::edit $clean "offset_trial 2 up $end " 0 [list "offset_trial 2 up $end -1.19997 3.9e-09"]]
-    lassign [offset_test::score [offset_test::write short_run.log $text]] code output
-    expect [expr {$code != 0}] 1 "short run exit code"
-    expect [string match "*error: sa2: the trial at $end mV from below ends at 3.9000 ns, not at*" $output] 1 "short run message: $output"
-    expect [figures $output sa2_mv] {} "short run figure"
+    # a run that stopped early, and one just short of its stop time
+    set stop [offset::stop]
+    foreach {name reached pass} [list early [expr {0.9 * $stop}] 0 short [expr {(1 - 2e-4) * $stop}] 0 \
+        rounded [expr {(1 - 5e-5) * $stop}] 1] {
+        set reached [format %.8g $reached]
+        set line "offset_trial 2 $end -1.19997 $reached"
+        set text [offset_test::edit $clean "offset_trial 2 $end " 0 [list $line]]
+        lassign [offset_test::score [offset_test::write ${name}_run.log $text]] code output
+        if {$pass} {
+            expect $code 0 "$name run exit code: $output"
+            continue
+        }
+        expect [expr {$code != 0}] 1 "$name run exit code"
+        set message [format "error: sa2: the trial at %d mV ends at %.4f ns, not at %.4f ns" $end [expr {$reached * 1e9}] [expr {$stop * 1e9}]]
+        expect [string match "*$message*" $output] 1 "$name run message: $output"
+        expect [figures $output sa2_mv] {} "$name run figure"
+    }
 }
 
 case offset/garbled_output_fails_without_a_figure {
     set clean [offset_test::replay {1 3.0 2 -4.0 3 5.0}]
     set stop [format %.6g [offset::stop]]
     foreach {name marker index replacement message} [list \
-        nan offset_trial 7 [list "offset_trial 2 down nan -1.19997 $stop"] "the probe of a trial from above is not a number: 'nan'" \
-        garbled offset_trial 40 [list "offset_trial 2 down 1.2e-3x 1.19998 $stop"] "is not a number: '1.2e-3x'" \
-        unevaluated offset_trial 5 [list "offset_trial 3 down 50 \$&split3 $stop"] "the split of a trial from above is not a number" \
-        short offset_trial 9 [list "offset_trial 1 down -25 1.19998"] "unreadable line 'offset_trial 1 down -25 1.19998'" \
-        stranger offset_trial 9 [list "offset_trial 4 down -25 1.19998 $stop"] "unreadable line" \
-        sideways offset_trial 9 [list "offset_trial 1 sideways -25 1.19998 $stop"] "unreadable line" \
+        nan offset_trial 7 [list "offset_trial 2 nan -1.19997 $stop"] "the probe of a trial is not a number: 'nan'" \
+        garbled offset_trial 31 [list "offset_trial 2 1.2e-3x 1.19998 $stop"] "is not a number: '1.2e-3x'" \
+        unevaluated offset_trial 5 [list "offset_trial 3 -64 \$&split3 $stop"] "the split of a trial is not a number" \
+        short offset_trial 9 [list "offset_trial 1 32 1.19998"] "unreadable line 'offset_trial 1 32 1.19998'" \
+        stranger offset_trial 9 [list "offset_trial 4 32 1.19998 $stop"] "unreadable line" \
+        old_format offset_trial 9 [list "offset_trial 1 down 32 1.19998 $stop"] "unreadable line" \
+        cut_line offset_trial 35 [list "offset_trial 3 5.125 1.19"] "unreadable line 'offset_trial 3 5.125 1.19'" \
         reference offset_ref 1 [list "offset_ref 2 inf"] "reference 2 is not a number" \
         twice offset_ref 1 [list "offset_ref 2 0.31" "offset_ref 2 0.31"] "reference 2 is given twice" \
         cut_reference offset_ref 0 [list "offset_ref 1"] "unreadable line 'offset_ref 1'" \
@@ -244,39 +235,42 @@ case offset/garbled_output_fails_without_a_figure {
     }
 
     # a missing part leaves only its own amplifier without figures
-    foreach {name marker message k} {
-        missing_reference "offset_ref 3 " "error: sa3: no reference 3 in the ngspice output" 3
-        missing_amplifier "offset_trial 2 " "error: sa2: no trial in the ngspice output" 2
-        missing_search "offset_trial 1 up " "error: sa1: no search from below in the ngspice output" 1
-    } {
-        set text [join [lsearch -all -inline -not -glob [split $clean \n] "$marker*"] \n]
+    set lines [split $clean \n]
+    set first [lsearch -glob $lines "offset_trial 1 *"]
+    set single [lsearch -all -inline -not -glob [lreplace $lines $first $first] "offset_trial 1 *"]
+    foreach {name text message k} [list \
+        missing_reference [join [lsearch -all -inline -not -glob $lines "offset_ref 3 *"] \n] "error: sa3: no reference 3 in the ngspice output" 3 \
+        missing_amplifier [join [lsearch -all -inline -not -glob $lines "offset_trial 2 *"] \n] "error: sa2: no trial in the ngspice output" 2 \
+        one_trial [join [linsert $single $first [lindex $lines $first]] \n] "error: sa1: the search has 1 trials" 1 \
+    ] {
         lassign [offset_test::score [offset_test::write $name.log $text]] code output
         expect [expr {$code != 0}] 1 "$name exit code"
         expect [string match "*$message*" $output] 1 "$name message: $output"
         expect [figures $output sa${k}_mv] {} "$name figure"
+        expect [llength [figures $output sa[expr {$k % 3 + 1}]_mv]] 1 "$name other amplifiers"
     }
 
     # a log cut short leaves a bracket wider than the resolution
-    set lines [split $clean \n]
-    set cut [lsearch -all -glob $lines "offset_trial 1 up *"]
-    set text [join [lrange $lines 0 [lindex $cut end-3]] \n]
+    set cut [lsearch -all -glob $lines "offset_trial 1 *"]
+    set text [join [lrange $lines 0 [lindex $cut end-2]] \n]
     lassign [offset_test::score [offset_test::write cut.log $text]] code output
     expect [expr {$code != 0}] 1 "cut exit code"
-    expect [regexp {error: sa1: the search from below ended with a bracket of \S+ mV, wider than 0.05 mV} $output] 1 "cut message: $output"
+    expect [regexp "error: sa1: the search ended with a bracket of \\S+ mV, wider than $offset::resolution mV" $output] 1 "cut message: $output"
     expect [figures $output sa1_mv] {} "cut figure"
 
-    # a search that skips its end probes
+    # a search that skips an end probe
     set end [expr {round($offset::range)}]
-    set text [offset_test::edit $clean "offset_trial 1 down $end " 0 {}]
+    set text [offset_test::edit $clean "offset_trial 1 $end " 0 {}]
     lassign [offset_test::score [offset_test::write no_end.log $text]] code output
     expect [expr {$code != 0}] 1 "no end exit code"
-    expect [string match "*error: sa1: the search from above does not start at [format %.1f $offset::range] and -[format %.1f $offset::range] mV*" $output] 1 "no end message: $output"
+    expect [string match "*error: sa1: the search does not start at [format %.1f $offset::range] and -[format %.1f $offset::range] mV*" $output] 1 "no end message: $output"
 
-    # a decision against the rest of its own search
-    set text [offset_test::edit $clean "offset_trial 3 down -25 " 0 [list "offset_trial 3 down -25 1.19998 $stop"]]
+    # a decision against the rest of the search
+    set text [offset_test::edit $clean "offset_trial 3 0 " 0 [list "offset_trial 3 0 1.19998 $stop"]]
     lassign [offset_test::score [offset_test::write turned.log $text]] code output
     expect [expr {$code != 0}] 1 "turned exit code"
-    expect [string match "*error: sa3: the decisions from above are not monotonic*" $output] 1 "turned message: $output"
+    expect [string match "*error: sa3: the decisions are not monotonic: INP < INN at 5 mV, INP > INN at 0 mV*" $output] 1 "turned message: $output"
+    expect_near [figures $output sa2_mv] -4.0 [expr {$offset::resolution / 2}] "turned other amplifiers"
 
     lassign [offset_test::score [offset_test::write blank.log ""]] code output
     expect [expr {$code != 0}] 1 "blank exit code"
@@ -311,25 +305,32 @@ case offset/amplifier_taken_from_the_netlist {
 
 case offset/deck_settings {
     set cell [list toroid_sa_isolated {INP INN CLK OUTP OUTN NB VDD VSSA VSUB}]
-    set deck [offset::deck $cell /cells.spice /header.spice 1.2 2.5e-12]
+    set deck [offset::deck $cell /cells.spice /header.spice 1.2 $offset::max_step]
     set lines [split $deck \n]
     expect [lindex $lines 1] ".include /header.spice" "header first"
     expect [llength [lsearch -all -regexp $lines {^\.option method=gear\M}]] 1 "gear"
     expect [llength [lsearch -all -regexp $lines {seed}]] 0 "the header's seed only"
     expect [llength [lsearch -all -exact $lines "set num_threads=1"]] 1 "one thread"
 
-    # two searches, each with its two end probes, its lead probe and the bisection loop
+    # one search: the two range ends, then the bisection loop
     set runs [lsearch -all -inline -regexp $lines {^tran }]
-    expect [llength $runs] 8 "transients"
+    expect [llength $runs] 3 "transients"
     foreach run $runs {
-        expect $run [format "tran 1e-11 %g 0 2.5e-12" [offset::stop]] "maximum step"
+        expect $run "tran 4e-11 4.25e-09 0 1e-11" "maximum step and stop time"
     }
-    expect [llength [lsearch -all -exact $lines "repeat [offset::bisections]"]] 2 "bisections"
-    expect [offset::bisections] 13 "count"
-    expect [expr {($offset::range + $offset::lead) / 2 ** [offset::bisections] <= $offset::resolution}] 1 "resolution reached"
+    expect [llength [lsearch -all -exact $lines "repeat [offset::bisections]"]] 1 "bisections"
+    expect [offset::bisections] 10 "count"
+    expect [expr {2 * $offset::range / 2 ** [offset::bisections] <= $offset::resolution}] 1 "resolution reached"
+    expect [expr {2 * $offset::range / 2 ** ([offset::bisections] - 1) > $offset::resolution}] 1 "no spare bisection"
 
     set probes [lsearch -all -inline -regexp $lines {^let vd1 = -?[0-9.]+$}]
-    expect $probes {{let vd1 = 250.0} {let vd1 = -250.0} {let vd1 = 50.0} {let vd1 = -250.0} {let vd1 = 250.0} {let vd1 = -50.0}} "probes"
+    expect $probes {{let vd1 = 64.0} {let vd1 = -64.0}} "probes"
+
+    # a step given on the command line reaches every transient
+    set deck [offset::deck $cell /cells.spice /header.spice 1.2 2.5e-12]
+    foreach run [lsearch -all -inline -regexp [split $deck \n] {^tran }] {
+        expect $run "tran 1e-11 4.25e-09 0 2.5e-12" "given step"
+    }
 
     # one rising edge in the run, from a DC start with CLK low
     expect [regexp {vclk clk 0 pulse\(0 1.2 2e-10 5e-11 5e-11 100n 200n\)} $deck] 1 "clock"
