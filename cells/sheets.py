@@ -70,7 +70,8 @@ def latch(cell):
         nl = sheet.device('nlvt', 'MNL' + side, X(220), -200, f, *sizes['nl'], 'VSSA')
         rst = sheet.device('plvt', 'MRST' + side, X(380), -320, 1 - f, 1, 0.35, 'VDD')
         po = sheet.device('plvt', 'MPO' + side, X(560), -320, 1 - f, 1, 0.35, 'VDD')
-        no = sheet.device('nlvt', 'MNO' + side, X(560), -200, 1 - f, 0.5, 0.35, 'VSSA')
+        # W 1 um, two 0.5 um segments in the drawn pair; 0.5 um cannot be split
+        no = sheet.device('nlvt', 'MNO' + side, X(560), -200, 1 - f, 1, 0.35, 'VSSA')
         sheet.label(*pl['G'], 'L' + other, f)
         sheet.label(*nl['G'], 'L' + other, f)
         sheet.label(*rst['G'], 'CLK', 1 - f)

@@ -37,7 +37,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
 C {lab_pin.sym} -580 -320 0 0 {name=l7 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -200 0 1 {name=MNOP
-W=0.5
+W=1
 L=0.35
 nf=1
 model=nfet_01v8_lvt
@@ -121,7 +121,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
 C {lab_pin.sym} 580 -320 0 1 {name=l49 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -200 0 0 {name=MNON
-W=0.5
+W=1
 L=0.35
 nf=1
 model=nfet_01v8_lvt

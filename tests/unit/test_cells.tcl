@@ -14,8 +14,8 @@ namespace eval cells_test {
         XMRSTN LN CLK VDD VDD pfet_01v8_lvt 1 0.35
         XMPOP OUTP LP VDD VDD pfet_01v8_lvt 1 0.35
         XMPON OUTN LN VDD VDD pfet_01v8_lvt 1 0.35
-        XMNOP OUTP LP VSSA VSSA nfet_01v8_lvt 0.5 0.35
-        XMNON OUTN LN VSSA VSSA nfet_01v8_lvt 0.5 0.35
+        XMNOP OUTP LP VSSA VSSA nfet_01v8_lvt 1 0.35
+        XMNON OUTN LN VSSA VSSA nfet_01v8_lvt 1 0.35
     }
     variable thesis_pair {
         XMISOP SP CLK DP VSSA nfet_01v8_lvt 1.5 0.35
@@ -32,8 +32,8 @@ namespace eval cells_test {
         XMRSTN LN CLK VDD VDD pfet_01v8_lvt 1 0.35
         XMPOP OUTP LP VDD VDD pfet_01v8_lvt 1 0.35
         XMPON OUTN LN VDD VDD pfet_01v8_lvt 1 0.35
-        XMNOP OUTP LP VSSA VSSA nfet_01v8_lvt 0.5 0.35
-        XMNON OUTN LN VSSA VSSA nfet_01v8_lvt 0.5 0.35
+        XMNOP OUTP LP VSSA VSSA nfet_01v8_lvt 1 0.35
+        XMNON OUTN LN VSSA VSSA nfet_01v8_lvt 1 0.35
         XMISOP SP CLK DP VSSA nfet_01v8_lvt 1.5 0.35
         XMISON SN CLK DN VSSA nfet_01v8_lvt 1.5 0.35
         XMINP DP INP VSSA VSSA nfet_01v8_lvt 2 0.5
