@@ -8,6 +8,8 @@ CASES := $(wildcard tests/cases/*.case)
 CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/toroid/*.tcl)
 SENSE := toroid_sa toroid_sa_latch toroid_sa_isolated toroid_sa_conventional
+# the amplifiers drawn from the library's parts by layout/toroid_sa.tcl
+DRAWN := toroid_sa toroid_sa_isolated toroid_sa_conventional
 
 .PHONY: all primitives lane test signoff crossings headroom aspect clean
 .DELETE_ON_ERROR:
@@ -34,7 +36,12 @@ $(SENSE:%=build/spice/%.spice): build/spice/%.spice: cells/%.sch cells/%.sym cel
 # the lane amplifier's netlist holds its latch too
 build/spice/toroid_sa.spice: cells/toroid_sa_latch.sch cells/toroid_sa_latch.sym
 
-lane: $(SENSE:%=build/spice/%.spice) build/extracted/shield_m3_lane.spice
+$(DRAWN:%=build/gds/%.gds): build/gds/%.gds: layout/toroid_sa.tcl layout/assemble.tcl $(LIBRARY)
+	@mkdir -p build/mag build/gds build/logs
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/toroid_sa.tcl -- $* build/mag $@ > build/logs/$*.layout.log 2>&1 || { tail -5 build/logs/$*.layout.log; exit 1; }
+	@test -s $@ && test -s build/gds/$*.parts
+
+lane: $(SENSE:%=build/spice/%.spice) $(DRAWN:%=build/gds/%.gds) build/extracted/shield_m3_lane.spice
 
 # the tests read signoff's own extraction of one cell
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice

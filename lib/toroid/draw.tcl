@@ -152,10 +152,13 @@ proc toroid::ccpair {name params} {
     set rows [llength $plan]
     set half [expr {$track_width / 2.0}]
 
-    # four tracks below each row and three above
+    # four tracks below each row and three above, or five below when each
+    # device has its own source
+    set split [expr {"SA" in [toroid::ccpair_ports $params]}]
+    set lowest [expr {$split ? 4 : 3}]
     set below [expr {$by0 - 0.55}]
     set above [expr {$by1 + 0.55}]
-    set row_height [toroid::q [expr {($above + 2 * $track_pitch) - ($below - 3 * $track_pitch) + $track_width + 0.40}]]
+    set row_height [toroid::q [expr {($above + 2 * $track_pitch) - ($below - $lowest * $track_pitch) + $track_width + 0.40}]]
 
     cellname create $name
     load $name
@@ -173,16 +176,29 @@ proc toroid::ccpair {name params} {
     for {set row 0} {$row < $rows} {incr row} {
         set base [expr {$row * $row_height}]
         set swap [expr {$row % 2}]
-        set drain_a [expr {$base + $below - ($swap ? 2 : 0) * $track_pitch}]
-        set drain_b [expr {$base + $below - ($swap ? 0 : 2) * $track_pitch}]
-        set common [expr {$base + $below - $track_pitch}]
-        set body_low [expr {$base + $below - 3 * $track_pitch}]
+        if {$split} {
+            set drain_a [expr {$base + $below - ($swap ? 3 : 0) * $track_pitch}]
+            set source_a [expr {$base + $below - ($swap ? 2 : 1) * $track_pitch}]
+            set source_b [expr {$base + $below - ($swap ? 1 : 2) * $track_pitch}]
+            set drain_b [expr {$base + $below - ($swap ? 0 : 3) * $track_pitch}]
+        } else {
+            set drain_a [expr {$base + $below - ($swap ? 2 : 0) * $track_pitch}]
+            set drain_b [expr {$base + $below - ($swap ? 0 : 2) * $track_pitch}]
+            set source_a [expr {$base + $below - $track_pitch}]
+            set source_b $source_a
+        }
+        set body_low [expr {$base + $below - $lowest * $track_pitch}]
         set gate_a [expr {$base + $above + ($swap ? 1 : 0) * $track_pitch}]
         set gate_b [expr {$base + $above + ($swap ? 0 : 1) * $track_pitch}]
         set body_high [expr {$base + $above + 2 * $track_pitch}]
         dict lappend tracks DA $drain_a
         dict lappend tracks DB $drain_b
-        dict lappend tracks S $common
+        if {$split} {
+            dict lappend tracks SA $source_a
+            dict lappend tracks SB $source_b
+        } else {
+            dict lappend tracks S $source_a
+        }
         dict lappend tracks GA $gate_a
         dict lappend tracks GB $gate_b
         dict lappend tracks B $body_low $body_high
@@ -193,8 +209,8 @@ proc toroid::ccpair {name params} {
             box [format %.3fum $x] [format %.3fum $base] [format %.3fum $x] [format %.3fum $base]
             getcell ${name}_seg child 0 0
             switch $unit {
-                A { set targets [list $common $drain_a $gate_a] }
-                B { set targets [list $common $drain_b $gate_b] }
+                A { set targets [list $source_a $drain_a $gate_a] }
+                B { set targets [list $source_b $drain_b $gate_b] }
                 D { set targets [list $body_low $body_low $body_high] }
             }
             lassign $targets to_source to_drain to_gate
@@ -211,7 +227,9 @@ proc toroid::ccpair {name params} {
         toroid::rect metal2 $first [expr {$drain_b - $half}] [expr {$strap_drain_right + 0.20}] [expr {$drain_b + $half}]
         toroid::rect metal2 [expr {$strap_gate_left - 0.20}] [expr {$gate_a - $half}] $last [expr {$gate_a + $half}]
         toroid::rect metal2 $first [expr {$gate_b - $half}] [expr {$strap_gate_right + 0.20}] [expr {$gate_b + $half}]
-        toroid::rect metal2 $first [expr {$common - $half}] $last [expr {$common + $half}]
+        foreach level [lsort -unique [list $source_a $source_b]] {
+            toroid::rect metal2 $first [expr {$level - $half}] $last [expr {$level + $half}]
+        }
         foreach track [list $body_low $body_high] {
             toroid::rect metal2 [expr {$ring_left - 0.20}] [expr {$track - $half}] [expr {$ring_right + 0.20}] [expr {$track + $half}]
             foreach x [list $ring_left $ring_right] {
@@ -227,7 +245,15 @@ proc toroid::ccpair {name params} {
     # the A and B straps span the same height to load both sides alike, and
     # the source spine passes every row, where it lies beside an A drain in
     # some rows and a B drain in the others
-    foreach {net x index partner} [list GA $strap_gate_left 2 GB DA $strap_drain_left 1 DB S $middle 5 B DB $strap_drain_right 3 DA GB $strap_gate_right 4 GA] {
+    if {$split} {
+        set straps [list GA $strap_gate_left 2 GB DA $strap_drain_left 1 DB SA [expr {$middle - 0.40}] 3 SB \
+            SB [expr {$middle + 0.40}] 6 SA DB $strap_drain_right 4 DA GB $strap_gate_right 5 GA]
+        set body_index 7
+    } else {
+        set straps [list GA $strap_gate_left 2 GB DA $strap_drain_left 1 DB S $middle 5 B DB $strap_drain_right 3 DA GB $strap_gate_right 4 GA]
+        set body_index 6
+    }
+    foreach {net x index partner} $straps {
         set span [lsort -real [concat [dict get $tracks $net] [dict get $tracks $partner]]]
         set low [expr {[lindex $span 0] - $strap_half}]
         set high [expr {[lindex $span end] + $strap_half}]
@@ -237,7 +263,7 @@ proc toroid::ccpair {name params} {
         toroid::label_port $net metal3 [expr {$x - $strap_half}] $low [expr {$x + $strap_half}] $high $index
     }
 
-    toroid::body_ring $device $ring_left $ring_right [dict get $tracks B] 6
+    toroid::body_ring $device $ring_left $ring_right [dict get $tracks B] $body_index
 
     select top cell
     return [box values]
@@ -270,6 +296,7 @@ proc toroid::draw {name params} {
         mirror { set bbox [toroid::mirror $name $params] }
         ring { set bbox [toroid::ring $name $params] }
         shield { set bbox [toroid::shield $name $params] }
+        respair { set bbox [toroid::respair $name $params] }
         default { toroid::fail "unknown generator [dict get $params generator]" }
     }
     return $bbox

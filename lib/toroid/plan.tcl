@@ -79,9 +79,23 @@ proc toroid::device_info {params} {
     return $info
 }
 
+# ports of a pair; with split sources each device keeps its own source
+proc toroid::ccpair_ports {params} {
+    set sources common
+    if {[dict exists $params sources]} {
+        set sources [dict get $params sources]
+    }
+    switch -- $sources {
+        common { return {DA GA DB GB S B} }
+        split { return {DA GA SA DB GB SB B} }
+        default { toroid::fail "parameter sources: $sources is neither common nor split" }
+    }
+}
+
 # rows of A, B and D (dummy) for a common-centroid pair
 proc toroid::ccpair_plan {params} {
     toroid::device_info $params
+    toroid::ccpair_ports $params
     set segments [toroid::count $params segments]
     set rows [toroid::count $params rows 2]
     set dummies [toroid::count $params dummies]
@@ -265,6 +279,7 @@ proc toroid::plan {params} {
         ccpair { return [toroid::ccpair_plan $params] }
         mirror { return [toroid::mirror_plan $params] }
         ring { return [toroid::ring_plan $params] }
+        respair { return [toroid::respair_plan $params] }
         shield { return [toroid::shield_plan $params] }
         default { toroid::fail "parameter generator: unknown generator [dict get $params generator]" }
     }

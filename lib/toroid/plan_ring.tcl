@@ -82,7 +82,7 @@ proc toroid::ring_plan {params} {
         toroid::plan $inner
         set polarity [dict get [toroid::device_info $inner] polarity]
         if {$generator eq "ccpair"} {
-            set ports {DA GA DB GB S B}
+            set ports [toroid::ccpair_ports $inner]
         } else {
             set ports [toroid::mirror_ports $inner]
         }

@@ -85,22 +85,7 @@ proc toroid::ring {name params} {
         getcell $core child 0 0
     }
 
-    set shapes [toroid::ring_shapes $plan $region]
-    foreach box [dict get $shapes wells] {
-        toroid::rect nwell {*}$box
-    }
-    if {[dict get $plan type] eq "p"} {
-        toroid::draw_tap_ring [dict get $shapes ring] psd psc
-    } else {
-        toroid::draw_tap_ring [dict get $shapes ring] nsd nsc
-    }
-    if {[dict get $plan tub]} {
-        toroid::rect dnwell {*}[dict get $shapes deep]
-        toroid::draw_tap_ring [dict get $shapes tub_ring] nsd nsc
-        if {[dict get $plan substrate]} {
-            toroid::draw_tap_ring [dict get $shapes substrate_ring] psd psc
-        }
-    }
+    set shapes [toroid::draw_rings $name $plan $region]
 
     # the inner ports come up as top-level labels on the inner cell's metal
     set index 0
@@ -122,6 +107,28 @@ proc toroid::ring {name params} {
     }
     select top cell
     return [lmap value [box values] {expr {$value * [toroid::unit]}}]
+}
+
+# wells, taps and the tub of a plan around a region box, in the cell being
+# edited; returns the shapes
+proc toroid::draw_rings {name plan region} {
+    set shapes [toroid::ring_shapes $plan $region]
+    foreach box [dict get $shapes wells] {
+        toroid::rect nwell {*}$box
+    }
+    if {[dict get $plan type] eq "p"} {
+        toroid::draw_tap_ring [dict get $shapes ring] psd psc
+    } else {
+        toroid::draw_tap_ring [dict get $shapes ring] nsd nsc
+    }
+    if {[dict get $plan tub]} {
+        toroid::rect dnwell {*}[dict get $shapes deep]
+        toroid::draw_tap_ring [dict get $shapes tub_ring] nsd nsc
+        if {[dict get $plan substrate]} {
+            toroid::draw_tap_ring [dict get $shapes substrate_ring] psd psc
+        }
+    }
+    return $shapes
 }
 
 # um per magic internal unit
