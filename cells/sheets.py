@@ -15,7 +15,8 @@ LATCH = {
     'toroid_sa_isolated': dict(pair=('nvt', 5, 0.8), iso=(1.5, 0.35), nl=(1, 0.35), pl=(1, 0.35)),
     'toroid_sa_conventional': dict(pair=('nvt', 5, 0.8), tail=(3, 0.35), nl=(1, 0.35), pl=(1, 0.35)),
     # the lane amplifier's latch, behind its preamplifier
-    'toroid_sa_latch': dict(pair=('nlvt', 2, 0.5), iso=(1.5, 0.35), nl=(6, 0.35), pl=(6, 0.35)),
+    'toroid_sa_latch': dict(pair=('nlvt', 2, 0.5), iso=(1.5, 0.35), nl=(6, 0.35), pl=(6, 0.35),
+                            equaliser=(1.68, 0.35)),
 }
 
 # the lane amplifier's preamplifier: native pair, lvt tail on NB, poly loads
@@ -109,6 +110,16 @@ def latch(cell):
             sheet.label(X(200), -140, source, 1 - f)
             sheet.wire([pair['bottom'], (X(200), -20), (0, -20)], 'TAIL')
         sheet.pin('ipin', *pair['G'], 'IN' + side, f)
+
+    # SP and SN are still about 4 mV apart at the end of a 5 ns reset, which
+    # moves the next trip point against the last decision, so a PMOS on CLK
+    # ties them together while CLK is low. W is four 0.42 um segments in the
+    # drawn pair, two from SP to SN and two from SN to SP.
+    if 'equaliser' in sizes:
+        equaliser = sheet.device('plvt', 'MEQ', 0, -150, 0, *sizes['equaliser'], 'VDD')
+        sheet.label(*equaliser['G'], 'CLK', 0)
+        sheet.label(*equaliser['top'], 'SP', 1)
+        sheet.label(*equaliser['bottom'], 'SN', 1)
 
     # rails
     rail_vdd = [-640, -580, -400, -200, 200, 400, 580]

@@ -198,7 +198,7 @@ proc assemble::cell {cell description} {
     # the upper row slides along x until no strap coming down passes within
     # metal3 spacing of one going up
     set best ""
-    for {set step 0} {$step <= 120} {incr step} {
+    for {set step 0} {$step <= 240} {incr step} {
         set shift [expr {($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
         lassign [assemble::taps $description $drawn $places $ceiling $shift] taps placed
         set tracks [assemble::tracks [dict get $description tracks] $taps $base]

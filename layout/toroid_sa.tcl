@@ -38,6 +38,7 @@ proc sense_layout::description {cell} {
                 isolation {generator ccpair device nfet_01v8_lvt w 0.75 l 0.35 segments 2 rows 2 dummies 1 sources split}
                 nlatch {generator ccpair device nfet_01v8_lvt w 3 l 0.35 segments 2 rows 2 dummies 1 sources split}
                 platch {generator ccpair device pfet_01v8_lvt w 3 l 0.35 segments 2 rows 2 dummies 1}
+                equaliser {generator ccpair device pfet_01v8_lvt w 0.42 l 0.35 segments 2 rows 2 dummies 1 sources split}
             }
             set nets {
                 pre {DA XN GA INP DB XP GB INN S TAIL B VSSA}
@@ -47,8 +48,10 @@ proc sense_layout::description {cell} {
                 isolation {DA SP GA CLK SA DP DB SN GB CLK SB DN B VSSA}
                 nlatch {DA LP GA LN SA SP DB LN GB LP SB SN B VSSA}
                 platch {DA LP GA LN DB LN GB LP S VDD B VDD}
+                equaliser {DA SP GA CLK SA SN DB SN GB CLK SB SP B VDD}
             }
             set lower {tail pre load input isolation}
+            set upper [linsert $upper 0 equaliser]
             set tracks {INP INN NB TAIL XP DP SP VDD SN DN XN VSSA CLK OUTP LP LN OUTN}
         }
         toroid_sa_isolated {

@@ -38,6 +38,7 @@ namespace eval cells_test {
         XMISON SN CLK DN VSSA nfet_01v8_lvt 1.5 0.35
         XMINP DP INP VSSA VSSA nfet_01v8_lvt 2 0.5
         XMINN DN INN VSSA VSSA nfet_01v8_lvt 2 0.5
+        XMEQ SN CLK SP VDD pfet_01v8_lvt 1.68 0.35
     }
     variable preamp {
         XMPAP XN INP TAIL VSSA nfet_03v3_nvt 25 0.8
