@@ -124,8 +124,9 @@ proc kickback::score_level {tables level vdd} {
         }
     }
 
-    # every rising edge must bring a decision before CLK falls; one the
-    # wrong way is counted, because the kick itself can cause it
+    # every rising edge should bring a decision before CLK falls; one the
+    # wrong way, one that never comes and an amplifier that was not reset are
+    # counted, not fatal, so that the kick of a broken latch is still measured
     lassign [sense::clock_edges $times $clock $vdd] rises falls
     if {[llength $rises] < $cycles} {
         error "the run holds [llength $rises] rising edges of CLK, not $cycles"
@@ -133,6 +134,7 @@ proc kickback::score_level {tables level vdd} {
     set margins {}
     set decided {}
     set wrong {}
+    set failed {}
     foreach rise $rises {
         set fall [lindex $times end]
         foreach candidate $falls {
@@ -143,11 +145,13 @@ proc kickback::score_level {tables level vdd} {
         }
         foreach k {1 2 3} {
             if {[catch {sense::first_decision $times [dict get $wave l${level}_d$k] $vdd $rise $fall} found]} {
-                error [format "amplifier %d at the edge at %.4f ns: %s" $k [expr {$rise * 1e9}] $found]
+                lappend failed [format "amplifier %d at the edge at %.4f ns: %s" $k [expr {$rise * 1e9}] $found]
+                continue
             }
             if {![llength $found]} {
-                error [format "amplifier %d at the edge at %.4f ns: OUTP - OUTN never reached half the supply between %.4f and %.4f ns" \
+                lappend failed [format "amplifier %d at the edge at %.4f ns: OUTP - OUTN never reached half the supply between %.4f and %.4f ns" \
                     $k [expr {$rise * 1e9}] [expr {$rise * 1e9}] [expr {$fall * 1e9}]]
+                continue
             }
             lassign $found time sign
             if {$sign != ($level > $k ? 1 : -1)} {
@@ -160,7 +164,7 @@ proc kickback::score_level {tables level vdd} {
             }
         }
     }
-    return [dict create settled $settled peak $peak peak_time $peak_time moved $moved margins $margins decided $decided wrong $wrong]
+    return [dict create settled $settled peak $peak peak_time $peak_time moved $moved margins $margins decided $decided wrong $wrong failed $failed]
 }
 
 proc kickback::report {cell tables vdd} {
@@ -181,6 +185,7 @@ proc kickback::report {cell tables vdd} {
     puts "cell [lindex $cell 0]"
     set peaks {}
     set misses 0
+    set failures 0
     dict for {level score} $scores {
         set peak [dict get $score peak]
         puts [format "  level %d: RX settled at %.4f mV, largest excursion %+.4f mV at %.4f ns, references move up to %.4f mV" \
@@ -197,9 +202,14 @@ proc kickback::report {cell tables vdd} {
                 $k [expr {$time * 1e9}] [expr {$edge * 1e9}]]
             incr misses
         }
+        foreach failure [dict get $score failed] {
+            puts "  level $level: $failure"
+            incr failures
+        }
         dict set peaks $level [expr {abs($peak)}]
     }
     puts "wrong_decisions = $misses"
+    puts "failed_decisions = $failures"
     set worst [sense::worst $peaks]
     puts "  worst at level $worst"
     puts [format "peak_mv = %.4f" [expr {[dict get $peaks $worst] * 1e3}]]

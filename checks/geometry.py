@@ -18,8 +18,18 @@ case_keys = {"cell", "generator", "device", "w", "l", "segments", "rows", "dummi
 mirror_keys = {"cascode_w", "cascode_l", "bits", "reference", "steered"}
 ring_keys = {"cell", "generator", "type", "width", "contacts", "tub"}
 shield_keys = {"cell", "generator", "layer", "length", "width", "spacing", "shield_width", "strap_pitch", "shields", "aggressor"}
-generator_keys = {"ccpair": case_keys, "mirror": case_keys | mirror_keys, "ring": ring_keys, "shield": shield_keys}
+respair_keys = {"cell", "generator", "device", "l", "segments", "dummies"}
+generator_keys = {"ccpair": case_keys, "mirror": case_keys | mirror_keys, "ring": ring_keys, "shield": shield_keys,
+                  "respair": respair_keys}
 ports = ("DA", "GA", "DB", "GB", "S", "B")
+split_ports = ("DA", "GA", "SA", "DB", "GB", "SB", "B")
+respair_ports = ("HA", "LA", "HB", "LB", "B")
+
+# the kit marks the body of a poly resistor with purpose 13 on poly
+poly_resistor = (66, 13)
+
+# the tub that layout/assemble.tcl draws around an amplifier's parts
+amplifier_tub = {"generator": "ring", "type": "p", "tub": True, "substrate": True}
 
 # rings are loops of tap or of n-well
 ring_layers = {"tap": (65, 44), "nwell": (64, 20)}
@@ -37,22 +47,22 @@ class CheckError(Exception):
     pass
 
 
-def positive_number(path, params, key):
+def positive_number(source, params, key):
     value = params[key]
     if not re.fullmatch(r"\d+(\.\d*)?|\.\d+", value) or float(value) <= 0:
-        raise CheckError(f"case file {path}: {key} is not a positive number: {value}")
+        raise CheckError(f"{source}: {key} is not a positive number: {value}")
     return Fraction(value)
 
 
-def whole_number(path, params, key):
+def whole_number(source, params, key):
     if not re.fullmatch(r"[1-9]\d*", params[key]):
-        raise CheckError(f"case file {path}: {key} is not a positive whole number: {params[key]}")
+        raise CheckError(f"{source}: {key} is not a positive whole number: {params[key]}")
     return int(params[key])
 
 
-def flag(path, params, key):
+def flag(source, params, key):
     if params[key] not in ("0", "1"):
-        raise CheckError(f"case file {path}: {key} is not 0 or 1: {params[key]}")
+        raise CheckError(f"{source}: {key} is not 0 or 1: {params[key]}")
     return params[key] == "1"
 
 
@@ -71,57 +81,107 @@ def read_case(path, name):
         if len(words) != 2:
             raise CheckError(f"{path}:{number}: not a key and a value: {line}")
         params[words[0]] = words[1]
+    return check_case(f"case file {path}", params, name)
+
+
+# the values of one case, from a case file or a line of a parts file; name
+# is None when any cell will do
+def check_case(source, params, name=None):
     if "generator" not in params:
-        raise CheckError(f"case file {path} lacks generator")
+        raise CheckError(f"{source} lacks generator")
     generator = params["generator"]
     if generator not in generator_keys:
-        raise CheckError(f"case file {path}: generator {generator} has no geometry check")
+        raise CheckError(f"{source}: generator {generator} has no geometry check")
     absent = sorted(generator_keys[generator] - params.keys())
     if absent:
-        raise CheckError(f"case file {path} lacks {', '.join(absent)}")
-    if params["cell"] != name:
-        raise CheckError(f"case file {path} names cell {params['cell']}, not {name}")
+        raise CheckError(f"{source} lacks {', '.join(absent)}")
+    if name is not None and params["cell"] != name:
+        raise CheckError(f"{source} names cell {params['cell']}, not {name}")
 
     if generator == "ring":
         if params["type"] not in ("p", "n"):
-            raise CheckError(f"case file {path}: type is neither p nor n: {params['type']}")
-        positive_number(path, params, "width")
-        params["contacts"] = whole_number(path, params, "contacts")
-        params["tub"] = flag(path, params, "tub")
-        params["substrate"] = flag(path, params, "substrate") if "substrate" in params else False
+            raise CheckError(f"{source}: type is neither p nor n: {params['type']}")
+        positive_number(source, params, "width")
+        params["contacts"] = whole_number(source, params, "contacts")
+        params["tub"] = flag(source, params, "tub")
+        params["substrate"] = flag(source, params, "substrate") if "substrate" in params else False
         if params["substrate"] and not params["tub"]:
-            raise CheckError(f"case file {path} says substrate 1 without a tub")
+            raise CheckError(f"{source} says substrate 1 without a tub")
         if params["tub"] and params["type"] != "p":
-            raise CheckError(f"case file {path} puts a tub inside an n ring")
+            raise CheckError(f"{source} puts a tub inside an n ring")
         sizes = [key for key in ("inner_w", "inner_h") if key in params]
         if "inner" in params and sizes:
-            raise CheckError(f"case file {path} gives both inner and {', '.join(sizes)}")
+            raise CheckError(f"{source} gives both inner and {', '.join(sizes)}")
         if "inner" not in params:
             if len(sizes) < 2:
-                raise CheckError(f"case file {path} lacks inner, or inner_w and inner_h")
+                raise CheckError(f"{source} lacks inner, or inner_w and inner_h")
             for key in sizes:
-                params[key] = positive_number(path, params, key)
+                params[key] = positive_number(source, params, key)
         return params
     if generator == "shield":
         if params["layer"] not in wire_layers:
-            raise CheckError(f"case file {path}: layer {params['layer']} is not one of {', '.join(wire_layers)}")
+            raise CheckError(f"{source}: layer {params['layer']} is not one of {', '.join(wire_layers)}")
         for key in ("length", "width", "spacing", "shield_width", "strap_pitch"):
-            params[key] = positive_number(path, params, key)
+            params[key] = positive_number(source, params, key)
         for key in ("shields", "aggressor"):
-            params[key] = flag(path, params, key)
-        params["end_resistor"] = flag(path, params, "end_resistor") if "end_resistor" in params else True
+            params[key] = flag(source, params, key)
+        params["end_resistor"] = flag(source, params, "end_resistor") if "end_resistor" in params else True
+        return params
+    if generator == "respair":
+        positive_number(source, params, "l")
+        for key in ("segments", "dummies"):
+            params[key] = whole_number(source, params, key)
+        # the bars stand in one row
+        params["rows"] = 1
         return params
 
     mirror = generator == "mirror"
     sizes = ("w", "l", "cascode_w", "cascode_l") if mirror else ("w", "l")
     counts = ("segments", "rows", "dummies", "bits", "reference") if mirror else ("segments", "rows", "dummies")
     for key in sizes:
-        positive_number(path, params, key)
+        positive_number(source, params, key)
     for key in counts:
-        params[key] = whole_number(path, params, key)
+        params[key] = whole_number(source, params, key)
     if mirror:
-        params["steered"] = flag(path, params, "steered")
+        params["steered"] = flag(source, params, "steered")
+    else:
+        params.setdefault("sources", "common")
+        if params["sources"] not in ("common", "split"):
+            raise CheckError(f"{source}: sources is neither common nor split: {params['sources']}")
     return params
+
+
+def pair_ports(case):
+    return split_ports if case["sources"] == "split" else ports
+
+
+# the parts of an amplifier by name, each a pair's case
+def read_parts(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CheckError(f"parts file {path} cannot be read: {error.strerror}")
+    parts = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        part, *values = line.split()
+        if not values or len(values) % 2:
+            raise CheckError(f"{path}:{number}: not a part followed by keys and values: {line}")
+        params = dict(zip(values[::2], values[1::2]))
+        if len(params) < len(values) // 2:
+            raise CheckError(f"{path}:{number}: a key is given twice: {line}")
+        if part in parts:
+            raise CheckError(f"{path}:{number}: part {part} is given twice")
+        case = check_case(f"{path}:{number}", params)
+        if case["generator"] not in ("ccpair", "respair"):
+            raise CheckError(f"{path}:{number}: part {part} is a {case['generator']}, and an amplifier holds pairs only")
+        parts[part] = case
+    if not parts:
+        raise CheckError(f"parts file {path} lists no part")
+    return parts
 
 
 # ports of a mirror in the order of its schematic
@@ -250,7 +310,7 @@ def polygon_moments(polygon):
     return -area, -sum_x, -sum_y
 
 
-def read_gds(path, name):
+def read_layout(path):
     if not os.path.isfile(path):
         raise CheckError(f"GDS {path} does not exist")
     layout = db.Layout()
@@ -258,11 +318,20 @@ def read_gds(path, name):
         layout.read(path)
     except RuntimeError as error:
         raise CheckError(f"GDS {path} cannot be read: {str(error).splitlines()[0]}")
+    return layout
+
+
+def flat_cell(layout, path, name):
     if not layout.has_cell(name):
         raise CheckError(f"GDS {path} has no cell {name}")
     top = layout.cell(name)
     top.flatten(-1, True)
-    return layout, top
+    return top
+
+
+def read_gds(path, name):
+    layout = read_layout(path)
+    return layout, flat_cell(layout, path, name)
 
 
 # the extracted top circuit, once every port is found on exactly one net
@@ -280,9 +349,13 @@ def labelled_circuit(l2n, path, name, ports):
     return circuit
 
 
-def extract(layout, top, path, name, ports):
+# the body of a poly resistor is taken out of poly, so that its heads come
+# out as nets of their own
+def extract_nets(layout, top, path, name, ports):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {key: l2n.make_layer(layout.layer(*spec), key) for key, spec in conductors.items()}
+    regions["poly"] = regions["poly"] - l2n.make_layer(layout.layer(*poly_resistor), "poly_resistor")
+    l2n.register(regions["poly"], "poly_conductor")
     gate = regions["poly"] & regions["diff"]
     source_drain = regions["diff"] - regions["poly"]
     l2n.register(gate, "gate")
@@ -301,8 +374,11 @@ def extract(layout, top, path, name, ports):
             texts = l2n.make_text_layer(layout.layer(number, purpose), f"{key}_text_{purpose}")
             l2n.connect(regions[key], texts)
     l2n.extract_netlist()
-    circuit = labelled_circuit(l2n, path, name, ports)
+    return l2n, regions, labelled_circuit(l2n, path, name, ports)
 
+
+def extract(layout, top, path, name, ports):
+    l2n, regions, circuit = extract_nets(layout, top, path, name, ports)
     scale = Fraction(str(layout.dbu))
     devices = []
     for device in circuit.each_device():
@@ -336,8 +412,35 @@ def extract(layout, top, path, name, ports):
     return devices
 
 
+# the bars of a resistor pair, each with the port labels of the nets that
+# its heads reach
+def resistor_bars(layout, top, path, name):
+    l2n, regions, circuit = extract_nets(layout, top, path, name, respair_ports)
+    heads = [(set(net.name.split(",")) if net.name else set(), l2n.shapes_of_net(net, regions["poly"], True))
+             for net in circuit.each_net()]
+    scale = Fraction(str(layout.dbu))
+    bodies = layer_region(layout, top, conductors["poly"]) & layer_region(layout, top, poly_resistor)
+    bars = []
+    for polygon in bodies.merged().each():
+        ends = db.Region(polygon).sized(1)
+        labels = set()
+        for names, shapes in heads:
+            if not shapes.interacting(ends).is_empty():
+                labels |= names
+        area, sum_x, sum_y = polygon_moments(polygon)
+        box = polygon.bbox()
+        bars.append({
+            "nets": {"heads": labels}, "area": area * scale * scale / 2,
+            "x": Fraction(sum_x, 3 * area) * scale, "y": Fraction(sum_y, 3 * area) * scale,
+            "bottom": box.bottom * scale, "top": box.top * scale,
+        })
+    if not bars:
+        raise CheckError(f"GDS {path}: {name} has no poly resistor body ({poly_resistor[0]}/{poly_resistor[1]} on poly)")
+    return bars
+
+
 def is_dummy(device):
-    return all(device["nets"][terminal] == {"B"} for terminal in ("S", "G", "D"))
+    return all(labels == {"B"} for labels in device["nets"].values())
 
 
 def role(device):
@@ -349,6 +452,24 @@ def role(device):
     if is_dummy(device):
         return "D"
     return "other"
+
+
+# a bar whose heads reach HA or LA is A, one that reaches HB or LB is B
+def bar_role(bar):
+    heads = bar["nets"]["heads"]
+    reach_a = bool(heads & {"HA", "LA"})
+    reach_b = bool(heads & {"HB", "LB"})
+    if reach_a and not reach_b:
+        return "A"
+    if reach_b and not reach_a:
+        return "B"
+    if is_dummy(bar):
+        return "D"
+    return "other"
+
+
+gate_groups = {"A": "its gate on GA", "B": "its gate on GB"}
+bar_groups = {"A": "a head on HA or LA", "B": "a head on HB or LB"}
 
 
 def centroid(devices):
@@ -374,13 +495,15 @@ def rows_of(devices):
     return [sorted(row["devices"], key=lambda device: device["x"]) for row in rows]
 
 
-def pair_offset(name, gds_path, devices):
-    groups = {}
+# the distance between the centroids of A and B, and the two centroids
+def pair_offset(name, gds_path, devices, sort=role, needs=gate_groups):
+    centres = {}
     for label in ("A", "B"):
-        groups[label] = [device for device in devices if role(device) == label]
-        if not groups[label]:
-            raise CheckError(f"{gds_path}: no device of {name} has its gate on G{label}")
-    return distance(centroid(groups["A"]), centroid(groups["B"]))
+        group = [device for device in devices if sort(device) == label]
+        if not group:
+            raise CheckError(f"{gds_path}: no device of {name} has {needs[label]}")
+        centres[label] = centroid(group)
+    return distance(centres["A"], centres["B"]), centres["A"], centres["B"]
 
 
 # R for a lone G label, the branch for a lone output label
@@ -450,7 +573,7 @@ def mirror_offset(mirrors, cascodes):
 
 
 # places counts the devices of one dummy segment, tied the devices wholly on
-# B that are not dummies
+# B that are not dummies; listed is None when no netlist of the cell exists
 def missing_dummies(case, devices, listed, places, tied):
     dummies = case["dummies"] * places
     expected = case["rows"] * 2 * dummies
@@ -459,6 +582,8 @@ def missing_dummies(case, devices, listed, places, tied):
         ends = sorted({*range(min(dummies, len(row))), *range(max(len(row) - dummies, 0), len(row))})
         found += sum(is_dummy(row[index]) and not row[index].get("tied") for index in ends)
     layout_short = max(expected - found, 0)
+    if listed is None:
+        return layout_short
 
     # rc extraction splits every net into pieces named NET__*
     listed_dummies = sum(count for nets, count in listed if all(net.split("__")[0].upper() == "B" for net in nets))
@@ -474,7 +599,7 @@ def layer_region(layout, top, spec):
 
 # rings of each layer that the case draws, its inner case's included
 def expected_rings(case, folder):
-    if case["generator"] in ("ccpair", "mirror"):
+    if case["generator"] in ("ccpair", "mirror", "respair"):
         return {"tap": 1, "nwell": 0}
     expected = {"tap": 1 + case["tub"] + case["substrate"], "nwell": (case["type"] == "n") + case["tub"]}
     if "inner" in case:
@@ -486,22 +611,30 @@ def expected_rings(case, folder):
     return expected
 
 
-# every gate, or a point at the centre of a ring cell that holds no devices
+# gates and poly resistor bodies
+def device_region(layout, top):
+    poly = layer_region(layout, top, conductors["poly"])
+    return (poly & layer_region(layout, top, conductors["diff"])) + (poly & layer_region(layout, top, poly_resistor))
+
+
+# every device, or a point at the centre of a ring cell that holds none
 def ring_targets(layout, top, path, case):
     if case["generator"] == "ring" and "inner" not in case:
         centre = top.bbox().center()
         return db.Region(db.Box(centre.x - 1, centre.y - 1, centre.x + 1, centre.y + 1))
-    gates = layer_region(layout, top, conductors["poly"]) & layer_region(layout, top, conductors["diff"])
-    if gates.is_empty():
+    devices = device_region(layout, top)
+    if devices.is_empty():
         raise CheckError(f"GDS {path}: {case['cell']} has no gate for its rings to enclose")
-    return gates
+    return devices
+
+
+def open_rings(layout, top, path, case, folder):
+    tub = case["generator"] == "ring" and case["tub"]
+    return rings_short(layout, top, path, expected_rings(case, folder), ring_targets(layout, top, path, case), tub)
 
 
 # a loop is closed when the holes of one merged polygon hold every target
-def open_rings(layout, top, path, case, folder):
-    expected = expected_rings(case, folder)
-    targets = ring_targets(layout, top, path, case)
-    tub = case["generator"] == "ring" and case["tub"]
+def rings_short(layout, top, path, expected, targets, tub):
     deep = layer_region(layout, top, deep_nwell)
     missing = 0
     for key, spec in ring_layers.items():
@@ -519,7 +652,7 @@ def open_rings(layout, top, path, case, folder):
             closed += 1
         if closed > expected[key]:
             raise CheckError(f"GDS {path}: {closed} closed loops of {key} {spec[0]}/{spec[1]} enclose the cell's devices, "
-                             f"and the case draws {expected[key]}")
+                             f"and {expected[key]} are drawn")
         missing += expected[key] - closed
     return missing
 
@@ -672,22 +805,79 @@ def measure(name, case, folder, gds_path, subckts):
                 for device, neighbour in zip(row, row[1:]):
                     if id(device) in references and is_dummy(neighbour):
                         neighbour["tied"] = True
+    elif case["generator"] == "respair":
+        devices = resistor_bars(layout, top, gds_path, name)
+        offset, details = pair_offset(name, gds_path, devices, bar_role, bar_groups)[0], []
+        # the netlist check counts transistors, and the pair has none
+        listed, places, tied = None, 1, 0
     else:
-        devices = extract(layout, top, gds_path, name, ports)
-        offset, details = pair_offset(name, gds_path, devices), []
+        devices = extract(layout, top, gds_path, name, pair_ports(case))
+        offset, details = pair_offset(name, gds_path, devices)[0], []
         places, tied = 1, 0
     missing = missing_dummies(case, devices, listed, places, tied)
     rings = open_rings(layout, top, gds_path, case, folder)
     return [f"centroid_offset_um = {offset:.6f}", *details, f"missing_dummies = {missing}", f"open_rings = {rings}"]
 
 
+# a part is measured on its own subcell with its own labels, as the
+# primitives are, and the amplifier's netlist has no sheet per part
+def measure_part(layout, gds_path, part, case):
+    name = case["cell"]
+    cell = flat_cell(layout, gds_path, name)
+    if case["generator"] == "respair":
+        devices = resistor_bars(layout, cell, gds_path, name)
+        offset, a, b = pair_offset(name, gds_path, devices, bar_role, bar_groups)
+    else:
+        devices = extract(layout, cell, gds_path, name, pair_ports(case))
+        offset, a, b = pair_offset(name, gds_path, devices)
+    missing = missing_dummies(case, devices, None, 1, 0)
+    line = (f"part {part} ({name}): A at {float(a[0]):.6f}, {float(a[1]):.6f} um and B at {float(b[0]):.6f}, "
+            f"{float(b[1]):.6f} um, {offset:.6f} um apart, {missing} end dummies missing")
+    return offset, missing, line
+
+
+def measure_amplifier(name, parts, gds_path, subckts):
+    if name.lower() not in subckts:
+        raise CheckError(f"the netlist defines no .subckt {name}")
+    layout = read_layout(gds_path)
+    if not layout.has_cell(name):
+        raise CheckError(f"GDS {gds_path} has no cell {name}")
+    top = layout.cell(name)
+    placed = {layout.cell(index).name for index in top.called_cells()}
+    for part, case in parts.items():
+        if case["cell"] not in placed:
+            raise CheckError(f"GDS {gds_path}: {name} holds no cell {case['cell']} for part {part}")
+
+    worst = 0.0
+    missing = 0
+    lines = []
+    for part, case in parts.items():
+        offset, short, line = measure_part(layout, gds_path, part, case)
+        worst = max(worst, offset)
+        missing += short
+        lines.append(line)
+
+    devices = device_region(layout, top)
+    if devices.is_empty():
+        raise CheckError(f"GDS {gds_path}: {name} has no gate for its rings to enclose")
+    rings = rings_short(layout, top, gds_path, expected_rings(amplifier_tub, None), devices, True)
+    outside = devices.merged().not_inside(layer_region(layout, top, deep_nwell).merged()).count()
+    return lines + [f"centroid_offset_um = {worst:.6f}", f"missing_dummies = {missing}", f"open_rings = {rings}",
+                    f"sa_outside_dnw = {outside}"]
+
+
 def main():
-    parser = argparse.ArgumentParser(description="centroids, end dummies and rings of pairs and mirrors, guard rings, and the straps of wire shields")
-    parser.add_argument("--cases", required=True)
+    parser = argparse.ArgumentParser(description="centroids, end dummies and rings of pairs and mirrors, guard rings, "
+                                                 "the straps of wire shields, and the parts and tubs of amplifiers")
+    parser.add_argument("--cases", help="folder of the primitives' case files")
+    parser.add_argument("--parts", help="folder of the amplifiers' parts files, in place of --cases")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args()
+    if (arguments.cases is None) == (arguments.parts is None):
+        parser.error("give either --cases or --parts")
+    folder, suffix = (arguments.parts, ".parts") if arguments.parts else (arguments.cases, ".case")
 
     try:
         subckts = read_netlist(arguments.netlist)
@@ -695,16 +885,21 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     names = arguments.cells or [original for original, _ in subckts.values()
-                                if os.path.isfile(os.path.join(arguments.cases, original + ".case"))]
+                                if os.path.isfile(os.path.join(folder, original + suffix))]
     if not names:
-        print(f"error: no .subckt in {arguments.netlist} has a case file in {arguments.cases}", file=sys.stderr)
+        kind = "parts" if arguments.parts else "case"
+        print(f"error: no .subckt in {arguments.netlist} has a {kind} file in {folder}", file=sys.stderr)
         return 1
 
     failed = 0
     for name in names:
+        gds_path = os.path.join(arguments.gds, name + ".gds")
         try:
-            case = read_case(os.path.join(arguments.cases, name + ".case"), name)
-            lines = measure(name, case, arguments.cases, os.path.join(arguments.gds, name + ".gds"), subckts)
+            if arguments.parts:
+                lines = measure_amplifier(name, read_parts(os.path.join(folder, name + suffix)), gds_path, subckts)
+            else:
+                case = read_case(os.path.join(folder, name + suffix), name)
+                lines = measure(name, case, folder, gds_path, subckts)
         except CheckError as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             failed += 1

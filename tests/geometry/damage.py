@@ -3,10 +3,11 @@ import sys
 import klayout.db as db
 
 usage = """usage: damage.py IN OUT CELL DAMAGE [DAMAGE ...], each one of
-  move ROW COLUMN DX | delete ROW COLUMN | unlabel
+  move ROW COLUMN DX | delete ROW COLUMN | swap ROW COLUMN COLUMN | unlabel
   erase LAYER X0 Y0 X1 Y1 | add LAYER X0 Y0 X1 Y1 | shift LAYER X0 Y0 X1 Y1 DX
   trim LAYER SIDE WIDTH, with SIDE left, right, bottom or top
   open LAYER RANK GAP KEEP | enclose LAYER MARGIN WIDTH | bridge LAYER
+  shallow, after which the layer damages edit CELL's own shapes and keep its subcells
 with LAYER as number/purpose and lengths in um"""
 
 
@@ -43,8 +44,19 @@ def replace(top, layer, region):
 
 # loops of a layer, innermost first
 def loops(top, layer):
-    found = [polygon for polygon in db.Region(top.begin_shapes_rec(layer)).merged().each() if polygon.holes()]
+    found = [polygon for polygon in db.Region(top.shapes(layer)).merged().each() if polygon.holes()]
     return sorted(found, key=lambda polygon: polygon.bbox().area())
+
+
+# the cell's own metal1 stubs that reach into a place, and the vias on them
+def wiring(layout, top, instance):
+    metal = db.Region(top.shapes(layout.layer(68, 20))).merged()
+    box = instance.bbox()
+    stubs = metal.interacting(db.Region(box))
+    for stub in stubs.each():
+        if stub.bbox().left < box.left or stub.bbox().right > box.right:
+            sys.exit(f"metal1 at {stub.bbox()} reaches past the place at {box}")
+    return stubs, db.Region(top.shapes(layout.layer(68, 44))).interacting(stubs)
 
 
 def main():
@@ -64,6 +76,11 @@ def main():
             top.flatten(-1, True)
             flat = True
 
+        if action == "shallow":
+            flat = True
+            print(f"kept the subcells of {name}")
+            continue
+
         if action in ("move", "delete"):
             row, column = int(words.pop(0)), int(words.pop(0))
             instance = places(top)[row][column]
@@ -76,6 +93,21 @@ def main():
             else:
                 instance.delete()
                 print(f"deleted {cell} at {x:.3f},{y:.3f}")
+        elif action == "swap":
+            # the two places trade their wiring, so that a segment of A is
+            # wired as B and one of B as A
+            row, first, second = (int(words.pop(0)) for _ in range(3))
+            one, two = places(top)[row][first], places(top)[row][second]
+            step = two.trans.disp.x - one.trans.disp.x
+            metal, via = layout.layer(68, 20), layout.layer(68, 44)
+            stubs_one, vias_one = wiring(layout, top, one)
+            stubs_two, vias_two = wiring(layout, top, two)
+            for layer, here, there in ((metal, stubs_one, stubs_two), (via, vias_one, vias_two)):
+                rest = db.Region(top.shapes(layer)) - here - there
+                replace(top, layer, rest + here.moved(step, 0) + there.moved(-step, 0))
+            print(f"swapped the wiring of {one.cell.name} at {one.trans.disp.x * scale:.3f},{one.trans.disp.y * scale:.3f} "
+                  f"and {two.trans.disp.x * scale:.3f},{two.trans.disp.y * scale:.3f}: {stubs_one.count()} and "
+                  f"{stubs_two.count()} stubs, {vias_one.count()} and {vias_two.count()} vias")
         elif action == "unlabel":
             for index in layout.layer_indexes():
                 shapes = top.shapes(index)

@@ -99,24 +99,30 @@ case faults/every_patch_applies_and_says_it_is_a_test_bug {
     }
 }
 
-# the kickback bench at tt on toroid_sa netlisted from a patched copy of the cells
+# the kickback bench at tt on toroid_sa drawn, netlisted and extracted from a
+# patched copy of the sources
 proc fault_test::kickback {name patch} {
     variable folder
     set copy [file join $folder $name]
     file delete -force $copy
-    file mkdir $copy
-    file copy [file join $harness::root cells] [file join $copy cells]
+    file mkdir $copy [file join $copy tests]
+    foreach part {cells lib layout scripts signoff Makefile tests/cases} {
+        file copy [file join $harness::root $part] [file join $copy $part]
+    }
     lassign [run patch -p1 -d $copy -i [file join $harness::root $patch]] code output
     if {$code} {
         error "patch $patch does not apply: $output"
     }
-    set xschem [expr {[info exists ::env(XSCHEM)] ? $::env(XSCHEM) : "xschem"}]
-    lassign [run $xschem -q -x -n -s --rcfile [file join $copy cells xschemrc] -o $copy -N toroid_sa.spice \
-        [file join $copy cells toroid_sa.sch] < /dev/null] code output
-    if {$code || ![file exists [file join $copy toroid_sa.spice]]} {
-        error "xschem failed: $output"
+    lassign [run make -s -C $copy build/gds/toroid_sa.gds build/spice/toroid_sa.spice] code output
+    if {$code} {
+        error "the patched amplifier does not build: $output"
     }
-    set settings [list SIGNOFF_NETLIST [file join $copy toroid_sa.spice] SIGNOFF_VDD 1.2 \
+    lassign [run sh -c "cd [list $copy] && signoff extract signoff/lane.toml toroid_sa"] code output
+    set netlist [file join $copy build extracted toroid_sa.spice]
+    if {$code || ![file exists $netlist]} {
+        error "the patched amplifier does not extract: $output"
+    }
+    set settings [list SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.2 \
         SIGNOFF_HEADER [tt_header_with_resistors [file join $copy tt.spice]] SIGNOFF_DIR [file join $copy run]]
     lassign [run_bench [file join $harness::root benches kickback.tcl] $settings] code output
     if {$code} {

@@ -68,7 +68,7 @@ proc geometry::expect_refusal {result pattern} {
     if {$code == 0} {
         error "exit 0, expected a refusal: $output"
     }
-    foreach name {centroid_offset_um missing_dummies open_rings shield_gap_um floating_shields} {
+    foreach name {centroid_offset_um missing_dummies open_rings shield_gap_um floating_shields sa_outside_dnw} {
         expect [figures $output $name] {} "$name figure"
     }
     if {![string match -nocase "*error:*$pattern*" $output]} {
@@ -942,4 +942,252 @@ case geometry/refuses_unshielded_wire {
 case geometry/refuses_shield_without_ground_label {
     set gds [lindex [geometry::damage shield_unlabelled shield_m3_lane unlabel] 0]
     geometry::expect_refusal [geometry::check $gds $geometry::full shield_m3_lane] "labelled"
+}
+
+# sense amplifiers
+
+set geometry::amplifiers {toroid_sa toroid_sa_isolated toroid_sa_conventional}
+
+proc geometry::amplifier {gds cell args} {
+    variable python
+    set parts build/gds
+    if {[set at [lsearch $args -parts]] >= 0} {
+        set parts [lindex $args $at+1]
+        set args [lreplace $args $at $at+1]
+    }
+    return [run $python checks/geometry.py --parts $parts --gds $gds --netlist build/spice/$cell.spice {*}$args $cell]
+}
+
+# the parts of a built amplifier, each {part case}
+proc geometry::parts {cell} {
+    set parts {}
+    foreach line [split [geometry::contents build/gds/$cell.parts] \n] {
+        if {[string trim $line] ne "" && ![string match #* [string trim $line]]} {
+            dict set parts [lindex $line 0] [lrange $line 1 end]
+        }
+    }
+    return $parts
+}
+
+# devices that the plan of one part places, dummies included
+proc geometry::plan_devices {params} {
+    if {[dict get $params generator] eq "respair"} {
+        return [llength [toroid::respair_plan $params]]
+    }
+    return [llength [concat {*}[toroid::ccpair_plan $params]]]
+}
+
+# {A x, A y, B x, B y, offset, missing} of one part line
+proc geometry::part_figures {output part} {
+    set number {(-?[\d.]+)}
+    if {![regexp -line "^part $part \\(\\S+\\): A at $number, $number um and B at $number, $number um, $number um apart, (\\d+) end dummies missing$" \
+        $output -> ax ay bx by offset missing]} {
+        error "no line of part $part in '$output'"
+    }
+    return [list $ax $ay $bx $by $offset $missing]
+}
+
+# a damaged copy of an amplifier, the damage done to CELL, which is the
+# amplifier or one of its part subcells
+proc geometry::damaged_amplifier {folder amplifier cell args} {
+    variable python
+    variable work
+    set folder [file join $work $folder]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [run $python tests/geometry/damage.py build/gds/$amplifier.gds $folder/$amplifier.gds $cell {*}$args] code text
+    if {$code} {
+        error "damage $args failed: $text"
+    }
+    return [list $folder $text]
+}
+
+case geometry/clean_amplifiers_are_centred_and_closed {
+    foreach cell $geometry::amplifiers {
+        lassign [geometry::amplifier build/gds $cell] code output
+        expect $code 0 "$cell exit code: $output"
+        expect [regexp -all -inline -line {^cell \S+$} $output] [list "cell $cell"] "$cell cells"
+        set parts [geometry::parts $cell]
+        expect [llength [regexp -all -inline -line {^part .*$} $output]] [dict size $parts] "$cell part lines"
+        dict for {part params} $parts {
+            lassign [geometry::part_figures $output $part] ax ay bx by offset missing
+            expect_near $offset 0 1e-4 "$cell $part offset"
+            expect $missing 0 "$cell $part missing dummies"
+        }
+        expect_near [figures $output centroid_offset_um] 0 1e-4 "$cell offset"
+        expect [figures $output missing_dummies] 0 "$cell missing dummies"
+        expect [figures $output open_rings] 0 "$cell open rings"
+        expect [figures $output sa_outside_dnw] 0 "$cell devices off the deep n-well"
+    }
+}
+
+case geometry/amplifier_cells_from_the_netlist {
+    lassign [run $geometry::python checks/geometry.py --parts build/gds --gds build/gds --netlist build/spice/toroid_sa.spice] code output
+    expect $code 0 "exit code: $output"
+    expect [regexp -all -inline -line {^cell \S+$} $output] {{cell toroid_sa}} "cells"
+}
+
+# the bars stand at column c times the pitch, the bar width plus the gap,
+# with their bodies centred on y = 0
+case geometry/resistor_pair_centroids_by_hand {
+    set params [dict get [geometry::parts toroid_sa] load]
+    set pitch [expr {[dict get $toroid::resistors [dict get $params device] w] + $toroid::respair_gap}]
+    set columns [lsearch -all -exact [toroid::respair_plan $params] A]
+    set hand [expr {$pitch * ([lindex $columns 0] + [lindex $columns 1]) / 2.0}]
+    expect_near $hand 5.225 1e-9 "hand A centroid"
+    lassign [geometry::amplifier build/gds toroid_sa] code output
+    lassign [geometry::part_figures $output load] ax ay bx by offset
+    expect_near $ax $hand 1e-6 "A x"
+    expect_near $bx $hand 1e-6 "B x"
+    expect_near $ay 0 1e-6 "A y"
+    expect_near $by 0 1e-6 "B y"
+
+    # moving one of the two A bars moves the A centroid by half the step
+    set step 0.050
+    lassign [geometry::damaged_amplifier load_moved toroid_sa toroid_sa_load move 0 [lindex $columns 0] $step] gds text
+    if {![regexp {from ([-\d.]+),[-\d.]+ to ([-\d.]+),} $text -> x0 x1]} {
+        error "no coordinates in '$text'"
+    }
+    expect_near $x0 [expr {[lindex $columns 0] * $pitch}] 1e-9 "x of the moved bar"
+    lassign [geometry::amplifier $gds toroid_sa] code output
+    expect $code 0 "exit code: $output"
+    lassign [geometry::part_figures $output load] ax ay bx by offset missing
+    expect_near $ax [expr {$hand + $step / 2}] 1e-6 "moved A x"
+    expect_near $bx $hand 1e-6 "moved B x"
+    expect $offset 0.025000 "printed offset"
+    expect $missing 0 "missing dummies"
+    expect [figures $output centroid_offset_um] 0.025000 "worst offset"
+}
+
+# a swap of the first A and B segments of row 0 moves the A centroid by
+# the step over its segment count and the B centroid back by the same
+proc geometry::swapped_part {folder amplifier part} {
+    set params [dict get [geometry::parts $amplifier] $part]
+    set plan [toroid::ccpair_plan $params]
+    set row [lindex $plan 0]
+    lassign [geometry::amplifier build/gds $amplifier] code clean
+    lassign [geometry::part_figures $clean $part] ax ay bx by
+    lassign [geometry::damaged_amplifier $folder $amplifier [dict get $params cell] swap 0 [lsearch -exact $row A] [lsearch -exact $row B]] gds text
+    if {![regexp {at ([-\d.]+),([-\d.]+) and ([-\d.]+),([-\d.]+): 3 and 3 stubs, 3 and 3 vias} $text -> x0 y0 x1 y1]} {
+        error "swap not as expected: $text"
+    }
+    expect $y1 $y0 "y of the swapped places"
+    set count [llength [lsearch -all -exact [concat {*}$plan] A]]
+    set shift [expr {($x1 - $x0) / $count}]
+    lassign [geometry::amplifier $gds $amplifier] code output
+    expect $code 0 "exit code: $output"
+    lassign [geometry::part_figures $output $part] moved_ax moved_ay moved_bx moved_by offset missing
+    expect_near $moved_ax [expr {$ax + $shift}] 1e-6 "A x"
+    expect_near $moved_bx [expr {$bx - $shift}] 1e-6 "B x"
+    expect_near $moved_ay $ay 1e-6 "A y"
+    expect $missing 0 "missing dummies"
+    expect_near $offset [expr {2 * abs($shift)}] 1e-6 "offset"
+    expect_near [figures $output centroid_offset_um] [expr {2 * abs($shift)}] 1e-6 "worst offset"
+    return $output
+}
+
+case geometry/amplifier_part_with_a_swapped_segment {
+    geometry::swapped_part swapped_input toroid_sa input
+}
+
+case geometry/amplifier_split_source_part_with_a_swapped_segment {
+    set output [geometry::swapped_part swapped_nlatch toroid_sa_isolated nlatch]
+    expect [figures $output open_rings] 0 "open rings"
+}
+
+# loops of the tub on its own cell, innermost first: tap 0 the p ring, tap 1
+# the tub's n+ ring, tap 2 the substrate ring, n-well 0 the tub's well ring
+case geometry/amplifier_rings_opened {
+    foreach {name layer rank} {p_ring 65/44 0 tub_taps 65/44 1 substrate_ring 65/44 2 well_ring 64/20 0} {
+        lassign [geometry::damaged_amplifier sa_$name toroid_sa toroid_sa shallow open $layer $rank $geometry::tap_space 0] gds text
+        if {![string match "*opened $layer loop $rank*" $text]} {
+            error "no $name opened: $text"
+        }
+        lassign [geometry::amplifier $gds toroid_sa] code output
+        expect $code 0 "$name exit code: $output"
+        expect [figures $output open_rings] 1 "$name open rings"
+        expect [figures $output sa_outside_dnw] 0 "$name devices off the deep n-well"
+        expect [figures $output centroid_offset_um] 0.000000 "$name offset"
+    }
+}
+
+case geometry/amplifier_without_deep_nwell {
+    set total 0
+    dict for {part params} [geometry::parts toroid_sa] {
+        incr total [geometry::plan_devices $params]
+    }
+    lassign [geometry::damaged_amplifier sa_no_deep toroid_sa toroid_sa shallow erase 64/18 -100 -100 200 200] gds
+    lassign [geometry::amplifier $gds toroid_sa] code output
+    expect $code 0 "exit code: $output"
+    expect [figures $output sa_outside_dnw] $total "devices off the deep n-well"
+    expect [figures $output open_rings] 1 "open rings"
+}
+
+case geometry/amplifier_deep_nwell_short_of_the_well_ring {
+    lassign [geometry::damaged_amplifier sa_deep_short toroid_sa toroid_sa shallow trim 64/18 left $toroid::tub_inside] gds
+    lassign [geometry::amplifier $gds toroid_sa] code output
+    expect $code 0 "exit code: $output"
+    expect [figures $output open_rings] 1 "open rings"
+    expect [figures $output sa_outside_dnw] 0 "devices off the deep n-well"
+}
+
+case geometry/amplifier_dummy_deleted {
+    lassign [geometry::damaged_amplifier sa_no_dummy toroid_sa toroid_sa_tail delete 0 0] gds
+    lassign [geometry::amplifier $gds toroid_sa] code output
+    expect $code 0 "exit code: $output"
+    expect [lindex [geometry::part_figures $output tail] 5] 1 "missing dummies of the tail"
+    expect [figures $output missing_dummies] 1 "missing dummies"
+}
+
+case geometry/refuses_missing_parts_file {
+    set folder [file join $geometry::work no_parts]
+    file mkdir $folder
+    geometry::expect_refusal [geometry::amplifier build/gds toroid_sa -parts $folder] "toroid_sa.parts cannot be read"
+}
+
+proc geometry::edited_parts {folder cell from to} {
+    variable work
+    set text [geometry::contents build/gds/$cell.parts]
+    if {[string first $from $text] < 0} {
+        error "no '$from' in $cell.parts"
+    }
+    set folder [file join $work $folder]
+    geometry::write [file join $folder $cell.parts] [string map [list $from $to] $text]
+    return $folder
+}
+
+case geometry/refuses_garbled_parts_line {
+    foreach {name from to message} {
+        value_dropped "segments 4 rows 2" "segments rows 2" "not a part followed by keys and values"
+        word_count "segments 4 rows 2" "segments four rows 2" "segments is not a positive whole number"
+        sources "sources split" "sources shared" "sources is neither common nor split"
+        key_dropped "generator respair device res_xhigh_po_0p69 l 8" "generator respair device res_xhigh_po_0p69" "lacks l"
+    } {
+        set folder [geometry::edited_parts garbled_$name toroid_sa $from $to]
+        geometry::expect_refusal [geometry::amplifier build/gds toroid_sa -parts $folder] $message
+    }
+}
+
+case geometry/refuses_part_without_its_subcell {
+    set folder [geometry::edited_parts absent_part toroid_sa "cell toroid_sa_tail" "cell toroid_sa_rail"]
+    geometry::expect_refusal [geometry::amplifier build/gds toroid_sa -parts $folder] "holds no cell toroid_sa_rail for part tail"
+}
+
+case geometry/refuses_part_without_its_labels {
+    lassign [geometry::damaged_amplifier sa_unlabelled toroid_sa toroid_sa_input unlabel] gds
+    geometry::expect_refusal [geometry::amplifier $gds toroid_sa] "no net of toroid_sa_input is labelled DA"
+}
+
+case geometry/refuses_cases_and_parts_together {
+    lassign [run $geometry::python checks/geometry.py --cases tests/cases --parts build/gds --gds build/gds --netlist build/spice/toroid_sa.spice toroid_sa] code output
+    expect [expr {$code != 0}] 1 "non-zero exit"
+    expect [string match "*either --cases or --parts*" $output] 1 "message: $output"
+}
+
+case geometry/resistor_pair_alone {
+    lassign [geometry::built respair_xhigh] cell folder netlist
+    set result [geometry::check $folder $netlist $cell -cases tests/cases/geometry]
+    expect [geometry::figure $result centroid_offset_um] 0.000000 "offset"
+    expect [geometry::figure $result missing_dummies] 0 "missing dummies"
+    expect [geometry::figure $result open_rings] 0 "open rings"
 }

@@ -146,7 +146,8 @@ case kickback/limits_just_past {
     }
 }
 
-# a decision either way must come before CLK falls; one the wrong way is counted
+# a decision either way should come before CLK falls; a wrong one, a missing
+# one and an unreset amplifier are counted and the kick is still measured
 case kickback/decisions_at_every_edge {
     set vdd $kickback_test::vdd
     set never [list 0 0 2.025e-9 0 2.625e-9 -0.5999 7.025e-9 -0.5999 7.225e-9 0 1 0]
@@ -160,14 +161,17 @@ case kickback/decisions_at_every_edge {
             "level 1: amplifier 2 at the edge at 2.0250 ns: OUTP - OUTN never reached half the supply between 2.0250 and 7.0250 ns" \
         stuck.log [dict create 3 [dict create l3_d1 $stuck]] \
             "level 3: amplifier 1 at the edge at 12.0250 ns: OUTP - OUTN is 1.2000 V at the edge*not reset" \
-        single.log [dict create 1 [dict create v(clk) $single]] \
-            "level 1: the run holds 1 rising edges of CLK, not 2" \
     ] {
         lassign [kickback_test::score [kickback_test::log $file [kickback_test::quiet] $shapes]] code output
-        expect [expr {$code != 0}] 1 "$file exit code"
+        expect $code 0 "$file exit code: $output"
         expect [string match "*$message*" $output] 1 "$file message: $output"
-        kickback_test::no_figures $output $file
+        expect [expr {[figures $output failed_decisions] > 0}] 1 "$file failed decisions"
+        expect_near [figures $output peak_mv] 0.0 0.01 "$file peak"
     }
+    lassign [kickback_test::score [kickback_test::log single.log [kickback_test::quiet] [dict create 1 [dict create v(clk) $single]]]] code output
+    expect [expr {$code != 0}] 1 "single.log exit code"
+    expect [string match "*level 1: the run holds 1 rising edges of CLK, not 2*" $output] 1 "single.log message: $output"
+    kickback_test::no_figures $output single.log
 
     # CLK falls at 7.025 ns, and this decision reaches half the supply at 7.02 ns
     set early [list 0 0 7.015e-9 0 7.025e-9 -1.2 7.225e-9 0 12.025e-9 0 12.625e-9 -1.2 17.025e-9 -1.2 17.225e-9 0 1 0]
@@ -274,9 +278,9 @@ case kickback/wrong_way_and_short_cells {
     expect [figures $output wrong_decisions] 24 "swapped wrong decisions"
 
     lassign [kickback_test::simulate [file join $kickback_test::cases short.spice] short] code output
-    expect [expr {$code != 0}] 1 "short exit code"
+    expect $code 0 "short exit code: $output"
     expect [string match "*level 4: amplifier 1 at the edge at 2.0250 ns: OUTP - OUTN never reached half the supply*" $output] 1 "short message: $output"
-    kickback_test::no_figures $output short
+    expect [expr {[figures $output failed_decisions] > 0}] 1 "short failed decisions"
 }
 
 # R11: with gear, halving the maximum step moves no kickback figure by 1 mV
