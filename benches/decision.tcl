@@ -357,9 +357,16 @@ proc decision::report {cell tables vdd} {
 }
 
 # --settle-log FILE scores a saved log of the settling steps; --log and it
-# go together
+# go together. --without-settle runs the delays alone, as the decision row
+# needs, and leaves the settling steps to their own bench.
 proc decision::main {argv} {
     variable max_step
+    set steps 1
+    set index [lsearch -exact $argv --without-settle]
+    if {$index >= 0} {
+        set steps 0
+        set argv [lreplace $argv $index $index]
+    }
     set settle ""
     set index [lsearch -exact $argv --settle-log]
     if {$index >= 0} {
@@ -370,8 +377,11 @@ proc decision::main {argv} {
         set argv [lreplace $argv $index $index+1]
     }
     set options [sense::options $argv $max_step]
-    if {([dict get $options log] eq "") != ($settle eq "")} {
+    if {$steps && ([dict get $options log] eq "") != ($settle eq "")} {
         error "--log and --settle-log are given together or not at all"
+    }
+    if {!$steps && $settle ne ""} {
+        error "--settle-log and --without-settle exclude each other"
     }
     set netlist [spice::setting SIGNOFF_NETLIST]
     set cell [sense::cell $netlist]
@@ -380,6 +390,10 @@ proc decision::main {argv} {
     set text [sense::output $options decision [list decision::deck $cell [file normalize $netlist]]]
     set tables [sense::tables $text]
     decision::delays $tables $vdd
+    if {!$steps} {
+        decision::report $cell $tables $vdd
+        return 0
+    }
 
     if {$settle ne ""} {
         set text [spice::read_text $settle "ngspice log"]

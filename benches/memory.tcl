@@ -7,8 +7,10 @@ namespace eval memory {
     # inputs in mV of INP - INN, the full scale beyond the lane's largest
     # input (L4 against threshold 1, about 190 mV)
     variable full_scale 250.0
-    variable window 8.0
-    variable bisections 8
+    # the extracted amplifier trips up to about 8 mV off centre after a
+    # full-scale decision, so the window is four times that
+    variable window 32.0
+    variable bisections 10
 
     # the lane's 100 MHz clock, with the input moving to the probe 7.5 ns
     # before the second rising edge, as after a launch. CLK then stays high,
@@ -200,6 +202,8 @@ proc memory::trip {trials sign vdd} {
     set half [expr {$vdd / 2.0}]
     set stop [memory::stop]
     set wanted [expr {$sign eq "positive" ? 1 : -1}]
+    set decided {}
+    set on_trip {}
     foreach trial $trials {
         lassign $trial probe first reset split reached
         set at "the trial at $probe mV after a $sign decision"
@@ -212,15 +216,27 @@ proc memory::trip {trials sign vdd} {
         if {abs($reset) >= $half} {
             error "$at: OUTP - OUTN is $reset V at the second rising edge, so the outputs were not reset"
         }
-        if {abs($split) < $half} {
-            error "$at did not decide: OUTP - OUTN is $split V, less than half the supply"
-        }
         if {abs($split) > 1.5 * $vdd} {
             error "$at gave OUTP - OUTN of $split V, beyond the supply"
         }
+        if {abs($split) < $offset::sign_floor} {
+            lappend on_trip $probe
+        } else {
+            lappend decided [list $probe $split]
+        }
     }
 
-    lassign [offset::sides [lmap trial $trials {list [lindex $trial 0] [lindex $trial 3]}]] lo hi
+    # as in the offset bench, a slow trial counts by its sign and one still
+    # within the floor lies on the trip
+    lassign [offset::sides $decided] lo hi
+    if {[llength $on_trip]} {
+        foreach probe $on_trip {
+            if {$probe <= $lo || $probe >= $hi} {
+                error "the trial at $probe mV after a $sign decision did not decide, but the trip lies between $lo and $hi mV"
+            }
+        }
+        return [expr {[tcl::mathop::+ {*}$on_trip] / [llength $on_trip]}]
+    }
     if {$hi == Inf} {
         error "no trial after a $sign decision gave INP > INN, so the trip lies near or above +$window mV"
     }

@@ -8,11 +8,14 @@ namespace eval offset {
     variable range 64.0
     variable resolution 0.125
 
-    # trial timing. A probe within a nanovolt of the trip took up to 3.2 ns
-    # to decide on the schematic, so the wait after the edge stays at 4 ns.
+    # trial timing. The extracted amplifier regenerates slowly near its trip:
+    # 1 mV from it, OUTP - OUTN is only about 0.2 V 4 ns after the edge. A
+    # trial read short of half the supply is taken by its sign, and one whose
+    # outputs are still within 1 mV of each other lies on the trip.
     variable reset 0.2e-9
     variable wait 4e-9
     variable max_step 10e-12
+    variable sign_floor 1e-3
 }
 
 # bisections after the two end probes that bring the bracket within the resolution
@@ -176,21 +179,32 @@ proc offset::sides {trials} {
 proc offset::bracket {trials vdd} {
     variable range
     variable resolution
+    variable sign_floor
     if {[llength $trials] < 2} {
         error "the search has [llength $trials] trials"
     }
     set stop [offset::stop]
+    set decided {}
+    set on_trip {}
     foreach trial $trials {
         lassign $trial probe split reached
         if {abs($reached - $stop) > 1e-4 * $stop} {
             error [format "the trial at %s mV ends at %.4f ns, not at %.4f ns" $probe \
                 [expr {$reached * 1e9}] [expr {$stop * 1e9}]]
         }
-        if {abs($split) < $vdd / 2.0} {
-            error "the trial at $probe mV did not decide: OUTP - OUTN is $split V, less than half the supply"
-        }
         if {abs($split) > 1.5 * $vdd} {
             error "the trial at $probe mV gave OUTP - OUTN of $split V, beyond the supply"
+        }
+        if {abs($split) < $sign_floor} {
+            lappend on_trip $probe
+        } else {
+            lappend decided $trial
+        }
+    }
+    foreach trial [lrange $trials 0 1] {
+        lassign $trial probe split
+        if {abs($split) < $vdd / 2.0} {
+            error "the trial at $probe mV did not decide: OUTP - OUTN is $split V, less than half the supply"
         }
     }
 
@@ -207,9 +221,20 @@ proc offset::bracket {trials vdd} {
             error "the search does not bracket the trip: it decided $side at $probe mV, so the trip lies outside +-$range mV"
         }
     }
-    lassign [offset::sides $trials] lo hi
+    lassign [offset::sides $decided] lo hi
     if {$lo >= $hi} {
         error "the decisions are not monotonic: INP < INN at $lo mV, INP > INN at $hi mV"
+    }
+
+    # a probe left undecided pins the trip closer than the resolution
+    if {[llength $on_trip]} {
+        foreach probe $on_trip {
+            if {$probe <= $lo || $probe >= $hi} {
+                error "the trial at $probe mV did not decide, but the trip lies between $lo and $hi mV"
+            }
+        }
+        set middle [expr {[tcl::mathop::+ {*}$on_trip] / [llength $on_trip]}]
+        return [list $middle $middle]
     }
 
     # the log keeps six digits, so allow for its rounding

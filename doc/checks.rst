@@ -114,6 +114,39 @@ The strap centres of ``toroid::strap_centres`` give the hand figures. On ``shiel
 
 The tests damage copies of the built cells with ``tests/geometry/damage.py``. A slice of 0.27 um, the least spacing of tap (difftap.3), cut through the bottom of one ring gives one open ring in the body ring of ``ccpair_nlvt_quad`` and of ``mirror_nlvt_steer1``, the p ring of ``ring_p_small``, the p ring and the inner pair's body ring of ``ring_tub_nlvt``, the n-well annulus of ``ring_n_plvt``, the tub's n-well ring of ``ring_p_tub`` and the substrate ring of ``ring_tub_nvt``, and two cuts in ``ring_tub_nvt`` give two. A slice that leaves 5 nm of tap keeps the ring closed. Deleting the deep n-well of ``ring_tub_nvt`` or ``ring_p_tub`` gives one open ring. In the built cells the deep n-well reaches 1.13 um (``tub_inside``) under the n-well ring. Trimming that much off one side of it gives one open ring, as does trimming 5 nm more, which bares a strip of the hole, while trimming 5 nm less keeps the tub closed. For the shields, ``tests/cases/geometry/shield_m3_gap50.case`` (length 101 um, strap pitch 50 um) puts the straps at 0.5, 50.5 and 100.5 um and prints 50.000, and moving its middle strap by 5 nm prints 50.005. Removing a middle strap of ``shield_m3_lane`` prints 99.800. Cutting the stubs of one shield prints one floating shield. A p+ tap or a diffusion under the start bar of ``shield_m3_lane``, with a contact stack from licon to the bar, prints two floating shields, and the same stack without its licon prints none. Cutting the upper rail from both bars and tying it to the start bar through a strip of substrate tap also prints two. Removing 48 um of the upper shield between its second and third straps, or cutting it by 5 nm, prints one floating shield and leaves the gap at 49.900 um, and cuts in both shields print two. ``tests/cases/geometry/shield_m2_bare.case`` is ``shield_m2_short`` with ``end_resistor 0`` and prints 9.500 with no floating shield.
 
+Sense amplifiers
+~~~~~~~~~~~~~~~~
+
+The three amplifiers that ``layout/toroid_sa.tcl`` draws are checked with ``--parts FOLDER`` in place of ``--cases``, for example ``checks/geometry.py --parts build/gds --gds build/gds --netlist build/spice/toroid_sa.spice toroid_sa``. The parts file ``FOLDER/CELL.parts`` holds one part per line, its name followed by the keys and values of its case. The ``cell`` key names the part's subcell in the amplifier's GDS. Without cell names the check takes every subckt of the netlist that has a parts file in the folder.
+
+Every part is measured on its own subcell with its own port labels, in the same way as a primitive. A pair with ``sources split`` carries SA and SB in place of S. The amplifier's netlist has no sheet per part, so the end dummies of a part are counted in the GDS alone.
+
+In a resistor pair the body of each bar is the poly under the kit's poly resistor marker (66/13). The body is taken out of poly for the extraction, so the two heads of a bar come out as nets of their own. A bar belongs to A when its heads reach a net labelled HA or LA, and to B when they reach HB or LB. The plan's order is not used. A bar whose heads reach only B is a dummy. The centroid of each group is taken over the body areas.
+
+The tub of the amplifier must hold three closed tap rings (the p ring on VSSA, the tub's n+ ring and the substrate ring) and one closed n-well ring with the deep n-well under it, judged as for a ring cell with ``tub 1`` and ``substrate 1``. The rings must enclose every gate and every resistor body of the amplifier. The body rings of the parts enclose only their own devices and are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``part NAME (CELL):`` line
+     - centroids of A and B in the coordinates of the part's subcell, their distance and the missing end dummies, printed without an equals sign
+   * - ``centroid_offset_um``
+     - largest distance between the A and B centroids over the parts
+   * - ``missing_dummies``
+     - sum of the missing end dummies over the parts
+   * - ``open_rings``
+     - rings of the tub that are not closed around every device
+   * - ``sa_outside_dnw``
+     - gates and resistor bodies that do not lie wholly over deep n-well (64/18)
+
+The check fails with no figure on a missing or unreadable parts file, a line that is not a part name followed by keys and values, a key given twice, a missing or garbled value, a part that is not a pair (``ccpair`` or ``respair``), a part whose subcell the amplifier does not hold, and a part whose labels are missing. Exactly one of ``--cases`` and ``--parts`` must be given.
+
+The resistor figure was compared with a hand calculation on the load of ``toroid_sa``. The bars stand at a pitch of the bar width plus the gap, 0.69 + 1.40 = 2.09 um, with the plan D A B B A D and every body centred on y = 0, so A (columns 1 and 4) and B (columns 2 and 3) both have their centroid at (5.225, 0) um, and the check printed 5.225000, 0.000000 for both. One A bar moved right by 0.050 um moves the A centroid by half of it, and the check printed 0.025000 um.
+
+The make test cases of ``tests/unit/test_geometry.tcl`` hold the three clean amplifiers to zero open rings, zero missing dummies and zero ``sa_outside_dnw``, cut the tub's p ring, its n+ ring, its n-well ring and the substrate ring of ``toroid_sa`` one at a time and expect each to count as one open ring, swap one A and one B segment of a pair part and expect the offset worked out from the plan, and expect the check to fail on a missing or garbled parts file.
+
 Pair bench
 ----------
 

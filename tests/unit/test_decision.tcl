@@ -428,3 +428,16 @@ case settle/lane_amplifier_gain_matches_a_dc_shift {
     expect [regexp {shift_gain (\S+)} $text -> shifted] 1 "shift line"
     expect_near $gain $shifted [expr {0.02 * $shifted}] "gain against the shift"
 }
+
+# the row's run: delays alone, no settling figure, and the option is checked
+case decision/without_settle_prints_the_delays_alone {
+    set log [decision_test::log alone.log [decision_test::delays {0.4 0.5 0.6 0.7 1.2 0.9}]]
+    set settings [list SIGNOFF_NETLIST [file join $decision_test::cases rc.spice] SIGNOFF_VDD $decision_test::vdd]
+    lassign [decision_test::bench $settings --log $log --without-settle] code output
+    expect $code 0 "exit code: $output"
+    expect_near [figures $output delay_ns] 1.2 1e-3 "delay_ns"
+    expect [regexp {settle_} $output] 0 "settling figures: $output"
+    lassign [decision_test::bench $settings --log $log --without-settle --settle-log [decision_test::settle_log settle.log]] code output
+    expect [expr {$code != 0}] 1 "both options exit code"
+    expect [string match "*exclude each other*" $output] 1 "both options message: $output"
+}

@@ -114,7 +114,7 @@ case memory/trips_after_both_signs {
     foreach shift $shifts expected {1.32 3.5 0.0} {
         expect_near $shift $expected [memory::resolution] "shift"
     }
-    expect [regexp {sa2 at 311.00 mV common mode, trip after a positive decision (\S+) mV, after a negative one (\S+) mV, 16 trials} $output] 1 "summary line"
+    expect [regexp {sa2 at 311.00 mV common mode, trip after a positive decision (\S+) mV, after a negative one (\S+) mV, 20 trials} $output] 1 "summary line"
 }
 
 # a saved ngspice log of toroid_sa at tt, from signoff sim on the schematic
@@ -162,8 +162,8 @@ case memory/trial_that_never_decides_fails {
     set clean [memory_test::clean {{0.5 -0.5} {0.7 -0.7} {0.6 -0.6}}]
     set half [expr {[memory::resolution] / 2}]
     foreach {name first reset split pass message} {
-        under -1.2 0 -0.599 0 "the trial at -4 mV after a negative decision did not decide: OUTP - OUTN is -0.599 V, less than half the supply"
-        over -1.2 0 -0.601 1 ""
+        slow -1.2 0 -0.0011 1 ""
+        undecided -1.2 0 -0.0009 0 "the trial at -4 mV after a negative decision did not decide, but the trip lies between"
         beyond -1.2 0 -1.81 0 "the trial at -4 mV after a negative decision gave OUTP - OUTN of -1.81 V, beyond the supply"
         first_undecided -0.599 0 -1.2 0 "the full-scale decision before it gave OUTP - OUTN of -0.599 V, not negative beyond half the supply"
         first_decided -0.601 0 -1.2 1 ""
@@ -295,10 +295,17 @@ case memory/decisions_flip_at_the_trip {
         expect [expr {abs($probe - $trip) < 0.2}] 1 "probe $probe mV beside the trip $trip mV"
     }
 
+    # the saved log was made on the latch before its equaliser MEQ, which
+    # leaves too small a shift to test, so the deck drops MEQ as well
+    set netlist [string map {"\r" ""} [spice::read_text $memory_test::amplifier netlist]]
+    regsub -all {\n\+} $netlist " " netlist
+    set lines [lsearch -all -inline -not -regexp [split $netlist \n] {^XMEQ }]
+    expect [expr {[llength $lines] < [llength [split $netlist \n]]}] 1 "the latch netlist holds MEQ"
+    set unequalised [memory_test::write unequalised.spice [join $lines \n]]
     set header [tt_header_with_resistors [file join $memory_test::folder tt.spice]]
     set text [spice::read_text [file join $memory_test::cases flip.sp] deck]
     set deck [string map [list HEADER $header WIRE [file join $harness::root build extracted shield_m3_lane.spice] \
-        RECEIVER [file join $harness::root benches receiver.sp] NETLIST $memory_test::amplifier] $text]
+        RECEIVER [file join $harness::root benches receiver.sp] NETLIST $unequalised] $text]
     set log [spice::run $deck [file join $memory_test::folder flip] flip]
     expect [regexp -line {^flip_first (\S+) (\S+)$} $log -> first_positive first_negative] 1 "first decisions: $log"
     expect [expr {$first_positive > 0.6 && $first_negative < -0.6}] 1 "first decisions $first_positive $first_negative"

@@ -376,3 +376,20 @@ case offset/failed_simulation_fails {
     expect [string match "*ngspice failed*" $output] 1 "message"
     offset_test::no_figures $output failed
 }
+
+# a slow trial is taken by its sign, one still within the floor pins the trip
+case offset/slow_and_undecided_trials {
+    set stop [offset::stop]
+    set vdd 1.2
+    set base [list [list 64.0 1.2 $stop] [list -64.0 -1.2 $stop] [list 0.0 -0.2 $stop] [list 0.1 1.2 $stop]]
+    lassign [offset::bracket [concat $base [list [list 0.05 0.0011 $stop]]] $vdd] lo hi
+    expect [list $lo $hi] {0.0 0.05} "a slow positive trial narrows from above"
+    lassign [offset::bracket [concat $base [list [list 0.05 -0.0011 $stop]]] $vdd] lo hi
+    expect [list $lo $hi] {0.05 0.1} "a slow negative trial narrows from below"
+    lassign [offset::bracket [concat $base [list [list 0.05 0.0009 $stop]]] $vdd] lo hi
+    expect [list $lo $hi] {0.05 0.05} "an undecided trial is the trip"
+    lassign [offset::bracket [concat $base [list [list 0.02 -0.0009 $stop] [list 0.06 0.0005 $stop]]] $vdd] lo hi
+    expect_near $lo 0.04 1e-9 "two undecided trials give their mean"
+    expect_error {offset::bracket [concat $base [list [list 40.0 0.0005 $stop]]] $vdd} "*did not decide, but the trip lies between 0.0 and 0.1 mV*"
+    expect_error {offset::bracket [list [list 64.0 0.599 $stop] [list -64.0 -1.2 $stop]] $vdd} "*did not decide*"
+}
