@@ -12,11 +12,29 @@ namespace eval compare {
     variable lead 1e-9
 }
 
-# {cell {name pins path} ...}; the conventional cell comes from the working
-# tree, because signoff passes one netlist only
+# {cell {name pins path} ...}. signoff passes both extracted cells in one
+# netlist; a netlist with the isolated cell alone takes the conventional
+# cell's schematic from the working tree, and says so.
 proc compare::cells {} {
     variable conventional
     set isolated [spice::setting SIGNOFF_NETLIST]
+    set amplifiers {}
+    foreach {name pins} [sense::subckts $isolated] {
+        if {[lsort $pins] eq [lsort $sense::ports]} {
+            dict set amplifiers $name $pins
+        }
+    }
+    if {[dict size $amplifiers] == 2} {
+        if {![dict exists $amplifiers toroid_sa_conventional]} {
+            error "netlist $isolated defines two amplifiers ([join [dict keys $amplifiers] {, }]) and neither is toroid_sa_conventional"
+        }
+        set other [lindex [dict keys [dict remove $amplifiers toroid_sa_conventional]] 0]
+        set path [file normalize $isolated]
+        puts "both cells from $path"
+        return [dict create isolated [list $other [dict get $amplifiers $other] $path] \
+            conventional [list toroid_sa_conventional [dict get $amplifiers toroid_sa_conventional] $path]]
+    }
+    puts "the conventional cell from [file normalize $conventional]"
     if {![file readable $conventional]} {
         error "the conventional cell's netlist [file join [pwd] $conventional] cannot be read (make lane builds it)"
     }
@@ -72,8 +90,8 @@ proc compare::deck {cells header vdd max_step} {
     set conventional [lindex [dict get $cells conventional] 0]
     set lines [list "compare bench: three $isolated and three $conventional on the stand-in receiver at each level" \
         ".include $header" {*}[sense::receiver]]
-    dict for {cell found} $cells {
-        lappend lines ".include [lindex $found 2]"
+    foreach path [lsort -unique [lmap {cell found} $cells {lindex $found 2}]] {
+        lappend lines ".include $path"
     }
     lappend lines ".option method=gear"
 

@@ -343,3 +343,20 @@ case compare/energy_matches_a_separate_meas {
         expect_near [figures $output energy_${cell}_fj] $by_meas [expr {0.01 * $by_meas}] "energy of the $cell cell"
     }
 }
+
+# signoff's netlist holds both cells: both come from it, and a netlist with
+# two other amplifiers fails
+case compare/both_cells_from_one_netlist {
+    set both [compare_test::write both.spice "[spice::read_text $compare_test::stand_in netlist]\n.subckt toroid_sa_conventional INP INN CLK OUTP OUTN NB VDD VSSA VSUB\n.ends\n"]
+    set cells [exec env SIGNOFF_NETLIST=$both tclsh << "source [file join $harness::root benches compare.tcl]; puts \[compare::cells\]"]
+    expect [regexp {both cells from} $cells] 1 "source line: $cells"
+    set found [lindex [split $cells \n] end]
+    expect [lindex [dict get $found conventional] 0] toroid_sa_conventional "conventional cell"
+    expect [lindex [dict get $found isolated] 2] [file normalize $both] "isolated path"
+    expect [lindex [dict get $found conventional] 2] [file normalize $both] "conventional path"
+
+    set other [compare_test::write other.spice "[spice::read_text $compare_test::stand_in netlist]\n.subckt sense_other INP INN CLK OUTP OUTN NB VDD VSSA VSUB\n.ends\n"]
+    set code [catch {exec env SIGNOFF_NETLIST=$other tclsh << "source [file join $harness::root benches compare.tcl]; puts \[compare::cells\]"} output]
+    expect $code 1 "other exit code"
+    expect [string match "*neither is toroid_sa_conventional*" $output] 1 "other message: $output"
+}
