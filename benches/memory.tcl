@@ -7,10 +7,10 @@ namespace eval memory {
     # inputs in mV of INP - INN, the full scale beyond the lane's largest
     # input (L4 against threshold 1, about 190 mV)
     variable full_scale 250.0
-    # the extracted amplifier trips up to about 8 mV off centre after a
-    # full-scale decision, so the window is four times that
-    variable window 32.0
-    variable bisections 10
+    # the extracted amplifier trips up to about 30 mV off centre after a
+    # full-scale decision at the slow corners, so the window is twice that
+    variable window 64.0
+    variable bisections 11
 
     # the lane's 100 MHz clock, with the input moving to the probe 7.5 ns
     # before the second rising edge, as after a launch. CLK then stays high,

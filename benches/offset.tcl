@@ -16,6 +16,7 @@ namespace eval offset {
     variable wait 4e-9
     variable max_step 10e-12
     variable sign_floor 1e-3
+    variable slow_span 10.0
 }
 
 # bisections after the two end probes that bring the bracket within the resolution
@@ -180,6 +181,7 @@ proc offset::bracket {trials vdd} {
     variable range
     variable resolution
     variable sign_floor
+    variable slow_span
     if {[llength $trials] < 2} {
         error "the search has [llength $trials] trials"
     }
@@ -227,6 +229,7 @@ proc offset::bracket {trials vdd} {
     }
 
     # a probe left undecided pins the trip closer than the resolution
+    set found [list $lo $hi]
     if {[llength $on_trip]} {
         foreach probe $on_trip {
             if {$probe <= $lo || $probe >= $hi} {
@@ -234,7 +237,21 @@ proc offset::bracket {trials vdd} {
             }
         }
         set middle [expr {[tcl::mathop::+ {*}$on_trip] / [llength $on_trip]}]
-        return [list $middle $middle]
+        set found [list $middle $middle]
+    }
+
+    # only a probe within the decision row's overdrive of the trip may be
+    # read short of half the supply; further out the latch must have decided
+    set trip [expr {([lindex $found 0] + [lindex $found 1]) / 2.0}]
+    foreach trial $decided {
+        lassign $trial probe split
+        if {abs($split) < $vdd / 2.0 && abs($probe - $trip) > $slow_span} {
+            error [format "the trial at %s mV, %.4f mV from the trip, did not decide: OUTP - OUTN is %s V, less than half the supply" \
+                $probe [expr {abs($probe - $trip)}] $split]
+        }
+    }
+    if {[llength $on_trip]} {
+        return $found
     }
 
     # the log keeps six digits, so allow for its rounding

@@ -266,7 +266,7 @@ The latch, reset and output devices are those of the isolated cell. The tail is 
 Ports
 -----
 
-The ports of ``toroid_sa``, ``toroid_sa_isolated`` and ``toroid_sa_conventional`` are listed in the order of the ``.subckt`` line and of the symbol pins. ``toroid_sa_latch`` has the same ports without NB.
+The ports of ``toroid_sa``, ``toroid_sa_isolated`` and ``toroid_sa_conventional`` are listed in the order of the ``.subckt`` line and of the symbol pins. ``toroid_sa_latch`` has the same ports without NB and VSUB.
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +298,9 @@ The ports of ``toroid_sa``, ``toroid_sa_isolated`` and ``toroid_sa_conventional`
    * - VSSA
      - supply
      - receiver ground, NMOS bodies and input pair sources
+   * - VSUB
+     - supply
+     - substrate ring outside the tub; reaches no device
 
 Netlists
 --------
@@ -314,14 +317,93 @@ The netlist of ``toroid_sa`` holds the subcircuit ``toroid_sa_latch`` too, so it
 
 ``tests/unit/test_cells.tcl`` checks that each netlist has its ports in order and exactly the devices, poly resistors and latch instance in the tables above, with no ``m=`` and no element other than a kit device or the latch. It also simulates each cell once at tt with INP 10 mV above INN and once with INP 10 mV below, with VDD of 1.2 V, NB on the benches' bias diode and CLK rising at 2 ns. The common mode is 0.3 V, and 1.0 V for ``toroid_sa_latch`` alone, whose inputs sit at the preamplifier's outputs. Both outputs must be below 0.3 V in reset, and at 4 ns the high output must be above 0.9 V and the low output below 0.3 V.
 
+Layout
+------
+
+``layout/toroid_sa.tcl`` draws the three amplifiers from the library's own generators (``make lane`` runs it in Magic into ``build/gds/CELL.gds``). Every matched pair is a ``toroid::ccpair`` in two rows with one dummy at each row end, and the preamplifier's loads are a ``toroid::respair``, the two resistors split into two series segments of L 8 um each and placed D A B B A D. The isolation devices, the cross-coupled NMOS and the equaliser have a source of their own on each side, which the pair generator draws with ``sources split`` (ports DA GA SA DB GB SB B). ``layout/assemble.tcl`` places the parts in two rows: the preamplifier and the latch's input and isolation pairs face up, and the rest of the latch, flipped, faces down over them. Each part's port straps run on metal3 into a channel of metal2 tracks between the rows, one track per net at a pitch of 1.2 um, and the upper row slides along x until no strap from above passes within metal3 spacing of one from below. The whole sits in a deep n-well tub drawn by ``toroid::draw_rings``: a p+ ring on VSSA, an n-well ring with n+ taps on VDD and a p+ substrate ring outside it, labelled VSUB. The VSSA and VDD tracks run out to their rings along the channel.
+
+.. list-table:: Parts of ``toroid_sa`` (W per segment, two rows, one dummy at each row end)
+   :header-rows: 1
+
+   * - part
+     - devices
+     - generator
+     - segment
+     - segments per device
+   * - pre
+     - MPAP, MPAN
+     - ccpair, nfet_03v3_nvt
+     - W 6.25, L 0.8 um
+     - 4
+   * - load
+     - RLP, RLN
+     - respair, res_xhigh_po_0p69
+     - L 8 um
+     - 2 in series
+   * - tail
+     - MTAIL
+     - ccpair, nfet_01v8_lvt, both halves in parallel
+     - W 2.2, L 1 um
+     - 2 and 2
+   * - input
+     - MINP, MINN
+     - ccpair, nfet_01v8_lvt
+     - W 1, L 0.5 um
+     - 2
+   * - isolation
+     - MISOP, MISON
+     - ccpair, split sources
+     - W 0.75, L 0.35 um
+     - 2
+   * - nlatch
+     - MNLP, MNLN
+     - ccpair, split sources
+     - W 3, L 0.35 um
+     - 2
+   * - equaliser
+     - MEQ, half from SP to SN and half from SN to SP
+     - ccpair, pfet_01v8_lvt, split sources
+     - W 0.42, L 0.35 um
+     - 2 and 2
+   * - platch
+     - MPLP, MPLN
+     - ccpair, pfet_01v8_lvt
+     - W 3, L 0.35 um
+     - 2
+   * - reset
+     - MRSTP, MRSTN
+     - ccpair, pfet_01v8_lvt
+     - W 0.5, L 0.35 um
+     - 2
+   * - pout, nout
+     - MPOP, MPON and MNOP, MNON
+     - ccpair
+     - W 0.5, L 0.35 um
+     - 2
+
+The thesis cells use the same latch parts at their own sizes, a native pair of W 2.5 um segments and, in the conventional cell, a clocked tail of four W 0.75 um segments. The segment widths keep the native pair in the model bin of its schematic device (W above 4 um). The lvt segments of 0.5 to 3 um lie in other W bins than the schematic's single devices. Stripping every wiring capacitor from the extracted ``toroid_sa`` moved the decision at tt from 0.553 ns (schematic) to 0.592 ns, so the bins themselves cost about 7%. The output inverters' NMOS is W 1 um in the schematic, because W 0.5 um cannot be split into two segments.
+
+The tracks of the two halves mirror each other about VDD (INP INN NB TAIL XP DP SP VDD SN DN XN VSSA CLK OUTP LP LN OUTN, bottom up), so each half's nets have the same neighbours. INP and INN are the lowest tracks, on the preamplifier's pair alone at the left end, and CLK lies twelve tracks above INP and reaches only the isolation, equaliser and reset parts on the right. The first, single-row assembly put LN beside CLK, and its extracted ``toroid_sa`` decided every input 10 mV below its threshold the wrong way.
+
+``make lane`` writes ``build/gds/CELL.parts`` beside each GDS, one part per line with its case, which the geometry check reads (``doc/checks.rst``). The three cells pass both DRC decks, LVS against the xschem netlists and extraction in ``signoff run signoff/lane.toml``.
+
+The wiring is what limits the drawn amplifier. In the extracted ``toroid_sa`` each latch node LP and LN carries about 53 fF of wiring capacitance, against about 55 fF of device capacitance, and the outputs about 13 fF each. The straps and tracks of the five parts on LP and LN, each drawn with the pair generator's own routing, make most of it. Runs of the decision bench at tt on the netlist extracted from an earlier two-row assembly (before the equaliser, with 62 fF on LP and LN), with the wiring capacitors of one group of nets kept and every other removed, gave these delays (0.592 ns with none kept, 2.208 ns with all): LP and LN 1.889 ns, OUTP and OUTN 1.055 ns, SP, SN, DP and DN 0.775 ns, CLK 0.706 ns, XP, XN and TAIL 0.651 ns. A latch drawn as one array, with the cross-coupled, reset and output devices sharing diffusion and short local wiring, is needed to meet the decision row.
+
+Parasitics
+~~~~~~~~~~
+
+The lane signs off with wiring capacitance only (``parasitics = "c"``). With resistance the extracted ``toroid_sa`` holds about 9,000 resistors, 8,028 of them on VSSA in the tap rings, and one corner of the kickback bench took 14 minutes on one CPU against 37 s with capacitance. The comparison of the two at tt and ss_hot_low is in ``doc/ci_time.rst``.
+
 Offset bench
 ------------
 
 ``benches/offset.tcl`` finds the trip point of three amplifiers, the differential input INP - INN at which the decision changes, and prints it in mV with its sign as ``sa1_mv``, ``sa2_mv`` and ``sa3_mv``. Amplifier k has its inputs split evenly about a buffered copy of reference k of the stand-in receiver (``benches/receiver.sp``), taken from the operating point of the same ngspice run, so the common mode follows the corner and the sample's mismatch in the replica diodes. Each amplifier has its own NB diode and its own mismatch, as the three amplifiers of the lane have.
 
-Each trial is one transient that starts from a DC operating point with CLK low, so the latch is fully reset and keeps no memory of earlier trials (design review K9). CLK rises at 0.2 ns, and OUTP - OUTN is read at the end of the run, 4 ns after the edge. The sign of that difference is the decision, and a trial in which the outputs differ by less than half the supply at that time fails the run. The three amplifiers take their own probes in the same transient.
+Each trial is one transient that starts from a DC operating point with CLK low, so the latch is fully reset and keeps no memory of earlier trials (design review K9); the memory bench measures that memory on its own. CLK rises at 0.2 ns, and OUTP - OUTN is read at the end of the run, 4 ns after the edge. The three amplifiers take their own probes in the same transient.
 
-The search runs in a loop of the control section, because a run keeps its mismatch sample only within one ngspice process. Two binary searches are made. The search from above probes +250 mV, -250 mV and +50 mV and then bisects 13 times. The search from below probes -250 mV, +250 mV and -50 mV before it bisects, so for a trip within 50 mV the two share no probe but the range ends. Each search ends with a bracket of 0.0244 or 0.0366 mV, and its trip point is the middle of that bracket. ``saK_mv`` is the mean of the two searches, and ``saK_search_mv`` is the trip from above less the trip from below.
+The search runs in a loop of the control section, because a run keeps its mismatch sample only within one ngspice process. One binary search is made: it probes +64 mV and -64 mV and then bisects 10 times, to a bracket of 0.125 mV, and the trip point is the middle of that bracket.
+
+The extracted amplifier regenerates slowly near its trip. 1 mV from it, OUTP - OUTN is only about 0.2 V 4 ns after the edge at tt. A trial read short of half the supply is therefore taken by its sign, and a trial whose outputs are still within 1 mV of each other is taken to lie on the trip, which its probe then gives (the mean of such probes when there are several). Because regeneration grows the split in proportion to the input's distance from the trip, such a probe lies within about 0.005 mV of it. The two end probes must still decide beyond half the supply.
 
 .. list-table::
    :header-rows: 1
@@ -329,25 +411,25 @@ The search runs in a loop of the control section, because a run keeps its mismat
    * - setting
      - value
    * - search range
-     - plus or minus 250 mV
+     - plus or minus 64 mV
    * - final bracket
-     - 0.05 mV or less
+     - 0.125 mV or less
    * - trials in a run
-     - 32, each on all three amplifiers
+     - 12, each on all three amplifiers
    * - integration
-     - gear, maximum step 2.5 ps
+     - gear, maximum step 10 ps
    * - clock edge
      - 50 ps, shared with the decision and kickback benches
    * - read time
      - 4 ns after the clock edge
+   * - sign floor
+     - 1 mV of OUTP - OUTN
 
-The scorer rebuilds each bracket from the decisions printed in the log rather than trusting the loop. An amplifier gets no figure, and the run fails, when one of its trials did not decide or ended before the read time, when a search does not start at its two range ends or decides the wrong way at one of them (the trip lies outside the range), when the decisions of one search or of both together are not monotonic in the input, or when a bracket is wider than 0.05 mV. A marked line that cannot be read voids the whole log. ``--log FILE`` scores a saved log again, and ``--max-step SECONDS`` runs with another step.
+The scorer rebuilds the bracket from the decisions printed in the log rather than trusting the loop. An amplifier gets no figure, and the run fails, when a trial ended before the read time or gave outputs beyond the supply, when the search does not start at its two range ends or decides the wrong way at one of them (the trip lies outside the range), when the decisions are not monotonic in the input, when a trial on the trip lies outside the bracket of the decided ones, or when the bracket is wider than 0.125 mV. A marked line that cannot be read voids the whole log. ``--log FILE`` scores a saved log again, and ``--max-step SECONDS`` runs with another step.
 
-The figures of this paragraph and the next come from runs of copies of the offset deck on the working tree before commit 273a6ff, with the search range then at 100 mV; ``make test`` does not repeat them. On the first mismatch sample of the isolated cell (then named ``toroid_sa_latch``) at tt, a maximum step of 1.25 ps moved the trip points by at most 0.07 mV and one of 5 ps by up to 0.31 mV. The trip point depends on the clock edge. In the same sample sa3 tripped at 13.2 mV with a 20 ps edge and at 23.5 mV with a 100 ps edge, so the edge must be revisited when the lane's clock driver is drawn. One sample takes about 11 s on one core at tt.
+Until commit 9cccf7f the bench made two searches of 16 trials each, from +-250 mV to 0.05 mV at a 2.5 ps step, and took the mean. On the same 30 schematic samples at tt the present search moved no trip by more than 0.069 mV, sigma by at most 0.009 mV and the mean by at most 0.009 mV, and it took 2.7 s of CPU a sample against 25.6 s. Against 2.5 ps, steps of 5, 10 and 20 ps moved the trips of six samples by at most 0.008, 0.023 and 0.078 mV. The narrowed-pair fault tripped at up to 18.3 mV on the schematic over 30 samples, so the range holds it 3.5 times over. These runs are in the work folders of the change and are not repeated by ``make test``. The sign floor and the trial on the trip were added when the amplifier was extracted, and the 4 ns read then failed samples whose probes landed within about 1 mV of the trip. The test ``offset/slow_and_undecided_trials`` holds the rule on both sides of the floor.
 
-The test ``offset/known_shift_moves_the_trip`` checks the figure against a known offset. It wraps the cell with a source in series with INP, which lowers the input device's gate, and so shifts its threshold as seen from the input, by exactly the source voltage. At tt without mismatch the three trip points were 0.0000 mV with the source at 0 V and 9.9976 mV with it at 10 mV, and the test requires a move of 10 mV within 0.5 mV. Applying the whole probe to each input instead of half moved them by 4.9988 mV, and swapped inputs failed the bracket, so the test catches both.
-
-At ss_cold_low the thesis's isolated cell regenerates slowly near its trip point (a time constant of about 0.6 ns), so a probe that lands within about a microvolt of the trip has not decided after 4 ns. Both samples tried at that corner failed, and one of three still failed with a 7 ns wait. At tt the slowest decision seen near the trip came about 1.4 ns after the edge.
+The test ``offset/known_shift_moves_the_trip`` checks the figure against a known offset. It wraps the cell with a source in series with INP, which lowers the input device's gate, and so shifts its threshold as seen from the input, by exactly the source voltage, and requires a move of 10 mV within 0.5 mV.
 
 Kickback and decision benches
 -----------------------------
@@ -401,7 +483,7 @@ The delay runs from CLK crossing half the supply to the time when OUTP minus OUT
 Settling steps
 ~~~~~~~~~~~~~~
 
-After the delay run the decision bench runs a second deck. Four stand-in receivers each change their level once, from L4 to L1 or from L1 to L4, 8.8 ns or 7.5 ns before the sampling edge, as a transmitter launching 1.2 ns or 2.5 ns after the previous rising edge would (architecture, Settling). The wire current moves over 100 ps. Two more receivers are held at L1 and L4. Each receiver carries three amplifiers with INP on RX and INN on its own references, and the amplifiers have a supply of their own, apart from the NB diodes. CLK is a 100 MHz clock whose rising edges fall at 1 ns and 11 ns, so the amplifiers decide and reset once before the step, as in the lane, and the sampling edge is the second.
+The settling steps run as their own bench, ``settle`` in ``signoff/lane.toml``, which is ``benches/decision.tcl`` whole. No row reads it, so ``signoff run`` skips it and ``signoff sim signoff/lane.toml settle`` runs it. The bench ``decision`` runs the same script with ``--without-settle``, which prints the delays alone, because on the extracted amplifier the settling deck took nine tenths of the bench's time. After the delay run the whole script runs a second deck. Four stand-in receivers each change their level once, from L4 to L1 or from L1 to L4, 8.8 ns or 7.5 ns before the sampling edge, as a transmitter launching 1.2 ns or 2.5 ns after the previous rising edge would (architecture, Settling). The wire current moves over 100 ps. Two more receivers are held at L1 and L4. Each receiver carries three amplifiers with INP on RX and INN on its own references, and the amplifiers have a supply of their own, apart from the NB diodes. CLK is a 100 MHz clock whose rising edges fall at 1 ns and 11 ns, so the amplifiers decide and reset once before the step, as in the lane, and the sampling edge is the second.
 
 The residual is taken on the amplifier next to the new level (sa1 at L1, sa3 at L4), at the instant CLK starts its second rise. It is the difference of XP - XN between the stepped receiver and the held one, divided by the preamplifier's small-signal gain from INP to XP - XN, which ngspice's ``tf`` gives at the held receiver's operating point with CLK low. A positive residual lies toward the old level. For a cell without a preamplifier the residual is RX less the reference, with a gain of 1. The half step is the held receiver's RX less that reference. Every amplifier on a stepped receiver must decide after the sampling edge, and a decision the wrong way is named and counted.
 
@@ -423,6 +505,15 @@ The residual is taken on the amplifier next to the new level (sa1 at L1, sa3 at 
 
 The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. The slowest decision of ``toroid_sa`` is 1.075 ns (ss_cold_low), and the launch delay of 1.2 ns that leaves 8.8 ns of settling keeps 0.125 ns of margin at that corner. The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough. The delay chain of the transmitter, when drawn, must give at least that at ss_cold_low and track it at the other corners. A launch delay of 2.5 ns (7.5 ns of settling) leaves 1.4 ns.
 
+Memory bench
+~~~~~~~~~~~~
+
+``benches/memory.tcl`` measures the latch's memory of its last decision (design review L2), the figure of the stretch row ``sa_memory``. It places the offset bench's three amplifiers twice in one deck. On the lane's 100 MHz clock each set first decides a full-scale input of +250 mV or -250 mV, then the input moves to the probe 7.5 ns before the second rising edge, and OUTP - OUTN is read 6 ns after that edge. A bisection over plus or minus 64 mV in 11 steps (0.0625 mV) finds the trip after a positive and after a negative decision, with the offset bench's sign floor. Every trial must show the right full-scale decision and a reset at the second edge. The bench prints each amplifier's two trips, their signed difference as ``saK_shift_signed_mv`` and its magnitude as ``shift_mv``.
+
+On the schematic without the equaliser the shift was 1.31 mV at tt, 0.56 at ss_cold_low, 1.06 at ss_hot_low, 1.31 at ff_cold_high and 2.44 mV at ff_hot_high, the same for all three amplifiers. SP and SN were still about 4 mV apart at the end of the 5 ns reset, and the latch leaned against its last decision. A pfet_01v8_lvt MEQ between SP and SN with its gate on CLK, on while CLK is low, cut the shift to 0.06 mV at four corners and 0.19 mV at ss_cold_low with W 2 um, and to 0.31 mV at ss_cold_low with W 0.84 um, where SP and SN sit near 0.55 V and the PMOS is barely on. On the schematic it added 19 to 44 ps to the decision at ss_cold_low (1.185 ns before, 1.205 and 1.230 ns after), moved kickback by at most 0.12 mV and left the offset unchanged within the bench's resolution against a control whose MEQ is always off. It is kept at W 1.68 um, four 0.42 um segments in the drawn pair. These runs were made with ``signoff sim --schematic`` on copies of the tree and are not repeated by ``make test``.
+
+The independent check ``memory/decisions_flip_at_the_trip`` runs a hand-written two-cycle deck (``tests/cases/memory/flip.sp``) on the latch without MEQ, whose shift is large enough to test, at 0.8 and 0.5 mV after a positive decision and at -0.5 and -0.8 mV after a negative one. The decisions flip between the pairs, where the bench put the trips (+0.66 and -0.66 mV), so a factor of 2 or a swapped sign fails it.
+
 Preamplifier bench
 ~~~~~~~~~~~~~~~~~~
 
@@ -431,7 +522,7 @@ Preamplifier bench
 Comparison bench
 ~~~~~~~~~~~~~~~~
 
-``benches/compare.tcl`` places three amplifiers of ``toroid_sa_isolated`` and three of ``toroid_sa_conventional`` on their own stand-in receivers at each level in one run, with the clock and scoring of the kickback bench. It prints the largest kick of each cell and their ratio (``kickback_ratio``), and the energy per decision of each cell and their ratio (``energy_ratio``). The energy is taken from a supply that feeds the amplifiers alone, not the NB bias diodes, over one clock period that starts 1 ns before the second rising edge, and is divided by the three decisions of each level and averaged over the four levels. The conventional cell is read from ``build/spice/toroid_sa_conventional.spice``, and the bench fails when that file is missing. Both cells have the native pair of W 5 um and L 0.8 um, as the thesis compares them.
+``benches/compare.tcl`` places three amplifiers of ``toroid_sa_isolated`` and three of ``toroid_sa_conventional`` on their own stand-in receivers at each level in one run, with the clock and scoring of the kickback bench. It prints the largest kick of each cell and their ratio (``kickback_ratio``), and the energy per decision of each cell and their ratio (``energy_ratio``). The energy is taken from a supply that feeds the amplifiers alone, not the NB bias diodes, over one clock period that starts 1 ns before the second rising edge, and is divided by the three decisions of each level and averaged over the four levels. In ``signoff run`` the bench names both thesis cells, so signoff passes both extracted netlists in one file, and the bench takes both from it. Given a netlist with the isolated cell alone, it reads the conventional cell's schematic from ``build/spice/toroid_sa_conventional.spice``, prints which, and fails when that file is missing. Both cells have the native pair of W 5 um and L 0.8 um, as the thesis compares them.
 
 The test ``compare/energy_matches_a_separate_meas`` integrates the supply current with ngspice's own ``meas`` in a separate deck over the same window, which gave 25.78 fJ against the bench's 25.80 fJ for the isolated cell and 39.09 against 39.10 fJ for the conventional one at tt. The test ``compare/switched_capacitor_costs_c_vdd_squared`` runs the bench on two behavioural cells that empty 50 fF and 100 fF at each rising edge, which gave 71.81 and 143.80 fJ against 72 and 144 fJ for C VDD squared at 1.2 V.
 
@@ -692,33 +783,9 @@ Both cells miss the kickback row (10 mV) at every corner and meet the decision r
 Planted faults
 --------------
 
-``tests/faults/narrow_input_pair.patch`` draws the INP half of the preamplifier's native pair 20% narrower (MPAP W 20 um against 25 um). It is a ``[[fault]]`` entry of ``signoff/lane.toml`` on the row ``offset_band_sa3``, and in ``signoff run signoff/lane.toml`` on the tree of commit 25f426e it failed that row as it must. ``signoff sim signoff/lane.toml offset --samples 30`` on a copy of the same tree with the patch applied gave these figures.
+``tests/faults/narrow_input_pair.patch`` draws the A segments of the preamplifier's native pair (MPAP, the INP half) 20% narrower, W 5 um against 6.25 um, and narrows MPAP in the sheet from W 25 to 20 um with it. A layout narrowed alone fails LVS, and signoff then extracts no netlist for the offset rows to run on, so the sheet follows the layout and the narrowed pair reaches the extracted netlist. It is a ``[[fault]]`` entry of ``signoff/lane.toml`` on the row ``offset_band_sa3``, built with ``make build/gds/toroid_sa.gds build/spice/toroid_sa.spice``. A hand estimate of the shift, (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion with gm/I of 23.1 per volt for MPAP at tt, gives 9.6 and 10.2 mV, and on the schematic the patch moved the means of the three amplifiers by 10.5 to 10.8 mV.
 
-.. list-table:: Offset at tt with the narrowed pair, 30 samples (mV)
-   :header-rows: 1
-
-   * - amplifier
-     - mean
-     - sigma
-     - mean less and plus three sigma
-   * - sa1
-     - 10.38
-     - 4.10
-     - -1.93 to 22.69
-   * - sa2
-     - 11.37
-     - 3.27
-     - 1.56 to 21.17
-   * - sa3
-     - 11.47
-     - 3.97
-     - -0.43 to 23.37
-
-The means moved by 10.5 to 10.8 mV, and every band row fails by 6 mV or more. By hand, a pair at equal currents whose one device is 20% narrower needs a gate difference of (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion. With gm/I of 23.1 per volt for MPAP at tt (6.15 uA, 142 uS, from an operating point of the preamplifier's characterisation deck with the narrow tail), these give 9.6 and 10.2 mV. The native pair sits between the two regions, so the simulated shift lies within 10% of both.
-
-``tests/faults/bypassed_isolation.patch`` ties the gate of MISON in ``toroid_sa_latch`` to VDD, so that isolation device never turns off. It is not a ``[[fault]]`` entry. The make test case ``faults/bypassed_isolation_fails_kickback_at_tt`` runs the kickback bench on ``toroid_sa`` netlisted from a patched copy of the sheets and requires the row to fail, and it is a listed miss in ``tests/misses``. With the device always on, the reset device of LN fights the path through MNLN, MISON and MINN, so OUTN is high before the edge and the bench stops with its reset error and no figure, which signoff would count as no catch. Read from the same run's log, RX moved by at most 1.60 mV at tt against 4.62 mV for the clean amplifier, because the preamplifier keeps the latch away from the received node. ``tests/faults/bypassed_isolation_p.patch`` does the same to MISOP, on the other side as R7 asks, and its case ``faults/bypassed_isolation_p_fails_kickback_at_tt`` is a listed miss for the same reason, with RX moving by at most 4.41 mV. This is what design review R7 expected, and the design is not changed to catch either.
-
-Before the lane amplifier existed, the narrowed-pair patch drew the INP half of the thesis latch's pair 20% narrower (W 4 um against 5 um). On a clean clone of commit 273a6ff with that patch applied, ``signoff sim signoff/lane.toml offset --samples 30`` moved the mean offset of the latch from 0.38 to 42.89 mV (sa1), from -5.95 to 56.18 mV (sa2) and from -5.55 to 73.26 mV (sa3). A square-law estimate, Vov (1/sqrt(0.8) - 1), gives 28 to 45 mV at the three common modes. The simulated shifts are 1.5 to 1.8 times that, because the tailless pair is not in saturation at equal currents while it decides (design review R4).
+``tests/faults/bypassed_isolation.patch`` ties the drain of MISON (SN) to its source (DN) with a metal3 bar across their straps in the drawn ``toroid_sa``, and joins the two nets in the latch's sheet, so the layout still matches and the bypass reaches the extracted netlist. ``tests/faults/bypassed_isolation_p.patch`` does the same to MISOP (SP to DP). Neither is a ``[[fault]]`` entry, because neither fails the kickback row. The make test cases ``faults/bypassed_isolation_fails_kickback_at_tt`` and ``faults/bypassed_isolation_p_fails_kickback_at_tt`` build, extract and run the kickback bench at tt on a patched copy and require the row to fail, and both are listed misses in ``tests/misses``. With the bypass the latch does not reset, which the kickback bench now counts in ``failed_decisions`` instead of stopping, and RX moved by at most 5.04 and 5.02 mV, within the row, because the preamplifier keeps the latch away from the received node (design review R7). The design is not changed to catch either.
 
 Crossings
 ---------

@@ -7,6 +7,7 @@ namespace eval assemble {
     variable channel_gap 1.5
     variable track_pitch 1.2
     variable track_half 0.2
+    variable supply_half 0.45
     variable ring_margin 1.0
     variable ring {type p width 0.5 contacts 1 tub 1 substrate 1}
 }
@@ -160,6 +161,7 @@ proc assemble::clashes {taps tracks} {
 # a cell from its description: parts, their nets, the track order and the
 # top-level ports
 proc assemble::cell {cell description} {
+    variable supply_half
     variable track_pitch
     variable channel_gap
     variable track_half
@@ -259,15 +261,24 @@ proc assemble::cell {cell description} {
     set plan [toroid::ring_plan [dict merge $ring [dict create inner_w [toroid::q [expr {$rx1 - $rx0}]] inner_h [toroid::q [expr {$ry1 - $ry0}]]]]]
     set shapes [toroid::draw_rings $cell $plan $region]
 
-    # the tub's ground ring takes its track out to the left, the well ring
-    # its track out to the right, along the channel
+    # the supply tracks are widened and run out to their rings at both ends
+    # of the channel. With a narrow VSSA track tied at one end, its
+    # resistance bounced the tubs' ground at every edge and doubled the
+    # kickback.
     foreach {net key} [dict get $description rings] {
         lassign [dict get $tracks $net] track left right
-        set strip [expr {$key eq "ring" ? 2 : 3}]
-        lassign [lindex [dict get $shapes $key metal] $strip] sx0 sy0 sx1 sy1
-        set x [toroid::q [expr {($sx0 + $sx1) / 2.0}]]
-        toroid::rect metal2 [expr {min($x, $left) - 0.20}] [expr {$track - $track_half}] [expr {max($x, $right) + 0.20}] [expr {$track + $track_half}]
-        toroid::pad via1 $x $track 0.13
+        set xs {}
+        foreach strip {2 3} {
+            lassign [lindex [dict get $shapes $key metal] $strip] sx0 sy0 sx1 sy1
+            lappend xs [toroid::q [expr {($sx0 + $sx1) / 2.0}]]
+        }
+        lassign $xs x0 x1
+        toroid::rect metal2 [expr {$x0 - 0.20}] [expr {$track - $supply_half}] [expr {$x1 + 0.20}] [expr {$track + $supply_half}]
+        foreach x $xs {
+            foreach dy {-0.25 0.25} {
+                toroid::pad via1 $x [expr {$track + $dy}] 0.13
+            }
+        }
     }
 
     # ports on their tracks, the substrate on its ring

@@ -114,7 +114,7 @@ case memory/trips_after_both_signs {
     foreach shift $shifts expected {1.32 3.5 0.0} {
         expect_near $shift $expected [memory::resolution] "shift"
     }
-    expect [regexp {sa2 at 311.00 mV common mode, trip after a positive decision (\S+) mV, after a negative one (\S+) mV, 20 trials} $output] 1 "summary line"
+    expect [regexp {sa2 at 311.00 mV common mode, trip after a positive decision (\S+) mV, after a negative one (\S+) mV, 22 trials} $output] 1 "summary line"
 }
 
 # a saved ngspice log of toroid_sa at tt, from signoff sim on the schematic

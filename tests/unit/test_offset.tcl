@@ -393,3 +393,13 @@ case offset/slow_and_undecided_trials {
     expect_error {offset::bracket [concat $base [list [list 40.0 0.0005 $stop]]] $vdd} "*did not decide, but the trip lies between 0.0 and 0.1 mV*"
     expect_error {offset::bracket [list [list 64.0 0.599 $stop] [list -64.0 -1.2 $stop]] $vdd} "*did not decide*"
 }
+
+# a trial read short of half the supply counts only near the trip
+case offset/slow_trial_far_from_the_trip_fails {
+    set stop [offset::stop]
+    set base [list [list 64.0 1.2 $stop] [list -64.0 -1.2 $stop] [list 0.0 -1.2 $stop] [list 0.1 1.2 $stop]]
+    lassign [offset::bracket [concat $base [list [list 9.9 0.5 $stop]]] 1.2] lo hi
+    expect [list $lo $hi] {0.0 0.1} "slow trial 9.85 mV from the trip"
+    expect_error {offset::bracket [concat $base [list [list 10.1 0.5 $stop]]] 1.2} "*10.0500 mV from the trip, did not decide*"
+    expect_error {offset::bracket [concat $base [list [list -10.1 -0.5 $stop]]] 1.2} "*10.1500 mV from the trip, did not decide*"
+}
