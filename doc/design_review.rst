@@ -518,3 +518,73 @@ After the mirror, ring, shielded wire and sense amplifier had landed (commit 108
 The study of the transmitter's reference also ran the project's sense-amplifier benches on the amplifier's schematic outside its locked corners and seed, and found no fault: offset sigma of 3.43, 3.42 and 4.09 mV with seed 4242 (bands within -12.8 and +11.8 mV), and at sf and fs at -20 C, 1.08 V and at 85 C, 1.32 V, ss at -20 C, 1.32 V and ff at 85 C, 1.08 V, a decision of 0.84 ns at worst, kickback of 6.8 mV at worst, settling residuals of 2.7 mV at worst at 8.8 ns, and no wrong decision. These runs are the study's, and this project has not repeated them.
 
 The fresh review found these parts of the plan sound: the amplifier reaches the gate line it needs at ss, -20 C, 1.03 V (0.193 V, with its tail node at 0.158 V), the transmitter keeps 0.245 V across the mirror and 0.285 V across the cascode at the ripple's trough with L4 at 0.5 V, the amplifier's own offset moves the current negligibly, and no dead state at start-up was found by reasoning.
+
+Drawn sense amplifier
+---------------------
+
+The three amplifiers were drawn from the library's parts (commit 7c7b4d2 and the commits before it), and a fresh reviewer read the layout scripts, the extracted netlists and the benches, and ran its own copies of the offset, memory and preamplifier benches on the extracted ``toroid_sa`` at tt and ss_cold_low without mismatch. D1 to D8 are its findings; D9 to D11 come from this project's own runs of the extracted cell, named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - XP and XN carry 28 and 33 fF of wiring on the 46 kOhm loads, so the preamplifier's output time constant is 2.10 to 2.17 ns against 0.80 to 0.83 ns on the schematic, its gain falls from 5.1 to 4.8, and 5 ns of reset leave XP - XN 19 to 24 mV from rest after a full-scale decision. The extracted cell's memory is 7.2 to 7.75 mV at tt against 0.06 mV on the schematic.
+     - high
+     - Not fixed. The XP and XN tracks run about 50 um from the pair's drain straps through the load to the latch's input pair; the load and input pair must sit at the pair's drain straps, for about 10 fF. The memory row is a stretch row and is printed.
+     - The memory bench (``sa_memory``, printed by ``signoff run``) and the preamplifier bench (``signoff sim signoff/lane.toml preamp``).
+   * - D2
+     - The halves are not symmetric: without mismatch the extracted cell trips at +1.56 mV at tt on all three thresholds, against 0.06 mV on the schematic. XN lies beside the long VSSA track and XP beside TAIL (XN to VSSA 15.2 fF, XP to VSSA 12.0 fF), CLK couples 2.67 fF to LP and 1.72 fF to LN, and SP and SN see TAIL and XN unequally.
+     - medium
+     - Not fixed. A track order that put NB beside XP and CLK between LP and LN was tried on the final floorplan with the upper row reversed, and its decisions differed by 0.3 ns between the two signs of input at tt, so it was not kept. The offset rows hold with the systematic part (bands within 13.3 mV in the run before this commit).
+     - The offset rows after extraction (``offset_band_sa*``), which include the systematic offset.
+   * - D3
+     - SP and SN carry about 42 fF each, because the isolation pair sits at the right end of the lower row and the cross-coupled NMOS and the equaliser at the left end of the upper row, and at the second edge of the memory deck SP - SN is still 9 to 10 mV with MEQ on.
+     - medium
+     - Not fixed. Reversing the upper row to put them over the isolation pair was tried with the track order of D2 and made the memory at tt worse (10.6 mV against 7.75 mV), so it was not kept.
+     - The memory bench; the offset and kickback rows.
+   * - D4
+     - Segmenting the devices changes their currents against the schematic by the narrow-width effect: the drawn tail (four 2.2 um segments) carries 9.87 uA against 12.30 uA for the schematic's single W 8.8 um device at ss_cold_low from the benches' NB diode (W 8 um), and at tt the schematic overstates the cross-coupled NMOS by 13%, the tail by 11% and the latch's input pair by 9%.
+     - medium
+     - Not fixed. The schematic should carry the drawn segments (four MTAIL of W 2.2 um), and the NB diode of the benches and of the bias cell should be drawn from the same segment so that the mirror ratio holds.
+     - The schematic against extraction table in ``doc/sense_amplifier.rst``.
+   * - D5
+     - The INP gate strap of the preamplifier's pair runs 0.4 um beside the XN drain strap over the part's height (INP to XN 3.03 fF, INN to XP 3.15 fF, INP to INN 2.47 fF), and INP carries 12.5 fF of wiring per amplifier. The received node with three amplifiers reads 188.7 fF extracted against 169.0 fF on the schematic at 100 MHz, about 12% more time constant. INP has no measurable coupling to CLK (under 0.001 fF) or to the outputs.
+     - medium
+     - Not fixed. A pair option that keeps gate straps away from drain straps, for example with a body strap between them.
+     - The settling steps (``signoff sim signoff/lane.toml settle``), then the levels bench (``toroid:bench:levels``).
+   * - D6
+     - The offset bench's rule for slow trials took any trial read short of half the supply by its sign, so at ss_cold_low a probe 8 mV from the trip with 0.41 to 0.49 V of split passed, and a comparator that never latches would get a clean trip.
+     - medium
+     - Fixed: a trial read short of half the supply counts only within 10 mV of the trip, the decision row's overdrive, and further out it fails the run. Whether the amplifier latches is the decision row's to judge. The memory bench keeps the sign rule without that limit.
+     - ``offset/slow_trial_far_from_the_trip_fails``, with cases at 9.85, 10.05 and 10.15 mV from the trip.
+   * - D7
+     - The kickback bench now counts failed and wrong decisions instead of stopping, and no row reads them, so a latch that never resets still gets a figure; both bypass faults are such cases. The documents described the older gate-to-VDD patch.
+     - low
+     - The bypasses stay listed misses (R7). ``signoff/pending``, ``tests/misses`` and ``doc/sense_amplifier.rst`` now describe the metal bypass and its figures. The decision row fails a latch that does not decide.
+     - ``faults/bypassed_isolation_fails_kickback_at_tt`` and ``faults/bypassed_isolation_p_fails_kickback_at_tt`` (listed misses); ``decision_delay``.
+   * - D8
+     - The narrowed-pair fault narrows the sheet with the layout, so nothing shows that the layout narrowed alone fails LVS, and only the INP half is narrowed, so the layout's own +1.56 mV points the same way as the fault.
+     - low
+     - Left as is. A layout narrowed alone was extracted once by hand and ``signoff extract`` refused it (MPAP W 20 um in the layout against 25 um in the schematic). The fault moves the means by about 10 mV, far beyond the systematic part.
+     - The ``[[fault]]`` entry ``narrow_input_pair`` on ``offset_band_sa3`` in ``signoff run signoff/lane.toml``.
+   * - D9
+     - With wiring resistance the extracted ``toroid_sa`` kicked RX by 11.61 mV at tt and 10.98 mV at ss_hot_low, against 6.67 and 6.51 mV with capacitance only. Removing every resistor of VSSA from the resistive netlist gave 6.63 mV at tt (6.59 mV with VDD's removed too), so the kick comes from the resistance of VSSA inside the cell, whose 8,028 resistors lie mostly in the tap rings. Widening the supply tracks and tying them to their rings at both ends gave 11.07 mV.
+     - high
+     - Not fixed. The lane signs off with capacitance only, so signoff passes the kickback row on a figure that the resistive netlist exceeds. The VSSA path from the tail and the latch's sources to the tub ring must be found and made low in resistance. ``doc/ci_time.rst`` sets the two extractions side by side.
+     - The resistive runs in ``doc/ci_time.rst`` (Parasitics).
+   * - D10
+     - The decision takes 1.38 to 4.16 ns after extraction against 0.55 to 1.23 ns on the schematic, and 53 fF of wiring on each of LP and LN makes most of it.
+     - high
+     - Not fixed. A latch drawn as one array with short local wiring.
+     - ``decision_delay`` (pending).
+   * - D11
+     - After a full-scale decision the extracted cell's trip moves by 52 to 57 mV at ss_hot_low and by about 54 mV at ss_cold_low, because its 4 ns decisions and slow preamplifier leave the latch and XP, XN far from rest when the next symbol is decided. In the lane this would decide symbols wrongly at the slow corners.
+     - high
+     - Not fixed. D1 and D10 are the levers.
+     - The memory bench at every corner (``sa_memory``, printed), then ``symbol_errors`` (``toroid:bench:prbs``).

@@ -2,7 +2,7 @@
 
 toroid-bus is a library of matched layout primitives for SKY130, written in Magic Tcl, and the first block built from it: a quaternary current-mode lane that sends two bits per symbol over one 500 um wire at 1.2 V. The lane follows *A Quaternary Current Mode Bus Driver and Receiver Circuits* (chapters 3, 4 and 6).
 
-The library holds four primitives: the two-dimensional common-centroid pair, the binary-ratioed cascode mirror, the guard ring with its optional deep n-well tub, and the shielded wire. The lane itself is not built yet. Its first cell is the sense amplifier `toroid_sa`, a native preamplifier ahead of an isolated-pair latch, drawn as a schematic and held to the offset, decision and kickback rows of `signoff/lane.toml` by the benches in `benches/`. The thesis's isolated-pair latch and its conventional baseline are drawn beside it for the comparison rows (see `doc/sense_amplifier.rst`). `signoff/pending` lists every part, bench and row still open.
+The library holds five primitives: the two-dimensional common-centroid pair (with a common source or a source for each device), the binary-ratioed cascode mirror, the guard ring with its optional deep n-well tub, the shielded wire and the matched pair of poly resistors. The resistor pair has no parameter sets in the primitives library yet; it is signed off inside the amplifier. The lane itself is not built yet. Its first cell is the sense amplifier `toroid_sa`, a native preamplifier ahead of an isolated-pair latch. It is an xschem schematic, drawn from the library's parts in its own deep n-well tub by `layout/toroid_sa.tcl`, and held after extraction to the offset, decision and kickback rows of `signoff/lane.toml` by the benches in `benches/`. The thesis's isolated-pair latch and its conventional baseline are drawn beside it for the comparison rows (see `doc/sense_amplifier.rst`). `signoff/pending` lists every part, bench and row still open.
 
 ## Tools
 
@@ -133,7 +133,7 @@ The eight parameter sets of each generator in `tests/cases` are built into `buil
 
 ## Checks
 
-`checks/geometry.py` reads a built GDS and its parameter set and prints, for each cell, the distance between the gate-area centroids of A and B (of each mirror branch and the reference), the number of dummies missing from the row ends, the number of tap and n-well rings that do not close around their devices (`open_rings`), and for a shielded wire the longest run of shield between ground straps (`shield_gap_um`) and the shields that have no metal path to G, reach a tap or diffusion, or leave part of the wire bare (`floating_shields`). The wire bench (`benches/wire.tcl`) prints the wire's capacitance and resistance and the charge coupled from an aggressor edge, and its ratio with and without shields. The pair bench (`benches/pair.tcl`) prints the mismatch of gate and drain capacitance between A and B on the extracted cell. The mirror bench (`benches/mirror.tcl`) prints each branch's current error against its ideal ratio and its output compliance. All four run as benches of `signoff/primitives.toml`. `make headroom` runs the DC headroom study of the transmitter-size mirror (`benches/headroom.tcl`), `make aspect` the kickback of both thesis sense amplifiers at three input pair widths (`benches/aspect.tcl`), and `make crossings` the pair, mirror, decision and kickback benches at the crossings of the ranges. `doc/checks.rst` describes each of them.
+`checks/geometry.py` reads a built GDS and its parameter set and prints, for each cell, the distance between the gate-area centroids of A and B (of each mirror branch and the reference), the number of dummies missing from the row ends, the number of tap and n-well rings that do not close around their devices (`open_rings`), and for a shielded wire the longest run of shield between ground straps (`shield_gap_um`) and the shields that have no metal path to G, reach a tap or diffusion, or leave part of the wire bare (`floating_shields`). The wire bench (`benches/wire.tcl`) prints the wire's capacitance and resistance and the charge coupled from an aggressor edge, and its ratio with and without shields. The pair bench (`benches/pair.tcl`) prints the mismatch of gate and drain capacitance between A and B on the extracted cell. The mirror bench (`benches/mirror.tcl`) prints each branch's current error against its ideal ratio and its output compliance. All four run as benches of `signoff/primitives.toml`. Given `--parts build/gds`, the geometry check reads the parts file that `make lane` writes beside each amplifier's GDS and checks every part's centroid and dummies, and the tub's rings and deep n-well under every device; `make test` runs it on the three amplifiers. `make headroom` runs the DC headroom study of the transmitter-size mirror (`benches/headroom.tcl`), `make aspect` the kickback of both thesis sense amplifiers at three input pair widths (`benches/aspect.tcl`), and `make crossings` the pair, mirror, decision and kickback benches at the crossings of the ranges. `doc/checks.rst` describes each of them.
 
 ## Layout of the repository
 
@@ -141,7 +141,8 @@ The eight parameter sets of each generator in `tests/cases` are built into `buil
 |---|---|
 | lib/toroid | the generator package and the netlister |
 | cells | xschem schematics and symbols of the lane's cells, and `cells/xschemrc` |
-| benches | every bench and study, named as signoff or make calls it: the primitives' pair, mirror and wire benches, the sense-amplifier benches (offset, decision with settling steps, kickback, preamp, compare), the headroom and aspect studies, the stand-in receiver with decoupled references, and the shared ngspice runner (`spice.tcl`) |
+| layout | Magic Tcl scripts that draw the lane's cells from the library's parts |
+| benches | every bench and study, named as signoff or make calls it: the primitives' pair, mirror and wire benches, the sense-amplifier benches (offset, decision, settling steps, kickback, memory, preamp, compare), the headroom and aspect studies, the stand-in receiver with decoupled references, and the shared ngspice runner (`spice.tcl`) |
 | scripts | the build drivers of the primitive cases (layout and netlist) |
 | checks | the geometric check and the wire's resistance from the GDS |
 | signoff | sign-off configuration, the specification's limits and the open items |
