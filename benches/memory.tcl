@@ -166,17 +166,7 @@ proc memory::parse {text} {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             memory_ref {
-                if {[llength $words] != 3 || [lindex $words 1] ni $amplifiers} {
-                    error "unreadable line '[string trim $line]'"
-                }
-                lassign $words - k volts
-                if {[dict exists $refs $k]} {
-                    error "reference $k is given twice"
-                }
-                if {![spice::finite $volts]} {
-                    error "reference $k is not a number: '$volts'"
-                }
-                dict set refs $k $volts
+                set refs [offset::reference $refs $words $line]
             }
             memory_trial {
                 if {[llength $words] != 8 || [lindex $words 1] ni $amplifiers || [lindex $words 2] ni $signs} {

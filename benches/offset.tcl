@@ -122,6 +122,23 @@ proc offset::deck {cell netlist header vdd max_step} {
     return "[join $lines \n]\n"
 }
 
+# a reference line of a log, checked and added to refs
+proc offset::reference {refs words line} {
+    variable amplifiers
+    if {[llength $words] != 3 || [lindex $words 1] ni $amplifiers} {
+        error "unreadable line '[string trim $line]'"
+    }
+    lassign $words - k volts
+    if {[dict exists $refs $k]} {
+        error "reference $k is given twice"
+    }
+    if {![spice::finite $volts]} {
+        error "reference $k is not a number: '$volts'"
+    }
+    dict set refs $k $volts
+    return $refs
+}
+
 # {refs {k volts} trials {k {{probe split reached} ...}}} of a log; a marked
 # line that cannot be read voids the whole log
 proc offset::parse {text} {
@@ -132,17 +149,7 @@ proc offset::parse {text} {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             offset_ref {
-                if {[llength $words] != 3 || [lindex $words 1] ni $amplifiers} {
-                    error "unreadable line '[string trim $line]'"
-                }
-                lassign $words - k volts
-                if {[dict exists $refs $k]} {
-                    error "reference $k is given twice"
-                }
-                if {![spice::finite $volts]} {
-                    error "reference $k is not a number: '$volts'"
-                }
-                dict set refs $k $volts
+                set refs [offset::reference $refs $words $line]
             }
             offset_trial {
                 if {[llength $words] != 5 || [lindex $words 1] ni $amplifiers} {

@@ -6,7 +6,7 @@ The CI run must end within 60 minutes on a machine with two cores, so every part
 Shares
 ------
 
-The measured times below come from ``.ci/run`` on a fresh clone of commit e4ab358 with ``../shared`` beside it and an empty HOME, every process pinned to two CPUs (``taskset -c 0,1``). The sense-amplifier rows and the narrowed-pair fault are the ``spec`` and ``faults`` checks of ``signoff run signoff/lane.toml``, as signoff prints their times. In that run the amplifiers are still schematics.
+The measured times below come from ``.ci/run`` on a fresh clone of commit b5740f5 with ``../shared`` beside it and an empty HOME, every process pinned to two CPUs (``taskset -c 0,1``). The sense-amplifier rows run on the extracted amplifiers with wiring capacitance. Their time is the ``spec`` check of ``signoff run signoff/lane.toml`` (708 s) less the memory bench's share of it, from the CPU time of each bench's runs in that check (offset 342 s, kickback 277 s, compare 339 s, decision 35 s, memory 383 s, on two CPUs).
 
 .. list-table::
    :header-rows: 1
@@ -14,23 +14,23 @@ The measured times below come from ``.ci/run`` on a fresh clone of commit e4ab35
    * - part
      - measured
      - share
-   * - install check, build (``make clean``, ``make -j2 all``) and ``make test`` (230 cases)
-     - 226 s
+   * - install check, build (``make clean``, ``make -j2 all``) and ``make test`` (257 cases)
+     - 367 s
      - 6 min
    * - ``signoff run signoff/primitives.toml``, 32 cells with their five planted faults
-     - 132 s
+     - 124 s
      - 3 min
    * - sense-amplifier rows (offset over 30 samples at tt, decision, kickback and compare at five corners)
-     - 441 s
+     - about 515 s
      - 10 min
    * - the narrowed-pair fault's rerun of the offset rows
-     - 355 s
+     - 171 s
      - 5 min
    * - the lane cells' drc, lvs and extraction, the layout check and its faults
-     - not built
+     - 18 s (drc, lvs and extraction of the three amplifiers)
      - 3 min
    * - bias, transmitter, timing and memory benches
-     - not built
+     - about 190 s (memory bench, five corners)
      - 4 min
    * - levels over five corners and 30 mismatch samples, and its fault
      - not built
@@ -45,10 +45,59 @@ The measured times below come from ``.ci/run`` on a fresh clone of commit e4ab35
      -
      - 4 min
    * - whole run
-     - 1155 s
+     - 1371 s
      - 60 min
 
-The narrowed-pair fault's rerun is 55 s over its share. It reruns the 30 offset samples of the patched amplifier, and the offset search is shortened when the amplifier is extracted (``toroid:cell:sa``), before the fault is moved onto the drawn pair. The lane's own sign-off took 797 s in all.
+The install, build and test part is 7 s over its share. The two bypass faults' make test cases build, extract and run the kickback bench on the patched amplifier, about a minute each, and ``make test`` has no other part of that size; the part is to be shortened before anything is added to it. The memory bench leaves about 50 s of its part's share for the bias, transmitter and timing benches, which are not built. The lane's own sign-off took 880 s in all.
+
+To fit the sense-amplifier rows on the extracted amplifier, the offset bench runs one search of 12 trials at a 10 ps step instead of two of 16 at 2.5 ps, and reads the trial 4 ns after the edge by sign (``doc/sense_amplifier.rst``, Offset bench). The decision row runs without the settling steps, which took nine tenths of the decision bench's time on the extracted cell and now run as the bench ``settle``. No sample, corner or amplifier was cut. On the schematic the offset change moved no trip by more than 0.069 mV over the same 30 samples (sigma by at most 0.009 mV), and the settling steps print the same figures as before when run on their own.
+
+Parasitics
+----------
+
+Wiring resistance could not be used. The extracted ``toroid_sa`` holds about 9,000 resistors, 8,028 of them on VSSA, and one corner of the kickback bench took 14 minutes on one CPU against 37 s with capacitance alone. The sense-amplifier figures were therefore run both ways at tt and ss_hot_low on the layout of commit b5740f5: capacitance only in ``.ci/run`` above, and resistance and capacitance with ``signoff sim`` of a copy of ``signoff/lane.toml`` with ``parasitics = "rc"`` (offset over its first six samples only, because one sample takes several minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - margin
+     - c at tt
+     - rc at tt
+     - c at ss_hot_low
+     - rc at ss_hot_low
+   * - kickback (mV)
+     - 10 less the figure
+     - 6.55
+     - 11.07
+     - 6.39
+     - 10.50
+   * - decision_delay (ns)
+     - missed
+     - 2.19
+     - 2.31
+     - 4.19
+     - 4.28
+   * - kickback_vs_conventional
+     - stretch
+     - 0.404
+     - 0.411
+     - 0.288
+     - 0.291
+   * - energy_vs_conventional
+     - stretch
+     - 1.012
+     - 1.011
+     - 0.797
+     - 0.796
+   * - offset trips, samples 1 to 6 (mV)
+     - 15 less the band
+     - rc less c: +0.18 on average, 0.31 at most
+     -
+     - not run (tt only)
+     -
+
+Resistance moves the kickback by 4.5 mV at tt and 4.1 mV at ss_hot_low, against a tenth of the margin of 0.35 mV, and takes it over the row, so capacitance alone does not serve the kickback row and the row passes in ``signoff run`` on a figure that the resistive netlist exceeds (design review D9). With the resistors of VSSA removed from the resistive netlist of the layout before commit 7c7b4d2 the kick was 6.63 mV at tt, so the resistance of VSSA inside the cell causes it. The decision row misses either way and moved by 3 to 5%. The comparison ratios moved by under 2%. The offset trips moved by 0.18 mV on average and 0.31 mV at most, against a tenth of the band's margin of at least 0.15 mV (band within 13.52 mV of 15), so the offset band sits near that limit too. The lane keeps ``parasitics = "c"`` because resistance does not fit the shares, and the kickback row stays a named risk until the VSSA path is mended.
 
 Benches
 -------

@@ -320,7 +320,7 @@ The netlist of ``toroid_sa`` holds the subcircuit ``toroid_sa_latch`` too, so it
 Layout
 ------
 
-``layout/toroid_sa.tcl`` draws the three amplifiers from the library's own generators (``make lane`` runs it in Magic into ``build/gds/CELL.gds``). Every matched pair is a ``toroid::ccpair`` in two rows with one dummy at each row end, and the preamplifier's loads are a ``toroid::respair``, the two resistors split into two series segments of L 8 um each and placed D A B B A D. The isolation devices, the cross-coupled NMOS and the equaliser have a source of their own on each side, which the pair generator draws with ``sources split`` (ports DA GA SA DB GB SB B). ``layout/assemble.tcl`` places the parts in two rows: the preamplifier and the latch's input and isolation pairs face up, and the rest of the latch, flipped, faces down over them. Each part's port straps run on metal3 into a channel of metal2 tracks between the rows, one track per net at a pitch of 1.2 um, and the upper row slides along x until no strap from above passes within metal3 spacing of one from below. The whole sits in a deep n-well tub drawn by ``toroid::draw_rings``: a p+ ring on VSSA, an n-well ring with n+ taps on VDD and a p+ substrate ring outside it, labelled VSUB. The VSSA and VDD tracks run out to their rings along the channel.
+``layout/toroid_sa.tcl`` draws the three amplifiers from the library's own generators (``make lane`` runs it in Magic into ``build/gds/CELL.gds``). Every matched pair is a ``toroid::ccpair`` in two rows with one dummy at each row end, and the preamplifier's loads are a ``toroid::respair``, the two resistors split into two series segments of L 8 um each and placed D A B B A D. The isolation devices, the cross-coupled NMOS and the equaliser have a source of their own on each side, which the pair generator draws with ``sources split`` (ports DA GA SA DB GB SB B). ``layout/assemble.tcl`` places the parts in two rows: the preamplifier and the latch's input and isolation pairs face up, and the rest of the latch, flipped, faces down over them. Each part's port straps run on metal3 into a channel of metal2 tracks between the rows, one track per net at a pitch of 1.2 um, and the upper row slides along x until no strap from above passes within metal3 spacing of one from below. The whole sits in a deep n-well tub drawn by ``toroid::draw_rings``: a p+ ring on VSSA, an n-well ring with n+ taps on VDD and a p+ substrate ring outside it, labelled VSUB. The VSSA and VDD tracks are 0.9 um wide and run out to their rings at both ends of the channel.
 
 .. list-table:: Parts of ``toroid_sa`` (W per segment, two rows, one dummy at each row end)
    :header-rows: 1
@@ -503,7 +503,7 @@ The residual is taken on the amplifier next to the new level (sa1 at L1, sa3 at 
    * - ``supply_reset_ua``, ``supply_cycle_ua``
      - supply current of three amplifiers in reset, and averaged over the cycle before the sampling edge
 
-The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. The slowest decision of ``toroid_sa`` is 1.075 ns (ss_cold_low), and the launch delay of 1.2 ns that leaves 8.8 ns of settling keeps 0.125 ns of margin at that corner. The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough. The delay chain of the transmitter, when drawn, must give at least that at ss_cold_low and track it at the other corners. A launch delay of 2.5 ns (7.5 ns of settling) leaves 1.4 ns.
+The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. On the schematic, with the equaliser, the slowest decision of ``toroid_sa`` is 1.223 ns (ss_cold_low), so the launch delay of 1.2 ns that leaves 8.8 ns of settling no longer clears it, and after extraction the slowest decision is 4.16 ns (ss_hot_low). The launch delay therefore waits on the drawn latch (design review D10). The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough, and the delay chain of the transmitter, when drawn, must give at least the slowest decision at ss_cold_low and track it at the other corners.
 
 Memory bench
 ~~~~~~~~~~~~
@@ -540,10 +540,77 @@ The delay figure is checked by a second simulation, in the test ``decision/latch
 Results
 -------
 
+Schematic against extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted figures come from ``signoff run signoff/lane.toml`` in ``.ci/run`` on a fresh clone of commit b5740f5 (wiring capacitance, two pinned CPUs), and the schematic figures from ``signoff sim signoff/lane.toml offset decision kickback compare memory --schematic`` on the tree of commit 7c7b4d2, which has the same sheets. Offset rows are at tt over 30 samples; the worst corner is the row's worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - schematic, tt
+     - extracted, tt
+     - schematic, worst
+     - extracted, worst
+   * - offset_sa1, sa2, sa3 (mV sigma)
+     - 5
+     - 4.01, 3.19, 2.15
+     - 3.59, 3.93, 2.97
+     -
+     -
+   * - offset bands (mV)
+     - within 15
+     - -12.13 to 11.94
+     - -10.05 to 13.52
+     -
+     -
+   * - kickback (mV)
+     - 10
+     - 4.67
+     - 6.55
+     - 6.77 (ff_hot_high)
+     - 8.32 (ff_hot_high)
+   * - decision_delay (ns)
+     - 1.5
+     - 0.564
+     - 2.194
+     - 1.223 (ss_cold_low)
+     - 4.193 (ss_hot_low)
+   * - kickback_vs_conventional
+     - stretch
+     - 0.317
+     - 0.404
+     - 0.403 (ff_cold_high)
+     - 0.539 (ff_cold_high)
+   * - energy_vs_conventional
+     - stretch
+     - 0.696
+     - 1.012
+     - 0.821 (ff_hot_high)
+     - 1.091 (ff_hot_high)
+   * - sa_memory (mV)
+     - stretch
+     - 0.06
+     - 7.19
+     - 0.19 (ss_cold_low)
+     - 65.1 (ss_hot_low)
+
+Every offset row and the kickback row hold after extraction, and the decision row does not. The figures that moved by more than 10% have these reasons:
+
+* The decision is four times slower because of the wiring on LP, LN and the outputs (Layout, design review D10).
+* The kickback rose by 1.5 to 2.7 mV because the extracted received node carries the pair's strap coupling and 12.5 fF of INP wiring per amplifier (design review D5), and the preamplifier is slower (D1). With wiring resistance it reaches 11.07 mV at tt (``doc/ci_time.rst``, design review D9).
+* The offset sigma of sa2 and sa3 rose by 23 and 38% and that of sa1 fell by 11%. The extracted cell has a systematic offset of about +1.6 mV (D2), and the segments, whose narrow-width currents differ from the schematic's single devices (D4), carry mismatch of their own. The bands stay within 13.52 mV.
+* The comparison ratios rose because the thesis cells' latches gained the same kind of wiring; the conventional cell now comes extracted too, where before this change its schematic was compared with the extracted isolated cell.
+* The memory rose from the floor of the bench to 7 mV at tt and 56 to 65 mV at the slow corners, because the slow decision and the slowed preamplifier leave the latch and XP, XN far from rest after 5 ns of reset (D1, D11).
+
+The drawn ``toroid_sa`` measures 7,379 um2 (in ``signoff run``, ``toroid_sa.area_um2``), the thesis cells 4,856 um2 (isolated) and 4,761 um2 (conventional). Three lane amplifiers take 22,138 um2. The thesis's whole receiver with the isolated-pair amplifier, in its 0.35 um process, measures 160 um by 155 um, or 24,800 um2 (thesis chapter 8, the test chips).
+
 Lane amplifier
 ~~~~~~~~~~~~~~
 
-The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the tree of commit 25f426e, on the schematic. The offset rows hold at tt with 30 mismatch samples, the others at the five corners of the lane table. Every binding row of the amplifier is met on the schematic. The rows themselves stay open in ``signoff/pending``, because they hold the amplifier after extraction and it has no layout yet.
+The figures of ``toroid_sa`` come from ``signoff run signoff/lane.toml`` on the tree of commit 25f426e, on the schematic. The offset rows hold at tt with 30 mismatch samples, the others at the five corners of the lane table. Every binding row of the amplifier was met on the schematic. These are the schematic figures of that commit, before the equaliser; the rows now hold the drawn amplifier (Schematic against extraction, above).
 
 .. list-table:: Offset at tt, 30 samples (mV)
    :header-rows: 1
