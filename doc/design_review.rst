@@ -208,8 +208,8 @@ Two studies with short ngspice runs of their own sizing changed the transmitter 
    * - K9
      - The latch flips more than once on a slow staircase near its trip, so an offset found by a staircase depends on earlier cycles.
      - low
-     - Every offset trial starts from a full reset, and the bench prints the difference between the two searches.
-     - Offset bench (``saK_search_mv``), ``offset/deck_settings``.
+     - Every offset trial starts from a full reset. The offset bench no longer makes a second search, and the memory bench measures the trip after a full-scale decision of each sign (design review L2).
+     - Offset bench, ``offset/deck_settings``; memory bench (``shift_mv``, the stretch row ``sa_memory``).
    * - K10
      - A preamplifier sized for bandwidth with a small pair missed the offset, and the references, disturbed through the reference-side gates, recovered over nanoseconds.
      - high
@@ -579,7 +579,7 @@ The three amplifiers were drawn from the library's parts (commit 7c7b4d2 and the
      - Not fixed. The lane signs off with capacitance only, so signoff passes the kickback row on a figure that the resistive netlist exceeds. The VSSA path from the tail and the latch's sources to the tub ring must be found and made low in resistance. ``doc/ci_time.rst`` sets the two extractions side by side.
      - The resistive runs in ``doc/ci_time.rst`` (Parasitics).
    * - D10
-     - The decision takes 1.38 to 4.16 ns after extraction against 0.55 to 1.23 ns on the schematic, and 53 fF of wiring on each of LP and LN makes most of it.
+     - The decision takes 1.40 to 4.19 ns after extraction (run of commit b5740f5) against 0.38 to 1.22 ns on the schematic, and 53 fF of wiring on each of LP and LN makes most of it.
      - high
      - Not fixed. A latch drawn as one array with short local wiring.
      - ``decision_delay`` (pending).

@@ -503,7 +503,7 @@ The residual is taken on the amplifier next to the new level (sa1 at L1, sa3 at 
    * - ``supply_reset_ua``, ``supply_cycle_ua``
      - supply current of three amplifiers in reset, and averaged over the cycle before the sampling edge
 
-The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. On the schematic, with the equaliser, the slowest decision of ``toroid_sa`` is 1.223 ns (ss_cold_low), so the launch delay of 1.2 ns that leaves 8.8 ns of settling no longer clears it, and after extraction the slowest decision is 4.16 ns (ss_hot_low). The launch delay therefore waits on the drawn latch (design review D10). The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough, and the delay chain of the transmitter, when drawn, must give at least the slowest decision at ss_cold_low and track it at the other corners.
+The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. On the schematic, with the equaliser, the slowest decision of ``toroid_sa`` is 1.223 ns (ss_cold_low), so the launch delay of 1.2 ns that leaves 8.8 ns of settling no longer clears it, and after extraction the slowest decision is 4.19 ns (ss_hot_low). The launch delay therefore waits on the drawn latch (design review D10). The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough, and the delay chain of the transmitter, when drawn, must give at least the slowest decision at ss_cold_low and track it at the other corners.
 
 Memory bench
 ~~~~~~~~~~~~
@@ -852,7 +852,7 @@ Planted faults
 
 ``tests/faults/narrow_input_pair.patch`` draws the A segments of the preamplifier's native pair (MPAP, the INP half) 20% narrower, W 5 um against 6.25 um, and narrows MPAP in the sheet from W 25 to 20 um with it. A layout narrowed alone fails LVS, and signoff then extracts no netlist for the offset rows to run on, so the sheet follows the layout and the narrowed pair reaches the extracted netlist. It is a ``[[fault]]`` entry of ``signoff/lane.toml`` on the row ``offset_band_sa3``, built with ``make build/gds/toroid_sa.gds build/spice/toroid_sa.spice``. A hand estimate of the shift, (I/gm) ln(1.25) in weak inversion and (2I/gm)(sqrt(1.25) - 1) in strong inversion with gm/I of 23.1 per volt for MPAP at tt, gives 9.6 and 10.2 mV, and on the schematic the patch moved the means of the three amplifiers by 10.5 to 10.8 mV.
 
-``tests/faults/bypassed_isolation.patch`` ties the drain of MISON (SN) to its source (DN) with a metal3 bar across their straps in the drawn ``toroid_sa``, and joins the two nets in the latch's sheet, so the layout still matches and the bypass reaches the extracted netlist. ``tests/faults/bypassed_isolation_p.patch`` does the same to MISOP (SP to DP). Neither is a ``[[fault]]`` entry, because neither fails the kickback row. The make test cases ``faults/bypassed_isolation_fails_kickback_at_tt`` and ``faults/bypassed_isolation_p_fails_kickback_at_tt`` build, extract and run the kickback bench at tt on a patched copy and require the row to fail, and both are listed misses in ``tests/misses``. With the bypass the latch does not reset, which the kickback bench now counts in ``failed_decisions`` instead of stopping, and RX moved by at most 5.04 and 5.02 mV, within the row, because the preamplifier keeps the latch away from the received node (design review R7). The design is not changed to catch either.
+``tests/faults/bypassed_isolation.patch`` ties the drain of MISON (SN) to its source (DN) with a metal3 bar across their straps in the drawn ``toroid_sa``, and joins the two nets in the latch's sheet, so the layout still matches and the bypass reaches the extracted netlist. ``tests/faults/bypassed_isolation_p.patch`` does the same to MISOP (SP to DP). Neither is a ``[[fault]]`` entry, because neither fails the kickback row. The make test cases ``faults/bypassed_isolation_fails_kickback_at_tt`` and ``faults/bypassed_isolation_p_fails_kickback_at_tt`` build, extract and run the kickback bench at tt on a patched copy and require the row to fail, and both are listed misses in ``tests/misses``. With the bypass the latch does not reset, which the kickback bench now counts in ``failed_decisions`` instead of stopping, and RX moved by at most 4.90 and 4.88 mV, within the row, because the preamplifier keeps the latch away from the received node (design review R7). The design is not changed to catch either.
 
 Crossings
 ---------
