@@ -48,7 +48,7 @@ The measured times below come from ``.ci/run`` on a fresh clone of commit b5740f
      - 1371 s
      - 60 min
 
-The install, build and test part is 7 s over its share. The two bypass faults' make test cases build, extract and run the kickback bench on the patched amplifier, about a minute each, and ``make test`` has no other part of that size; the part is to be shortened before anything is added to it. The memory bench leaves about 50 s of its part's share for the bias, transmitter and timing benches, which are not built. The lane's own sign-off took 880 s in all.
+The same run on a fresh clone of commit 89f71a0 took 341 s for the install, build and test part, 122 s for the primitives, 791 s for the lane (615 s of rows, 175 s for the fault) and 1254 s in all, with the same figures. In the run of b5740f5 the install, build and test part was 7 s over its share. The two bypass faults' make test cases build, extract and run the kickback bench on the patched amplifier, about a minute each, and ``make test`` has no other part of that size; the part is to be shortened before anything is added to it. The memory bench leaves about 50 s of its part's share for the bias, transmitter and timing benches, which are not built. The lane's own sign-off took 880 s in all.
 
 To fit the sense-amplifier rows on the extracted amplifier, the offset bench runs one search of 12 trials at a 10 ps step instead of two of 16 at 2.5 ps, and reads the trial 4 ns after the edge by sign (``doc/sense_amplifier.rst``, Offset bench). The decision row runs without the settling steps, which took nine tenths of the decision bench's time on the extracted cell and now run as the bench ``settle``. No sample, corner or amplifier was cut. On the schematic the offset change moved no trip by more than 0.069 mV over the same 30 samples (sigma by at most 0.009 mV), and the settling steps print the same figures as before when run on their own.
 
