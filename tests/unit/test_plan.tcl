@@ -167,3 +167,33 @@ case mirror_netlist/devices_ports_and_tied_places {
     expect [regexp -all -line {^XC\d+ O[12] VC n\d+ B } $plain] 12 "plain cascodes on VC"
     expect [regexp -all -line {^XE} $plain] 0 "no dump cascodes"
 }
+
+# split sources give each device its own source port and net
+case plan/split_sources_ports_and_netlist {
+    expect [toroid::ccpair_ports $good] {DA GA DB GB S B} "common ports"
+    set split [dict replace $good sources split]
+    expect [toroid::ccpair_ports $split] {DA GA SA DB GB SB B} "split ports"
+    set text [toroid::ccpair_netlist pair $split]
+    expect [regexp -line {^XA1 DA GA SA B } $text] 1 "A source"
+    expect [regexp -line {^XB1 DB GB SB B } $text] 1 "B source"
+    expect_error {toroid::ccpair_plan [dict replace $good sources both]} "parameter sources: both is neither common nor split"
+}
+
+# the resistor pair's limits, each just past and just inside
+case plan/resistor_pair_limits {
+    set pair {cell load generator respair device res_xhigh_po_0p69 l 8 segments 2 dummies 1}
+    expect [toroid::respair_plan $pair] {D A B B A D} "placement"
+    expect [toroid::respair_plan [dict replace $pair dummies 2]] {D D A B B A D D} "two dummies"
+    expect [llength [toroid::respair_plan [dict replace $pair l 1.0]]] 6 "shortest segment"
+    expect_error {toroid::respair_plan [dict replace $pair l 0.995]} "parameter l: 0.995 um per segment is under 1 um"
+    expect_error {toroid::respair_plan [dict replace $pair l 8.002]} "parameter l is off the 5 nm grid*"
+    expect_error {toroid::respair_plan [dict replace $pair segments 3]} "parameter segments*not 3"
+    expect_error {toroid::respair_plan [dict replace $pair dummies 0]} "parameter dummies*"
+    expect_error {toroid::respair_plan [dict replace $pair device nokit_res]} "parameter device*not nokit_res"
+    expect_error {toroid::respair_plan [dict remove $pair l]} "parameter l is missing"
+    expect_error {toroid::respair_plan [dict replace $pair l eight]} "parameter l is not a number*"
+    set text [toroid::respair_netlist load $pair]
+    foreach line {{XA1 HA MA B} {XA2 MA LA B} {XB1 HB MB B} {XB2 MB LB B} {XD1 B B B}} {
+        expect [regexp -line "^$line sky130_fd_pr__res_xhigh_po_0p69 l=8.000$" $text] 1 "$line"
+    }
+}
