@@ -15,7 +15,8 @@ stack = [("licon", "tap"), ("licon", "poly"), ("licon", "li"), ("li", "mcon"), (
 label_layers = {"li": 67, "met1": 68, "met2": 69, "met3": 70}
 label_purposes = (5, 16)
 case_keys = {"cell", "generator", "device", "w", "l", "segments", "rows", "dummies"}
-mirror_keys = {"cascode_w", "cascode_l", "bits", "reference", "steered"}
+mirror_keys = {"bits", "reference", "steered"}
+cascode_keys = {"cascode_w", "cascode_l"}
 ring_keys = {"cell", "generator", "type", "width", "contacts", "tub"}
 shield_keys = {"cell", "generator", "layer", "length", "width", "spacing", "shield_width", "strap_pitch", "shields", "aggressor"}
 respair_keys = {"cell", "generator", "device", "l", "segments", "dummies"}
@@ -136,7 +137,13 @@ def check_case(source, params, name=None):
         return params
 
     mirror = generator == "mirror"
-    sizes = ("w", "l", "cascode_w", "cascode_l") if mirror else ("w", "l")
+    if mirror:
+        params["cascodes"] = flag(source, params, "cascodes") if "cascodes" in params else True
+        params["regulated"] = flag(source, params, "regulated") if "regulated" in params else False
+        absent = sorted(cascode_keys - params.keys()) if params["cascodes"] else []
+        if absent:
+            raise CheckError(f"{source} lacks {', '.join(absent)}")
+    sizes = ("w", "l", "cascode_w", "cascode_l") if mirror and params["cascodes"] else ("w", "l")
     counts = ("segments", "rows", "dummies", "bits", "reference") if mirror else ("segments", "rows", "dummies")
     for key in sizes:
         positive_number(source, params, key)
@@ -144,6 +151,8 @@ def check_case(source, params, name=None):
         params[key] = whole_number(source, params, key)
     if mirror:
         params["steered"] = flag(source, params, "steered")
+        if params["steered"] and not params["cascodes"]:
+            raise CheckError(f"{source} says steered 1 with cascodes 0, and a steered mirror needs its cascodes")
     else:
         params.setdefault("sources", "common")
         if params["sources"] not in ("common", "split"):
@@ -186,7 +195,7 @@ def read_parts(path):
 
 # ports of a mirror in the order of its schematic
 def mirror_ports(case):
-    names = ["G", "VC"]
+    names = ["G"] + (["VC"] if case["cascodes"] else []) + (["RD"] if case["regulated"] else [])
     for bit in range(case["bits"]):
         names.append(f"O{1 << bit}")
         if case["steered"]:
@@ -506,20 +515,32 @@ def pair_offset(name, gds_path, devices, sort=role, needs=gate_groups):
     return distance(centres["A"], centres["B"]), centres["A"], centres["B"]
 
 
-# R for a lone G label, the branch for a lone output label
-def group_of(labels, outputs):
-    if labels == {"G"}:
-        return "R"
+# the group whose stack drains into a lone label: R for the reference's
+# drain (G, or RD when regulated), the branch for its output
+def group_of(labels, drains):
     if len(labels) == 1:
-        return outputs.get(next(iter(labels)))
+        return drains.get(next(iter(labels)))
     return None
 
 
+# without cascodes the second dictionary is None
 def mirror_groups(name, gds_path, case, devices):
-    outputs = {f"O{1 << bit}": str(1 << bit) for bit in range(case["bits"])}
-    groups = ["R", *outputs.values()]
+    reference = "RD" if case["regulated"] else "G"
+    drains = {reference: "R", **{f"O{1 << bit}": str(1 << bit) for bit in range(case["bits"])}}
+    groups = list(drains.values())
     mirrors = {group: [] for group in groups}
     cascodes = {group: [] for group in groups}
+
+    if not case["cascodes"]:
+        for device in devices:
+            nets = device["nets"]
+            found = {group_of(nets[terminal], drains) for terminal in ("S", "D")} - {None}
+            if nets["G"] == {"G"} and len(found) == 1:
+                mirrors[found.pop()].append(device)
+        for group, port in zip(groups, drains):
+            if not mirrors[group]:
+                raise CheckError(f"{gds_path}: no device of {name} with its gate on G drains into {port}")
+        return mirrors, None
 
     # each net with the far terminal of every device whose source or drain is on it
     far_ends = {}
@@ -537,20 +558,19 @@ def mirror_groups(name, gds_path, case, devices):
                     continue
                 for other, labels in far_ends[device["ids"][terminal]]:
                     if other is not device:
-                        found.add(group_of(labels, outputs))
+                        found.add(group_of(labels, drains))
             found.discard(None)
             if len(found) == 1:
                 mirrors[found.pop()].append(device)
         else:
-            found = {group_of(nets[terminal], outputs) for terminal in ("S", "D")}
+            found = {group_of(nets[terminal], drains) for terminal in ("S", "D")}
             if nets["G"] != {"VC"}:
                 found.discard("R")
             found.discard(None)
             if len(found) == 1:
                 cascodes[found.pop()].append(device)
 
-    for group in groups:
-        port = "G" if group == "R" else f"O{group}"
+    for group, port in zip(groups, drains):
         if not mirrors[group]:
             raise CheckError(f"{gds_path}: no device of {name} with its gate on G has a cascode to {port}")
         if not cascodes[group]:
@@ -566,6 +586,10 @@ def mirror_offset(mirrors, cascodes):
         if group == "R":
             continue
         mirror = distance(centroid(mirrors[group]), centroid(mirrors["R"]))
+        if cascodes is None:
+            worst = max(worst, mirror)
+            details.append(f"branch {group}: mirror devices {mirror:.6f} um off the reference")
+            continue
         cascode = distance(centroid(cascodes[group]), centroid(cascodes["R"]))
         worst = max(worst, mirror, cascode)
         details.append(f"branch {group}: mirror devices {mirror:.6f} um and cascodes {cascode:.6f} um off the reference")
@@ -794,11 +818,12 @@ def measure(name, case, folder, gds_path, subckts):
         devices = extract(layout, top, gds_path, name, mirror_ports(case))
         mirrors, cascodes = mirror_groups(name, gds_path, case, devices)
         offset, details = mirror_offset(mirrors, cascodes)
-        places = 3 if case["steered"] else 2
+        places = 1 + case["cascodes"] + case["steered"]
         tied = 0
-        if case["steered"]:
+        if case["steered"] and not case["regulated"]:
             # every segment of a steered reference has a third place tied to B,
             # right of its cascode, which must not pass for a dummy at a row end
+            # (a regulated reference has a live dump cascode there instead)
             tied = case["reference"] * case["segments"]
             references = {id(device) for device in cascodes["R"]}
             for row in rows_of(devices):

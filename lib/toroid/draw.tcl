@@ -297,6 +297,7 @@ proc toroid::draw {name params} {
         ring { set bbox [toroid::ring $name $params] }
         shield { set bbox [toroid::shield $name $params] }
         respair { set bbox [toroid::respair $name $params] }
+        mim { set bbox [toroid::mim $name $params] }
         default { toroid::fail "unknown generator [dict get $params generator]" }
     }
     return $bbox

@@ -1,15 +1,11 @@
 package provide toroid::mirror 0.1
 
-# places of one segment: the mirror device, its cascode and, when steered,
-# the dump cascode, side by side with their left edges at the given offsets
-proc toroid::mirror_slots {mirror cascode steered gap} {
+# places of one segment (the mirror device, then its cascode and any dump
+# cascode) side by side, with their left edges at the given offsets
+proc toroid::mirror_slots {devices gap} {
     set slots {}
     set x 0.0
-    set cells [list $mirror $cascode]
-    if {$steered} {
-        lappend cells $cascode
-    }
-    foreach device $cells {
+    foreach device $devices {
         lassign [dict get $device bbox] x0 y0 x1 y1
         lappend slots [toroid::q [expr {$x - $x0}]]
         set x [expr {$x + $x1 - $x0 + $gap}]
@@ -17,12 +13,20 @@ proc toroid::mirror_slots {mirror cascode steered gap} {
     return [list $slots [toroid::q [expr {$x - $gap}]]]
 }
 
-# nets of the three places of a segment: {source drain gate} each
-proc toroid::mirror_nets {unit steered} {
+# nets of the places of a segment: {source drain gate} each
+proc toroid::mirror_nets {unit steered cascodes regulated} {
     set tie {B B B}
+    set reference [expr {$regulated ? "RD" : "G"}]
+    if {!$cascodes} {
+        switch -- $unit {
+            D { return [list $tie] }
+            R { return [list [list S $reference G]] }
+            default { return [list [list S O$unit G]] }
+        }
+    }
     switch -- $unit {
         D { set nets [list $tie $tie] }
-        R { set nets [list {S inner G} {inner G VC}] }
+        R { set nets [list {S inner G} [list inner $reference VC]] }
         default {
             if {$steered} {
                 set nets [list {S inner G} [list inner O$unit GO$unit]]
@@ -31,9 +35,12 @@ proc toroid::mirror_nets {unit steered} {
             }
         }
     }
+    # the dump cascode of a regulated reference is live but held off, its
+    # gate on the body rail, so the reference stack matches a branch's
     if {$steered} {
         switch -- $unit {
-            D - R { lappend nets $tie }
+            D { lappend nets $tie }
+            R { lappend nets [expr {$regulated ? {inner DUMP B} : $tie}] }
             default { lappend nets [list inner DUMP GD$unit] }
         }
     }
@@ -64,16 +71,22 @@ proc toroid::mirror {name params} {
     set plan [toroid::mirror_plan $params]
     set device [dict get $params device]
     set steered [dict get $params steered]
+    set cascodes [toroid::mirror_flag $params cascodes 1]
+    set regulated [toroid::mirror_flag $params regulated 0]
+    set reference [expr {$regulated ? "RD" : "G"}]
     set mirror [toroid::segment ${name}_m $params]
-    set cascode [toroid::segment ${name}_c [dict create device $device \
-        w [dict get $params cascode_w] l [dict get $params cascode_l]]]
-    set cells [list ${name}_m $mirror ${name}_c $cascode]
-    if {$steered} {
+    set cells [list ${name}_m $mirror]
+    if {$cascodes} {
+        set cascode [toroid::segment ${name}_c [dict create device $device \
+            w [dict get $params cascode_w] l [dict get $params cascode_l]]]
         lappend cells ${name}_c $cascode
+        if {$steered} {
+            lappend cells ${name}_c $cascode
+        }
     }
 
     set gap 0.50
-    lassign [toroid::mirror_slots $mirror $cascode $steered $gap] slots width
+    lassign [toroid::mirror_slots [lmap {cell info} $cells {set info}] $gap] slots width
     set pitch [toroid::q [expr {$width + $gap}]]
     set columns [llength [lindex $plan 0]]
     set rows [llength $plan]
@@ -82,8 +95,10 @@ proc toroid::mirror {name params} {
     # tracks below the devices take sources and drains, those above the gates
     set ports [toroid::mirror_ports $params]
     set outputs [lsearch -all -inline -regexp $ports {^O\d+$}]
-    set below [concat inner S G $outputs [expr {$steered ? "DUMP" : ""}] B]
-    set above [concat G VC [lsearch -all -inline -regexp $ports {^G[OD]\d+$}] B]
+    set inner [expr {$cascodes ? "inner" : ""}]
+    set bias [expr {$cascodes ? "VC" : ""}]
+    set below [concat $inner S $reference $outputs [expr {$steered ? "DUMP" : ""}] B]
+    set above [concat G $bias [lsearch -all -inline -regexp $ports {^G[OD]\d+$}] B]
     set height 0.0
     foreach {cell info} $cells {
         lassign [dict get $info bbox] x0 y0 x1 y1
@@ -92,7 +107,7 @@ proc toroid::mirror {name params} {
     set row_height [toroid::q [expr {2 * 0.55 + ([llength $below] + [llength $above]) * $track_pitch + $height + 0.40}]]
 
     # straps: outputs and the bias on the left, steering gates and dump on the right
-    set left_nets [concat G VC S $outputs]
+    set left_nets [concat G $bias [expr {$regulated ? "RD" : ""}] S $outputs]
     set right_nets [concat [lsearch -all -inline -regexp $ports {^G[OD]\d+$}] [expr {$steered ? "DUMP" : ""}]]
     set array_right [expr {($columns - 1) * $pitch + $width}]
     set strap_x {}
@@ -138,7 +153,7 @@ proc toroid::mirror {name params} {
         foreach unit [lindex $plan $row] {
             set origin [expr {$column * $pitch}]
             set inner_x {}
-            foreach {cell info} $cells slot $slots nets [toroid::mirror_nets $unit $steered] {
+            foreach {cell info} $cells slot $slots nets [toroid::mirror_nets $unit $steered $cascodes $regulated] {
                 lassign [dict get $info bbox] x0 y0 x1 y1
                 set x [toroid::q [expr {$origin + $slot}]]
                 set y [toroid::q [expr {$base - $y0}]]

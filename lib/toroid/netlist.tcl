@@ -41,21 +41,33 @@ proc toroid::netlist {name params} {
         shield { return [toroid::shield_netlist $name $params] }
         ring { return [toroid::ring_netlist $name $params] }
         respair { return [toroid::respair_netlist $name $params] }
+        mim { return [toroid::mim_netlist $name $params] }
         default { toroid::fail "unknown generator [dict get $params generator]" }
     }
 }
 
-# devices of one mirror segment: mirror, cascode and, when steered, the dump
-# cascode; the reference's third place and every dummy segment are tied off
+# devices of one mirror segment, with every dummy tied off, and the third
+# place of a steered reference too unless it is regulated
 proc toroid::mirror_segment {params unit index} {
     set device [dict get $params device]
     set w [dict get $params w]
     set l [dict get $params l]
-    set cw [dict get $params cascode_w]
-    set cl [dict get $params cascode_l]
     set steered [dict get $params steered]
+    set regulated [toroid::mirror_flag $params regulated 0]
+    set reference [expr {$regulated ? "RD" : "G"}]
     set inner n$index
 
+    if {![toroid::mirror_flag $params cascodes 1]} {
+        switch -- $unit {
+            D { return [list [toroid::device_line D${index}m B B B B $device $w $l]] }
+            R { set drain $reference }
+            default { set drain O$unit }
+        }
+        return [list [toroid::device_line M$index $drain G S B $device $w $l]]
+    }
+
+    set cw [dict get $params cascode_w]
+    set cl [dict get $params cascode_l]
     if {$unit eq "D"} {
         set lines [list [toroid::device_line D${index}m B B B B $device $w $l] \
             [toroid::device_line D${index}c B B B B $device $cw $cl]]
@@ -66,8 +78,10 @@ proc toroid::mirror_segment {params unit index} {
     }
     set lines [list [toroid::device_line M$index $inner G S B $device $w $l]]
     if {$unit eq "R"} {
-        lappend lines [toroid::device_line C$index G VC $inner B $device $cw $cl]
-        if {$steered} {
+        lappend lines [toroid::device_line C$index $reference VC $inner B $device $cw $cl]
+        if {$steered && $regulated} {
+            lappend lines [toroid::device_line E$index DUMP B $inner B $device $cw $cl]
+        } elseif {$steered} {
             lappend lines [toroid::device_line D${index}d B B B B $device $cw $cl]
         }
     } elseif {$steered} {

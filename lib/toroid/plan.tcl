@@ -167,6 +167,18 @@ proc toroid::read_case {path} {
     return $params
 }
 
+# optional switches of a mirror, 0 or 1
+proc toroid::mirror_flag {params key default} {
+    if {![dict exists $params $key]} {
+        return $default
+    }
+    set value [dict get $params $key]
+    if {$value ni {0 1}} {
+        toroid::fail "parameter $key must be 0 or 1, not $value"
+    }
+    return $value
+}
+
 # sizes of one mirror segment, checked like a pair's
 proc toroid::mirror_devices {params} {
     set device [dict get $params device]
@@ -174,6 +186,9 @@ proc toroid::mirror_devices {params} {
         toroid::fail "parameter device: a mirror takes nfet_01v8_lvt or pfet_01v8_lvt, not $device"
     }
     set info [toroid::device_info $params]
+    if {![toroid::mirror_flag $params cascodes 1]} {
+        return $info
+    }
     foreach key {cascode_w cascode_l} {
         toroid::number $params $key
     }
@@ -208,6 +223,10 @@ proc toroid::mirror_plan {params} {
     set dummies [toroid::count $params dummies]
     if {![dict exists $params steered] || [dict get $params steered] ni {0 1}} {
         toroid::fail "parameter steered must be 0 or 1"
+    }
+    toroid::mirror_flag $params regulated 0
+    if {[dict get $params steered] && ![toroid::mirror_flag $params cascodes 1]} {
+        toroid::fail "parameters steered and cascodes: a steered mirror is switched by its cascodes, so steered 1 needs cascodes 1"
     }
     if {$segments % 2} {
         toroid::fail "parameter segments: $segments segments per unit cannot be split about the centre; use an even count"
@@ -254,7 +273,13 @@ proc toroid::mirror_plan {params} {
 
 # ports of a mirror, in the order of its schematic
 proc toroid::mirror_ports {params} {
-    set ports {G VC}
+    set ports G
+    if {[toroid::mirror_flag $params cascodes 1]} {
+        lappend ports VC
+    }
+    if {[toroid::mirror_flag $params regulated 0]} {
+        lappend ports RD
+    }
     dict for {group units} [toroid::mirror_groups $params] {
         if {$group eq "R"} {
             continue
@@ -280,6 +305,7 @@ proc toroid::plan {params} {
         mirror { return [toroid::mirror_plan $params] }
         ring { return [toroid::ring_plan $params] }
         respair { return [toroid::respair_plan $params] }
+        mim { return [toroid::mim_plan $params] }
         shield { return [toroid::shield_plan $params] }
         default { toroid::fail "parameter generator: unknown generator [dict get $params generator]" }
     }

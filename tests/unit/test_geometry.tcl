@@ -436,6 +436,51 @@ case geometry/refuses_unparsable_mirror_netlist_line {
     geometry::expect_refusal [geometry::check build/gds $netlist mirror_nlvt_steer2] "transistor needs four terminals"
 }
 
+# the cascodes of a regulated reference drain into RD, so moving one moves
+# the reference centroid that every branch's cascodes are held to
+case geometry/regulated_reference_cascode_moved {
+    set cell mirror_plvt_tx
+    set params [toroid::read_case tests/cases/$cell.case]
+    expect [dict get $params regulated] 1 "regulated case"
+    set folder [file join $geometry::work regulated_moved]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [geometry::place $cell R cascode] row column
+    lassign [run $geometry::python tests/geometry/damage.py build/gds/$cell.gds $folder/$cell.gds $cell move $row $column 0.040] code text
+    expect $code 0 "damage: $text"
+    lassign [geometry::check $folder $geometry::full $cell] code output
+    expect $code 0 "exit code: $output"
+    set hand [expr {0.040 / ([dict get $params reference] * [dict get $params segments])}]
+    set branches [geometry::branches $output]
+    expect [dict keys $branches] {1 2} "branch lines"
+    dict for {branch offsets} $branches {
+        expect [dict get $offsets mirror] 0.000000 "branch $branch mirror devices"
+        expect_near [dict get $offsets cascode] $hand 1e-6 "branch $branch cascodes"
+    }
+    expect [figures $output missing_dummies] 0 "missing dummies"
+}
+
+# a regulated reference has no tied third place to stand in for a dummy
+case geometry/regulated_dummy_dropped_from_the_netlist {
+    set netlist [geometry::netlist regulated_no_dummy mirror_plvt_tx {(?n)^XD1m B B B B .*\n}]
+    lassign [geometry::check build/gds $netlist mirror_plvt_tx] code output
+    expect $code 0 "exit code: $output"
+    expect [figures $output missing_dummies] 1 "missing dummies"
+}
+
+case geometry/refuses_bad_mirror_switches {
+    set text [geometry::contents tests/cases/mirror_plvt_tx.case]
+    foreach {name from to message} [list \
+        regulated "regulated 1" "regulated 2" "regulated is not 0 or 1" \
+        cascodes "regulated 1" "regulated 1\ncascodes on" "cascodes is not 0 or 1" \
+        steered "regulated 1" "regulated 1\ncascodes 0" "steered 1 with cascodes 0" \
+        cascode_size "cascode_l 1\n" "" "lacks cascode_l"] {
+        set cases [file join $geometry::work switch_$name]
+        geometry::write [file join $cases mirror_plvt_tx.case] [string map [list $from $to] $text]
+        geometry::expect_refusal [geometry::check build/gds $geometry::full mirror_plvt_tx -cases $cases] $message
+    }
+}
+
 # rings and shields
 
 set geometry::magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
@@ -1190,4 +1235,37 @@ case geometry/resistor_pair_alone {
     expect [geometry::figure $result centroid_offset_um] 0.000000 "offset"
     expect [geometry::figure $result missing_dummies] 0 "missing dummies"
     expect [geometry::figure $result open_rings] 0 "open rings"
+}
+
+# a regulated copy mirror without cascodes, written and built in the work folder
+case geometry/mirror_without_cascodes {
+    set cell mirror_nlvt_copy
+    set folder [file join $geometry::work copy]
+    file delete -force $folder
+    set case [file join $folder cases $cell.case]
+    geometry::write $case [join [list "cell $cell" "generator mirror" "device nfet_01v8_lvt" "w 1" "l 1" "cascodes 0" \
+        "regulated 1" "bits 1" "reference 4" "segments 2" "rows 2" "dummies 1" "steered 0" ""] \n]
+    set netlist [file join $folder $cell.spice]
+    lassign [run {*}$geometry::magic scripts/build_case.tcl -- $case [file join $folder mag] [file join $folder gds $cell.gds]] code text
+    expect $code 0 "build: $text"
+    lassign [run tclsh scripts/netlist_case.tcl $case $netlist] code text
+    expect $code 0 "netlist: $text"
+
+    lassign [geometry::check [file join $folder gds] $netlist $cell -cases [file dirname $case]] code output
+    expect $code 0 "exit code: $output"
+    expect [regexp -all -inline -line {^branch .*$} $output] {{branch 1: mirror devices 0.000000 um off the reference}} "branch lines"
+    expect [figures $output centroid_offset_um] 0.000000 "offset"
+    expect [figures $output missing_dummies] 0 "missing dummies"
+    expect [figures $output open_rings] 0 "open rings"
+
+    # branch 1 has two devices, so a step of 0.020 um moves its centroid by half
+    set column [lsearch [lindex [toroid::mirror_plan [toroid::read_case $case]] 0] 1]
+    file mkdir [file join $folder moved]
+    lassign [run $geometry::python tests/geometry/damage.py [file join $folder gds $cell.gds] [file join $folder moved $cell.gds] $cell \
+        move 0 $column 0.020 delete 1 0] code text
+    expect $code 0 "damage: $text"
+    lassign [geometry::check [file join $folder moved] $netlist $cell -cases [file dirname $case]] code output
+    expect $code 0 "exit code: $output"
+    expect [figures $output centroid_offset_um] 0.010000 "offset"
+    expect [figures $output missing_dummies] 1 "missing dummies"
 }

@@ -168,6 +168,25 @@ case mirror_netlist/devices_ports_and_tied_places {
     expect [regexp -all -line {^XE} $plain] 0 "no dump cascodes"
 }
 
+case mirror_plan/regulated_and_cascode_switches {
+    expect [toroid::mirror_ports $mirror] {G VC O1 GO1 GD1 O2 GO2 GD2 DUMP S B} "diode ports"
+    expect [toroid::mirror_ports [dict replace $mirror regulated 1]] {G VC RD O1 GO1 GD1 O2 GO2 GD2 DUMP S B} "regulated ports"
+    expect [toroid::mirror_plan [dict replace $mirror regulated 1]] [toroid::mirror_plan $mirror] "regulated placement"
+
+    set copy [dict replace [dict remove $mirror cascode_w cascode_l] cascodes 0 steered 0]
+    expect [toroid::mirror_ports $copy] {G O1 O2 S B} "ports without cascodes"
+    expect [toroid::mirror_ports [dict replace $copy regulated 1]] {G RD O1 O2 S B} "regulated ports without cascodes"
+    expect [toroid::mirror_plan $copy] [toroid::mirror_plan [dict replace $mirror steered 0]] "placement without cascodes"
+    expect [toroid::mirror_ports [dict replace $mirror cascodes 1]] [toroid::mirror_ports $mirror] "cascodes 1 is the default"
+
+    foreach key {regulated cascodes} {
+        expect_error {toroid::mirror_plan [dict replace $mirror $key 2]} "parameter $key must be 0 or 1, not 2"
+        expect_error {toroid::mirror_ports [dict replace $mirror $key yes]} "parameter $key must be 0 or 1, not yes"
+    }
+    expect_error {toroid::mirror_plan [dict replace $copy steered 1]} "parameters steered and cascodes*"
+    expect_error {toroid::mirror_plan [dict remove [dict replace $mirror steered 0] cascode_l]} "parameter cascode_l is missing"
+}
+
 # split sources give each device its own source port and net
 case plan/split_sources_ports_and_netlist {
     expect [toroid::ccpair_ports $good] {DA GA DB GB S B} "common ports"

@@ -68,11 +68,14 @@ With `steered 1` every unit of a branch has a second cascode to the DUMP port. T
 | rows | rows of the array, two or more |
 | dummies | dummy segments at each end of every row |
 | steered | 0 for a plain mirror, 1 for a steered one |
+| cascodes | 0 for one mirror device per segment and no cascodes, which cannot be steered (optional, default 1) |
+| regulated | 1 takes the reference stack's drain out to RD, and a steered reference's dump cascode is then live with its gate on B (optional, default 0) |
 
 | port | net |
 |---|---|
-| G | mirror gates and the reference's diode node, where the reference current is drawn (PMOS) or fed (NMOS) |
-| VC | gate of the reference cascode, and of every cascode of a plain mirror |
+| G | mirror gates and, unless regulated, the reference's diode node, where the reference current is drawn (PMOS) or fed (NMOS) |
+| VC | with cascodes only: gate of the reference cascode, and of every cascode of a plain mirror |
+| RD | regulated only: drain of the reference stack, held by an amplifier outside that drives G |
 | O1, O2, O4 ... | branch outputs, named by weight |
 | GO1, GD1 ... | steered only: gates of a branch's output and dump cascodes |
 | DUMP | steered only: common drain of the dump cascodes |
@@ -130,6 +133,30 @@ The tap ring must hold its rows of contacts with 0.12 um of tap around them (0.4
 A strap pitch over 50 um is refused, because the specification allows at most 50 um of shield between straps. The lane's wire is the case shield_m3_lane: met3, 500 um by 1 um, shields of 1 um at 2 um, a strap every 49.9 um.
 
 The eight parameter sets of each generator in `tests/cases` are built into `build/gds` and `build/spice` by `make primitives`. The size-only ring cases hold no device, so signoff's lvs cannot judge them (see `signoff/pending`).
+
+### MIM capacitor
+
+`toroid::mim NAME PARAMS` draws a capacitor of equal plates in parallel, each a sky130_fd_pr__cap_mim_m3_1 from the PDK's own generator, with its bottom plate on metal3 and its top plate on metal4. The plates sit in a row along x, w across and l up, and a metal3 bar below the row joins their bottom plates. A metal4 strap from the middle of every top plate runs up to a metal4 bar above the row, which comes down through a via3 onto the B tab beside the first plate. Both ports are labelled on metal3 tabs 0.5 um wide at the top edge of the cell, with no other metal3 above them, because the assembler runs a riser up from each tab. The B tab sits 1.4 um above the plates, since metal3 of another net must keep 1.34 um from capm in Magic's rules.
+
+| parameter | meaning |
+|---|---|
+| w, l | width (x) and length (y) of one plate, in um, 2 to 30 on the 10 nm grid |
+| segments | plates in parallel |
+| spacing | between neighbouring bottom plates, in um, 1.2 or more (optional, default 1.2) |
+
+| port | net |
+|---|---|
+| A | bottom plates, on metal3 |
+| B | top plates, on metal4 and brought down to a metal3 tab |
+
+The schematic has one line `XCn B A sky130_fd_pr__cap_mim_m3_1 W=w L=l` per plate, top plate first and without m, as the kit's symbol writes it. The device has no body terminal in the kit's netlist, and LVS merges the parallel plates by area. A plate outside the generator's 2 to 30 um, or a spacing under the 1.2 um of capm.2b, stops the generator with an error naming the parameter, and nothing is drawn.
+
+The case mim_1p is the bias loop's 1 pF Miller capacitor and mim_small a single small plate. The hand value takes the kit's 2.0 fF/um2 of area and 0.19 fF/um of perimeter, and the model value is the kit's ngspice model, 2.0 fF/um2 over the plate grown by 0.15 um. The extracted value is ngspice's between A and B on signoff's extraction at tt. It holds the model's device and about 0.1 fF/um2 of metal4 to metal3 coupling that Magic adds over every plate, although the capm plate lies between them.
+
+| case | plates (um) | hand | model | extracted |
+|---|---|---|---|---|
+| mim_1p | 2 of 15.6 by 15.8 | 1009.8 fF | 1004.9 fF | 1051.5 fF |
+| mim_small | 1 of 4 by 3 | 26.7 fF | 26.1 fF | 27.6 fF |
 
 ## Checks
 
