@@ -8,6 +8,7 @@ CASES := $(wildcard tests/cases/*.case)
 CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/toroid/*.tcl)
 SENSE := toroid_sa toroid_sa_latch toroid_sa_isolated toroid_sa_conventional
+BIAS := toroid_bias toroid_bias_amp
 # the amplifiers drawn from the library's parts by layout/toroid_sa.tcl
 DRAWN := toroid_sa toroid_sa_isolated toroid_sa_conventional
 
@@ -16,7 +17,8 @@ DRAWN := toroid_sa toroid_sa_isolated toroid_sa_conventional
 
 all: primitives lane
 
-primitives: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/spice/%.spice)
+# the mirror bench holds the regulated cases with the bias amplifier
+primitives: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/spice/%.spice) build/spice/toroid_bias_amp.spice
 
 build/gds/%.gds: tests/cases/%.case $(LIBRARY) scripts/build_case.tcl
 	@mkdir -p build/mag build/gds build/logs
@@ -28,20 +30,26 @@ build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
 	$(TCLSH) scripts/netlist_case.tcl $< $@
 
 # xschem reads only cells/xschemrc, never an rc file under HOME
-$(SENSE:%=build/spice/%.spice): build/spice/%.spice: cells/%.sch cells/%.sym cells/xschemrc
+$(SENSE:%=build/spice/%.spice) $(BIAS:%=build/spice/%.spice): build/spice/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 	@mkdir -p build/spice
 	$(XSCHEM) -q -x -n -s --rcfile cells/xschemrc -o build/spice -N $*.spice $< < /dev/null
 	@test -s $@
 
 # the lane amplifier's netlist holds its latch too
 build/spice/toroid_sa.spice: cells/toroid_sa_latch.sch cells/toroid_sa_latch.sym
+build/spice/toroid_bias.spice: cells/toroid_bias_amp.sch cells/toroid_bias_amp.sym
 
 $(DRAWN:%=build/gds/%.gds): build/gds/%.gds: layout/toroid_sa.tcl layout/assemble.tcl $(LIBRARY)
 	@mkdir -p build/mag build/gds build/logs
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/toroid_sa.tcl -- $* build/mag $@ > build/logs/$*.layout.log 2>&1 || { tail -5 build/logs/$*.layout.log; exit 1; }
 	@test -s $@ && test -s build/gds/$*.parts
 
-lane: $(SENSE:%=build/spice/%.spice) $(DRAWN:%=build/gds/%.gds) build/extracted/shield_m3_lane.spice
+build/gds/toroid_bias.gds: layout/toroid_bias.tcl layout/assemble.tcl $(LIBRARY)
+	@mkdir -p build/mag build/gds build/logs
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/toroid_bias.tcl -- toroid_bias build/mag $@ > build/logs/toroid_bias.layout.log 2>&1 || { tail -5 build/logs/toroid_bias.layout.log; exit 1; }
+	@test -s $@ && test -s build/gds/toroid_bias.parts
+
+lane: $(SENSE:%=build/spice/%.spice) $(DRAWN:%=build/gds/%.gds) $(BIAS:%=build/spice/%.spice) build/gds/toroid_bias.gds build/extracted/shield_m3_lane.spice
 
 # the tests read signoff's own extraction of one cell
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
@@ -68,7 +76,7 @@ crossings: primitives lane
 	done
 
 # saturation margins and output currents of the extracted tx mirror at two corners, outside signoff
-headroom: build/extracted/mirror_plvt_tx.spice
+headroom: build/extracted/mirror_plvt_tx.spice build/spice/toroid_bias_amp.spice
 	$(TCLSH) benches/headroom.tcl
 
 # kickback of both sense amplifiers at three widths of the input pair, tt only, outside signoff

@@ -17,6 +17,7 @@ namespace eval headroom {
     variable floor 0.050
     variable drift_pct 1.0
     variable sink {device nfet_01v8_lvt w 4 l 1}
+    variable amplifier [file join [file dirname [file dirname [file normalize [info script]]]] build spice toroid_bias_amp.spice]
 
     # a gated cascode carrying less than this share of its segment's current is shown as off
     variable off_share 0.01
@@ -84,6 +85,8 @@ proc headroom::read_cell {path cell} {
 # role of every device of a steered mirror, found from the nets on its terminals
 proc headroom::roles {devices params} {
     set model sky130_fd_pr__[dict get $params device]
+    set regulated [headroom::regulated $params]
+    set top [expr {$regulated ? "RD" : "G"}]
     set found {}
     set inner {}
     set dummies 0
@@ -106,9 +109,12 @@ proc headroom::roles {devices params} {
         if {$g eq "G" && "S" in [list $d $s]} {
             set role mirror
             set outer S
-        } elseif {$g eq "VC" && "G" in [list $d $s]} {
+        } elseif {$g eq "VC" && $top in [list $d $s]} {
             set role "reference cascode"
-            set outer G
+            set outer $top
+        } elseif {$regulated && $g eq "B" && "DUMP" in [list $d $s]} {
+            set role "reference dump cascode"
+            set outer DUMP
         } elseif {[regexp {^GO([0-9]+)$} $g -> bit] && "O$bit" in [list $d $s]} {
             set role "branch $bit output cascode"
             set outer O$bit
@@ -169,6 +175,9 @@ proc headroom::roles {devices params} {
         if {$group eq "R"} {
             dict set expected "reference mirror" $count
             dict set expected "reference cascode" $count
+            if {$regulated} {
+                dict set expected "reference dump cascode" $count
+            }
         } else {
             foreach part {mirror "output cascode" "dump cascode"} {
                 dict set expected "branch $group $part" $count
@@ -190,6 +199,10 @@ proc headroom::roles {devices params} {
     }
     set order [dict keys $expected]
     return [list [lsort -command [list headroom::by_role $order] $devices] $dummies]
+}
+
+proc headroom::regulated {params} {
+    return [expr {[dict exists $params regulated] && [dict get $params regulated]}]
 }
 
 proc headroom::by_role {order a b} {
@@ -219,7 +232,7 @@ proc headroom::deck {ports devices params header netlist vdd table {control {}}}
     variable sweep
     set name [dict get $params cell]
     set reference [expr {[dict get [toroid::mirror_groups $params] R] * $unit_current}]
-    set levels [dict create G g VC 0 S vdd B vdd DUMP dump]
+    set levels [dict create G g VC 0 RD rd S vdd B vdd DUMP dump]
     set lines [list "headroom: $name at $unit_current A per unit" ".include $header" ".include $netlist" \
         "vsupply vdd 0 dc $vdd" "vdump dump 0 dc $dump_level" "vout out 0 dc [lindex $sweep 0]"]
     foreach bit [headroom::branches $ports] {
@@ -236,10 +249,22 @@ proc headroom::deck {ports devices params header netlist vdd table {control {}}}
     }]
     lappend lines "xmirror $nodes $name"
 
-    # sink for the reference, an lvt diode and its copy
+    # sink for the reference, an lvt diode and its copy; a regulated
+    # reference has the bias cell's amplifier hold RD at the dump's level
     set model sky130_fd_pr__[dict get $sink device]
     set size "w=[dict get $sink w] l=[dict get $sink l]"
-    lappend lines "iref vdd sink dc $reference" "xsinkd sink sink 0 0 $model $size" "xsinkm g sink 0 0 $model $size"
+    if {[headroom::regulated $params]} {
+        variable amplifier
+        if {![file readable $amplifier]} {
+            error "the bias amplifier's netlist $amplifier cannot be read; make builds it"
+        }
+        lappend lines ".include $amplifier" "iref vdd sink dc $reference" "xsinkd sink sink 0 0 $model $size" \
+            "xsinkm rd sink 0 0 $model $size" "inb vdd nb dc $unit_current" "xnb nb nb 0 0 $model w=8 l=1" \
+            "xamp rd dump g nb vdd 0 toroid_bias_amp" \
+            ".nodeset v(g)=[expr {$vdd - 0.6}] v(rd)=$dump_level"
+    } else {
+        lappend lines "iref vdd sink dc $reference" "xsinkd sink sink 0 0 $model $size" "xsinkm g sink 0 0 $model $size"
+    }
 
     set paths [list sinkd m.xsinkd.m$model sinkm m.xsinkm.m$model]
     set mirror sky130_fd_pr__[dict get $params device]

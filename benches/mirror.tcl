@@ -6,6 +6,9 @@ namespace eval mirror {
     variable step 0.005
     variable off_limit_pct 0.1
     variable compliance_pct 1.0
+    # the bias cell's IREF, which sets the amplifier's tail
+    variable amplifier_bias 12e-6
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 proc mirror::positive {params key} {
@@ -43,8 +46,15 @@ proc mirror::cell {name ports folder} {
         error "cell $name: output_from must be vss or vdd"
     }
     set steered [dict get $params steered]
+    set regulated [expr {[dict exists $params regulated] ? [dict get $params regulated] : 0}]
+    if {$regulated && [dict get $info polarity] ne "p"} {
+        error "cell $name: the bench holds a regulated reference of a PMOS mirror only"
+    }
+
+    # rail-driven cascodes need the regulated reference; with a diode the
+    # cascode gates are driven between the mirror's rail and the bias VC
     set shift 0.0
-    if {!$steered} {
+    if {!($steered && $regulated)} {
         set shift [mirror::positive $params cascode_shift]
     }
     set branches {}
@@ -54,7 +64,7 @@ proc mirror::cell {name ports folder} {
         }
     }
     return [dict create name $name ports $ports polarity [dict get $info polarity] \
-        reference [dict get $params reference] current $current steered $steered shift $shift \
+        reference [dict get $params reference] current $current steered $steered regulated $regulated shift $shift \
         from [dict get $params output_from] low $low high $high branches $branches]
 }
 
@@ -90,10 +100,17 @@ proc mirror::rails {cell vdd} {
     return [list 0 $vdd 0.0]
 }
 
-proc mirror::deck {cells header netlist vdd} {
+proc mirror::deck {cells header netlist vdd {amplifier ""}} {
     variable step
+    variable amplifier_bias
     set lines [list "mirror bench: branch currents of binary cascode mirrors" \
         ".include $header" ".include $netlist" ".option method=gear rshunt=1e12 reltol=1e-5 abstol=1e-14" "vhigh high 0 dc $vdd"]
+    if {1 in [lmap cell $cells {dict get $cell regulated}]} {
+        if {$amplifier eq ""} {
+            error "a regulated mirror needs the bias amplifier's netlist"
+        }
+        lappend lines ".include $amplifier"
+    }
     set control [list "set num_threads=1" "op"]
     set index 0
     set most 0
@@ -102,29 +119,42 @@ proc mirror::deck {cells header netlist vdd} {
         lassign [mirror::rails $cell $vdd] rail on off
         set name [dict get $cell name]
         set reference [expr {[dict get $cell reference] * [dict get $cell current]}]
-        # an ideal current into a diode that starts off runs the node far past
-        # the rail, so the first guess puts the diode near the far rail, on
-        if {[dict get $cell polarity] eq "p"} {
+        set hold [mirror::hold $cell $vdd]
+        if {[dict get $cell regulated]} {
+            # the bias cell's amplifier holds RD at the outputs' level and
+            # drives G; its tail mirrors an lvt diode as in the bias cell
+            lappend lines "iref$index rd$index 0 dc $reference" "vref$index ref$index 0 dc $hold" \
+                "inb$index high nb$index dc $amplifier_bias" \
+                "xnb$index nb$index nb$index 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1" \
+                "xamp$index rd$index ref$index g$index nb$index high 0 toroid_bias_amp" \
+                ".nodeset v(g$index)=[expr {$vdd - 0.6}] v(rd$index)=$hold"
+        } elseif {[dict get $cell polarity] eq "p"} {
+            # an ideal current into a diode that starts off runs the node far
+            # past the rail, so the first guess puts the diode near the far
+            # rail, on
             lappend lines "iref$index g$index 0 dc $reference" ".nodeset v(g$index)=0.1"
         } else {
             lappend lines "iref$index high g$index dc $reference" ".nodeset v(g$index)=[expr {$vdd - 0.1}]"
         }
 
-        # plain cascodes follow the diode, steered ones sit on the rail
-        if {[dict get $cell steered]} {
+        # a diode reference copies only a cascode on the bias that follows
+        # it, so only the regulated steered cells put their cascodes on the rail
+        set railed [expr {[dict get $cell steered] && [dict get $cell regulated]}]
+        if {$railed} {
             lappend lines "vvc$index vc$index 0 dc $on"
         } else {
             set sign [expr {[dict get $cell polarity] eq "p" ? -1 : 1}]
             lappend lines "vshift$index shift$index 0 dc [expr {$sign * [dict get $cell shift]}]" \
                 "evc$index vc$index shift$index g$index 0 1"
         }
-        lappend lines "vhold$index hold$index 0 dc [mirror::hold $cell $vdd]"
+        lappend lines "vhold$index hold$index 0 dc $hold"
 
         set nodes {}
         foreach port [dict get $cell ports] {
             switch -regexp -matchvar match -- $port {
                 {^G$} { lappend nodes g$index }
                 {^VC$} { lappend nodes vc$index }
+                {^RD$} { lappend nodes rd$index }
                 {^[SB]$} { lappend nodes $rail }
                 {^DUMP$} {
                     lappend nodes dump$index
@@ -136,9 +166,15 @@ proc mirror::deck {cells header netlist vdd} {
                 }
                 {^G([OD])(\d+)$} {
                     set node g[string tolower [lindex $match 1]][lindex $match 2]_$index
-                    set level [expr {[lindex $match 1] eq "O" ? $on : $off}]
+                    set state [expr {[lindex $match 1] eq "O"}]
                     lappend nodes $node
-                    lappend lines "v$node $node 0 dc $level"
+                    if {$railed} {
+                        lappend lines "v$node $node 0 dc [expr {$state ? $on : $off}]"
+                    } else {
+                        set far [expr {$rail eq "high" ? "v(high)" : "0"}]
+                        lappend lines "v$node sel_$node 0 dc $state" \
+                            "b$node $node 0 v = $far + (v(vc$index) - $far) * v(sel_$node)"
+                    }
                 }
                 default { error "cell $name: unknown port $port" }
             }
@@ -169,6 +205,9 @@ proc mirror::deck {cells header netlist vdd} {
                 continue
             }
             lassign [mirror::rails $cell $vdd] rail on off
+            if {![dict get $cell regulated]} {
+                lassign {1 0} on off
+            }
             set name [dict get $cell name]
             lappend change "alter vgo${weight}_$index dc = $off" "alter vgd${weight}_$index dc = $on"
             lappend restore "alter vgo${weight}_$index dc = $on" "alter vgd${weight}_$index dc = $off"
@@ -373,11 +412,18 @@ proc mirror::main {argv} {
         set text [spice::read_text $log "ngspice log"]
     } else {
         lassign [spice::conditions mirror] header vdd folder
+        set amplifier ""
+        if {1 in [lmap cell $cells {dict get $cell regulated}]} {
+            set amplifier [file join $mirror::root build spice toroid_bias_amp.spice]
+            if {![file readable $amplifier]} {
+                error "the bias amplifier's netlist $amplifier cannot be read; make builds it"
+            }
+        }
         # one run a cell, so that a hard operating point in one cell does
         # not slow every other cell's sweep
         set text ""
         foreach cell $cells {
-            append text [spice::run [mirror::deck [list $cell] $header [file normalize $netlist] $vdd] \
+            append text [spice::run [mirror::deck [list $cell] $header [file normalize $netlist] $vdd $amplifier] \
                 $folder [dict get $cell name]]
         }
     }

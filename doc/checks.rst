@@ -157,7 +157,9 @@ The AC figure was compared with a second simulation, a 10 mV gate step whose int
 Mirror bench
 ------------
 
-``benches/mirror.tcl`` simulates every extracted mirror at one corner, one ngspice run for each cell (one thread, DC operating points, ``reltol=1e-5``). The reference takes ``reference`` times the case's ``current`` from an ideal source on G, and every output and the dump port are held at the middle of the case's output range (``output_low`` to ``output_high``, counted up from VSS or down from VDD as ``output_from`` says). The cascode gates of a steered mirror and its reference cascode sit on the far rail (VSS for PMOS, VDD for NMOS), as the transmitter drives them. In a plain mirror every cascode gate follows the diode at ``cascode_shift`` towards the far rail, from an ideal controlled source of the bench.
+``benches/mirror.tcl`` simulates every extracted mirror at one corner, one ngspice run for each cell (one thread, DC operating points, ``reltol=1e-5``). Every output and the dump port are held at the middle of the case's output range (``output_low`` to ``output_high``, counted up from VSS or down from VDD as ``output_from`` says). A diode-connected reference takes ``reference`` times the case's ``current`` from an ideal source on G. A regulated reference (``regulated 1``, the four PMOS cases) has that current drawn out of RD by an ideal source, and the bias cell's own amplifier, the schematic netlist of ``toroid_bias_amp``, holds RD at the outputs' level and drives G, with its tail mirrored from an nfet_01v8_lvt diode of W 8 um, L 1 um at 12 uA as in the bias cell. The bench holds a regulated reference of a PMOS mirror only, because the amplifier's native pair cannot sense a drain near VDD, and it refuses an NMOS case with ``regulated 1``.
+
+The cascode gates of a steered mirror with a regulated reference, and its reference cascode, sit on the far rail (VSS for PMOS, VDD for NMOS), as the transmitter drives them. A diode-connected reference can copy only a cascode whose gate follows it (design review M1), so the steered NMOS cases switch their cascode gates between VSS and the bias VC, which follows the diode at ``cascode_shift`` towards the far rail from an ideal controlled source of the bench. In a plain mirror every cascode gate sits on that bias.
 
 ``ratio_error_pct`` is the size of the error of a branch's current against its weight times the unit current, once with the branch steered to its output and, in a steered mirror, once steered to the dump. The off side of a steered branch must carry less than 0.1% of the unit current, and a cell that fails this is refused. ``compliance_v`` is the output voltage at which a branch's current first leaves a band of 1% about its held value, with the output swept in 5 mV steps from the held level towards the mirror's rail. For an NMOS mirror it is the lowest output voltage of the compliance range, for a PMOS mirror the highest. A run whose diode node G lies outside the rails is a false operating point and is refused, because an ideal current into a diode that starts off can pull the node megavolts past the rail. The first guess of G is therefore placed near the far rail, where the reference device is on.
 
@@ -254,7 +256,7 @@ The figures of each case come from the ``signoff run signoff/primitives.toml`` i
 Headroom study
 --------------
 
-``make headroom`` runs ``benches/headroom.tcl`` on the extracted ``mirror_plvt_tx`` at 12 uA per unit, with the reference fed by an nfet_01v8_lvt sink (W 4 um, L 1 um, copying an ideal 12 uA), every on cascode gate at VSS, the dump held at 0.3 V, and both outputs swept together from 0.1 to 0.5 V in 10 mV steps, at the five corners of the lane (ss_cold_low, ff_hot_high, tt, ss_hot_low, ff_cold_high) and at the crossing ff, 85 C, 1.08 V. It prints the smallest saturation margin (|Vds| less |Vdsat|) of every device over the sweep and each branch's largest current change against its value at 0.1 V. It passes when every mirror, reference and sink device keeps 50 mV and every branch stays within 1%. An output cascode below 50 mV is printed as in triode and is not a failure.
+``make headroom`` runs ``benches/headroom.tcl`` on the extracted ``mirror_plvt_tx`` at 12 uA per unit, every on cascode gate at VSS, the dump held at 0.3 V, and both outputs swept together from 0.1 to 0.5 V in 10 mV steps, at the five corners of the lane (ss_cold_low, ff_hot_high, tt, ss_hot_low, ff_cold_high) and at the crossing ff, 85 C, 1.08 V. The reference is regulated as in the bias cell: an nfet_01v8_lvt sink (W 4 um, L 1 um, copying an ideal 12 uA) draws the reference current out of RD, and the schematic of ``toroid_bias_amp`` holds RD at the dump's 0.3 V and drives G. It prints the smallest saturation margin (|Vds| less |Vdsat|) of every device over the sweep and each branch's largest current change against its value at 0.1 V. It passes when every mirror, reference and sink device keeps 50 mV and every branch stays within 1%. An output cascode below 50 mV is printed as in triode, and the reference's dump cascode as off, and neither is a failure.
 
 .. list-table::
    :header-rows: 1
@@ -264,31 +266,31 @@ Headroom study
      - reference cascode
      - branch change over 0.1 to 0.5 V
    * - ss_cold_low
-     - 131.4 mV
-     - held
-     - 0.357 %
+     - 132.3 mV
+     - 393.4 mV
+     - 0.355 %
    * - tt
-     - 311.7 mV
-     - -53.2 mV
-     - 0.252 %
+     - 161.1 mV
+     - 254.0 mV
+     - 0.254 %
    * - ss_hot_low
-     - 218.3 mV
-     - 11.1 mV
-     - 0.443 %
+     - 135.3 mV
+     - 211.8 mV
+     - 0.438 %
    * - ff_cold_high
-     - 381.6 mV
-     - -149.5 mV
-     - 0.196 %
+     - 182.5 mV
+     - 278.1 mV
+     - 0.201 %
    * - ff_hot_high
-     - 209.1 mV
-     - -483.4 mV
-     - 0.634 %
+     - 139.7 mV
+     - 95.2 mV
+     - 0.681 %
    * - ff, 85 C, 1.08 V
-     - 184.4 mV
-     - -295.3 mV
-     - 1.157 %
+     - 139.2 mV
+     - 56.7 mV
+     - 1.183 %
 
-The figures are those of ``make headroom`` on ``mirror_plvt_tx`` at commit 4da971b. The reference cascode fails everywhere but ss_cold_low, for the reason given as M1 in ``doc/design_review.rst``, and the branches exceed 1% only at the low-supply crossing, where the output cascode reaches triode before the top of the 0.1 to 0.5 V range. The case stays a listed miss (``headroom/extracted_tx_at_both_corners``).
+The figures are those of ``make headroom`` on the work tree of this change (the commit that adds ``toroid_bias``). With the reference drain held at the outputs' level the reference cascode keeps its margin at every corner, where the diode-connected reference of commit 4da971b had it in triode everywhere but ss_cold_low (M1 in ``doc/design_review.rst``). The branches exceed 1% only at the low-supply crossing, where the output cascode reaches triode before the top of the 0.1 to 0.5 V range. The case stays a listed miss (``headroom/extracted_tx_at_both_corners``). The sink's drain at 0.3 V against its diode's Vgs puts the branches near 11.3 to 11.5 uA rather than 12 uA (design review T4), which the margins and the relative change do not depend on.
 
 The margin figure was compared with the node voltages of the same run. At ss, -20 C the reference mirror's source and drain sat at 1.07959 and 0.780371 V with a Vdsat of 124.60 mV, which gives 174.62 mV by hand against 174.38 mV printed, the difference being the drop across the model's own source and drain resistance (a run of ``make headroom`` on the case of commit d57bd91, which had two W 10 um segments and a W 8 um, L 0.5 um cascode per unit). The test ``headroom/margin_agrees_with_node_voltages`` holds them within 1 mV.
 

@@ -72,7 +72,7 @@ proc mirror_test::bench {settings args} {
 proc mirror_test::netlist {} {
     return [mirror_test::write two.spice [join {
         ".subckt mirror_nlvt_plain3 G VC O1 O2 O4 S B" ".ends"
-        ".subckt mirror_plvt_tx G VC O1 GO1 GD1 O2 GO2 GD2 DUMP S B" ".ends" ""} \n]]
+        ".subckt mirror_plvt_tx G VC RD O1 GO1 GD1 O2 GO2 GD2 DUMP S B" ".ends" ""} \n]]
 }
 
 # echo lines as the bench's deck prints them; an empty value gives a line cut short
@@ -498,4 +498,51 @@ case mirror/failed_simulation_fails {
     expect [string match "*ngspice failed*" $output] 1 "message"
     expect [mirror_test::read $output] {} "figures"
     expect [figures $output ratio_error_pct] {} "ratio figures"
+}
+
+proc mirror_test::made_up {polarity steered regulated} {
+    set ports [expr {$steered ? {G VC RD O1 GO1 GD1 DUMP S B} : {G VC RD O1 S B}}]
+    if {!$regulated} {
+        set ports [lsearch -all -inline -not -exact $ports RD]
+    }
+    return [dict create name cell ports $ports polarity $polarity reference 1 current 12e-6 \
+        steered $steered regulated $regulated shift 0.3 from vss low 0.1 high 0.5 branches 1]
+}
+
+case mirror/regulated_reference_is_held_by_the_bias_amplifier {
+    set deck [mirror::deck [list [mirror_test::made_up p 1 1]] header.spice cells.spice 1.2 amp.spice]
+    set lines [split $deck \n]
+    foreach line {".include amp.spice" "iref1 rd1 0 dc 1.2e-5" "vref1 ref1 0 dc 0.3"
+            "xamp1 rd1 ref1 g1 nb1 high 0 toroid_bias_amp" "x1 g1 vc1 rd1 o1_1 go1_1 gd1_1 dump1 high high cell"
+            "vvc1 vc1 0 dc 0.0" "vgo1_1 go1_1 0 dc 0.0" "vgd1_1 gd1_1 0 dc 1.2"} {
+        expect [expr {$line in $lines}] 1 "line '$line'"
+    }
+    expect [llength [lsearch -all $lines "iref1 g1 *"]] 0 "ideal source on G"
+    expect_error {mirror::deck [list [mirror_test::made_up p 1 1]] header.spice cells.spice 1.2} "*bias amplifier*"
+}
+
+# a diode reference copies only a cascode whose gate follows it, so a
+# steered cell with a diode switches its cascodes between the rail and VC
+case mirror/diode_steered_cascodes_switch_to_the_bias {
+    set deck [mirror::deck [list [mirror_test::made_up n 1 0]] header.spice cells.spice 1.2]
+    set lines [split $deck \n]
+    foreach line {"iref1 high g1 dc 1.2e-5" "evc1 vc1 shift1 g1 0 1" "vshift1 shift1 0 dc 0.3"
+            "vgo1_1 sel_go1_1 0 dc 1" "bgo1_1 go1_1 0 v = 0 + (v(vc1) - 0) * v(sel_go1_1)"
+            "vgd1_1 sel_gd1_1 0 dc 0" "alter vgo1_1 dc = 0" "alter vgd1_1 dc = 1"} {
+        expect [expr {$line in $lines}] 1 "line '$line'"
+    }
+    expect [string match "*toroid_bias_amp*" $deck] 0 "amplifier in a diode deck"
+}
+
+case mirror/regulated_nmos_case_is_refused {
+    set folder [file join $mirror_test::folder nmos_regulated]
+    file mkdir $folder
+    set params [toroid::read_case [file join $harness::root tests cases mirror_nlvt_steer1.case]]
+    dict set params regulated 1
+    set handle [open [file join $folder mirror_nlvt_steer1.case] w]
+    dict for {key value} $params {
+        puts $handle "$key $value"
+    }
+    close $handle
+    expect_error {mirror::cell mirror_nlvt_steer1 [toroid::mirror_ports $params] $folder} "*PMOS mirror only*"
 }
