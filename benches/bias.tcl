@@ -2,13 +2,19 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval bias {
     variable ports {IREF PG IRX VDD VSS VSUB}
-    variable copies {msink stack irx}
+    variable copies {msink stack irx unit}
     variable currents {iref msink stack irx}
 
     # the testbench's IREF source and loads, and the energy table's share
     variable source_current 12e-6
     variable budget_ua 17.0
     variable line_load_w 155
+
+    # one transmitter unit on PG, drawn from the segment the transmitter and
+    # replicas are built from rather than from the cell, so that a reference
+    # stack of another segment shows as an error; its drain sits at the
+    # wire's middle level
+    variable unit {segments 8 w 2.5 l 1 cascode_w 2 cascode_l 1 drain 0.3}
 
     # loop break: the inductor must stay far above the impedance at rd
     # (several megohms) down to the first frequency of the sweep
@@ -215,11 +221,20 @@ proc bias::fixture {cell pins suffix supply source extra} {
 }
 
 proc bias::copies_deck {cell pins segments header netlist vdd} {
+    variable unit
     set lines [list "bias bench: copies of IREF in $cell" ".include $header" ".include $netlist" \
         ".option method=gear reltol=1e-5 abstol=1e-14" "vsupply vdd 0 dc $vdd" "vsource source 0 dc $vdd" \
-        {*}[bias::fixture $cell $pins "" vdd source {}] \
-        ".control" "set num_threads=1" "op" \
-        "echo bias_current iref \$&i(viref)" "echo bias_current irx \$&i(virx)" "echo bias_current vdd \$&i(vcell)"]
+        {*}[bias::fixture $cell $pins "" vdd source {}]]
+    set mirror "w=[dict get $unit w] l=[dict get $unit l]"
+    set cascode "w=[dict get $unit cascode_w] l=[dict get $unit cascode_l]"
+    for {set k 1} {$k <= [dict get $unit segments]} {incr k} {
+        lappend lines "xunit_mirror$k unit_inner$k pg vdd vdd sky130_fd_pr__pfet_01v8_lvt $mirror" \
+            "xunit_cascode$k unit_drain 0 unit_inner$k vdd sky130_fd_pr__pfet_01v8_lvt $cascode"
+    }
+    lappend lines "vunit unit_drain 0 dc [dict get $unit drain]"
+    lappend lines ".control" "set num_threads=1" "op" \
+        "echo bias_current iref \$&i(viref)" "echo bias_current irx \$&i(virx)" "echo bias_current vdd \$&i(vcell)" \
+        "echo bias_current unit \$&i(vunit)"
     dict for {copy found} $segments {
         foreach segment $found {
             lassign $segment instance model
@@ -311,7 +326,7 @@ proc bias::parse {text} {
         switch -- $marker {
             bias_current {
                 lassign $words - name value
-                if {$name ni {iref irx vdd}} {
+                if {$name ni {iref irx vdd unit}} {
                     error "unreadable line '[string trim $line]'"
                 }
                 if {[dict exists $found currents $name]} {
@@ -354,7 +369,7 @@ proc bias::parse {text} {
 proc bias::copy_currents {found} {
     variable copies
     set measured [dict get $found currents]
-    foreach name {iref irx} {
+    foreach name {iref irx unit} {
         if {![dict exists $measured $name]} {
             error "no current $name in the ngspice output"
         }
@@ -365,8 +380,8 @@ proc bias::copy_currents {found} {
     }
     set result {}
     foreach copy $copies {
-        if {$copy eq "irx"} {
-            set value [dict get $measured irx]
+        if {$copy in {irx unit}} {
+            set value [dict get $measured $copy]
             set count 1
         } else {
             if {![dict exists $found devices $copy]} {
@@ -375,7 +390,7 @@ proc bias::copy_currents {found} {
             set value [tcl::mathop::+ {*}[dict values [dict get $found devices $copy]]]
             set count [dict size [dict get $found devices $copy]]
         }
-        lappend result [list $copy $value [expr {$iref / 4.0}] $count]
+        lappend result [list $copy $value [expr {$copy eq "unit" ? $iref : $iref / 4.0}] $count]
     }
     return $result
 }
@@ -386,10 +401,14 @@ proc bias::copy_figures {found} {
     foreach entry [bias::copy_currents $found] {
         lassign $entry copy value target count
         set error [expr {100.0 * ($value / $target - 1.0)}]
-        set label [dict get {msink MSINK stack "reference stack" irx IRX} $copy]
-        set parts [expr {$copy eq "irx" ? "into its load" : "$count segment[expr {$count == 1 ? "" : "s"}]"}]
-        lappend lines [format "%s, %s: %.4f uA against IREF/4 %.4f uA, error %+.3f %%" \
-            $label $parts [expr {$value * 1e6}] [expr {$target * 1e6}] $error] \
+        set label [dict get {msink MSINK stack "reference stack" irx IRX unit "transmitter unit"} $copy]
+        switch -- $copy {
+            irx { set parts "into its load" }
+            unit { set parts "[dict get $bias::unit segments] segments on PG" }
+            default { set parts "$count segment[expr {$count == 1 ? "" : "s"}]" }
+        }
+        lappend lines [format "%s, %s: %.4f uA against %s %.4f uA, error %+.3f %%" \
+            $label $parts [expr {$value * 1e6}] [expr {$copy eq "unit" ? "IREF" : "IREF/4"}] [expr {$target * 1e6}] $error] \
             [format "copy_error_pct = %.4f" [expr {abs($error)}]]
         if {![llength $worst] || abs($error) > abs([lindex $worst 1])} {
             set worst [list $label $error]

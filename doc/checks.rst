@@ -290,7 +290,7 @@ Headroom study
      - 56.7 mV
      - 1.183 %
 
-The figures are those of ``make headroom`` on the work tree of this change (the commit that adds ``toroid_bias``). With the reference drain held at the outputs' level the reference cascode keeps its margin at every corner, where the diode-connected reference of commit 4da971b had it in triode everywhere but ss_cold_low (M1 in ``doc/design_review.rst``). The branches exceed 1% only at the low-supply crossing, where the output cascode reaches triode before the top of the 0.1 to 0.5 V range. The case stays a listed miss (``headroom/extracted_tx_at_both_corners``). The sink's drain at 0.3 V against its diode's Vgs puts the branches near 11.3 to 11.5 uA rather than 12 uA (design review T4), which the margins and the relative change do not depend on.
+The figures are those of ``make headroom`` on the tree of commit 8f40592. With the reference drain held at the outputs' level the reference cascode keeps its margin at every corner, where the diode-connected reference of commit 4da971b had it in triode everywhere but ss_cold_low (M1 in ``doc/design_review.rst``). The branches exceed 1% only at the low-supply crossing, where the output cascode reaches triode before the top of the 0.1 to 0.5 V range. The case stays a listed miss (``headroom/extracted_tx_at_both_corners``). The sink's drain at 0.3 V against its diode's Vgs puts the branches near 11.3 to 11.5 uA rather than 12 uA (design review T4), which the margins and the relative change do not depend on.
 
 The margin figure was compared with the node voltages of the same run. At ss, -20 C the reference mirror's source and drain sat at 1.07959 and 0.780371 V with a Vdsat of 124.60 mV, which gives 174.62 mV by hand against 174.38 mV printed, the difference being the drop across the model's own source and drain resistance (a run of ``make headroom`` on the case of commit d57bd91, which had two W 10 um segments and a W 8 um, L 0.5 um cascode per unit). The test ``headroom/margin_agrees_with_node_voltages`` holds them within 1 mV.
 
@@ -324,15 +324,15 @@ Figures of ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean
      - 0.209 % (ff_hot_high)
      - 5 %
    * - mirror_ratio
-     - 0.851 % at tt, 0.331 % at ss_cold_low, 7.669 % at ff_hot_high (not met)
+     - 0.238 % at tt, 0.132 % at ss_cold_low, 0.369 % at ff_hot_high (``mirror_nlvt_steer2``, commit 8f40592)
      - 1 %
    * - wire_coupling (stretch)
      - 0 at every corner (``shield_m3_agg`` against ``shield_m3_open``)
      - none
 
-The same run passed drc (the kit's KLayout deck and Magic's full rules) and pex on all 32 cells, and lvs on 28. The four rings around an empty region hold no device, which signoff's lvs refuses (``signoff/pending``). The native pair in its tub, ``ring_tub_nvt`` (``ccpair_nvt_quad``, W 25 um and L 0.8 um per device, in a deep n-well tub with a substrate ring), passed drc with no violation and lvs with 24 devices and 8 ports matched. The planted faults ``opened_ring`` and ``cut_strap`` failed spec:rings and spec:shield_gap as they must.
+The same run passed drc (the kit's KLayout deck and Magic's full rules) and pex on all 32 cells, and lvs on 28. The run of commit 8f40592 also passed drc, lvs and pex on the two MIM capacitor cases, and its five planted faults each failed their row. The four rings around an empty region hold no device, which signoff's lvs refuses (``signoff/pending``). The native pair in its tub, ``ring_tub_nvt`` (``ccpair_nvt_quad``, W 25 um and L 0.8 um per device, in a deep n-well tub with a substrate ring), passed drc with no violation and lvs with 24 devices and 8 ports matched. The planted faults ``opened_ring`` and ``cut_strap`` failed spec:rings and spec:shield_gap as they must.
 
-The worst ratio error and the compliance edge of each mirror case, from the same run, were as follows. Every compliance edge lies outside the case's stated output range at every corner.
+The worst ratio error and the compliance edge of each mirror case come from the ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone of commit 8f40592, where the four PMOS cases have regulated references and the steered NMOS cases switch their cascodes to VC. Every compliance edge lies outside the case's stated output range at tt.
 
 .. list-table::
    :header-rows: 1
@@ -343,24 +343,24 @@ The worst ratio error and the compliance edge of each mirror case, from the same
      - ff_hot_high
      - compliance edge, tt (V)
    * - ``mirror_plvt_tx``
-     - 0.610 %
-     - 0.020 %
-     - 6.719 %
+     - 0.001 %
+     - 0.003 %
+     - 0.001 %
      - 0.656
    * - ``mirror_plvt_steer3``
-     - 0.851 %
-     - 0.031 %
-     - 7.669 %
+     - 0.000 %
+     - 0.002 %
+     - 0.001 %
      - 0.647
    * - ``mirror_plvt_bias``
-     - 0.329 %
-     - 0.246 %
-     - 1.865 %
+     - 0.000 %
+     - 0.007 %
+     - 0.004 %
      - 0.759
    * - ``mirror_plvt_plain2``
-     - 0.369 %
-     - 0.331 %
-     - 2.316 %
+     - 0.003 %
+     - 0.014 %
+     - 0.003 %
      - 0.729
    * - ``mirror_nlvt_bias``
      - 0.035 %
@@ -368,24 +368,24 @@ The worst ratio error and the compliance edge of each mirror case, from the same
      - 0.057 %
      - 0.286
    * - ``mirror_nlvt_steer1``
-     - 0.743 %
-     - 0.096 %
-     - 4.322 %
-     - 0.533
+     - 0.176 %
+     - 0.103 %
+     - 0.263 %
+     - 0.272
    * - ``mirror_nlvt_plain3``
      - 0.050 %
      - 0.032 %
      - 0.075 %
      - 0.258
    * - ``mirror_nlvt_steer2``
-     - 0.728 %
-     - 0.121 %
-     - 5.675 %
-     - 0.551
+     - 0.238 %
+     - 0.132 %
+     - 0.369 %
+     - 0.306
 
-Every branch of a case shows the same error to within 0.03 percentage points, so the error comes from the reference's stack and not from the layout. The steered cases and the plain PMOS cases miss at ff_hot_high for the reasons given as M1 and M2 in ``doc/design_review.rst``, and the row stays open.
+Every branch of a case shows the same error to within 0.03 percentage points, so the error comes from the reference's stack and not from the layout. With a diode-connected reference the steered cases had read 4.3 to 7.7% and the plain PMOS cases 1.9 and 2.3% at ff_hot_high (commit 4da971b, M1 and M2 in ``doc/design_review.rst``). The row now holds at every corner on all eight cases. The NMOS steered cases are held only with their cascode gates on the bias that follows the diode, and no row holds an NMOS mirror whose cascodes are driven to VDD.
 
-The planted fault ``removed_mirror_unit`` turns one unit of the two-unit branch of ``mirror_plvt_tx`` into dummies. signoff cannot judge it while the row misses without it, so the test ``faults/removed_mirror_unit_fails_the_ratio_at_tt`` stands in. It applies the patch to a copy and runs the mirror bench on the copy's schematic at tt, where branch O2 reads 49.70 % against 0.61 % clean, the hand figure for one unit of two being 50 %.
+The planted fault ``removed_mirror_unit`` turns one unit of the two-unit branch of ``mirror_plvt_tx`` into dummies. signoff judges it on ``mirror_ratio``, and in the same run it was caught at 50.0017 % at ss_cold_low, the hand figure for one unit of two being 50 %. The test ``faults/removed_mirror_unit_fails_the_ratio_at_tt`` also applies the patch to a copy and runs the mirror bench on the copy's schematic at tt, and holds the faulty branch within 1 point of 50 % and the clean branches under 1 %.
 
 An earlier layout stopped the source spine at the source tracks, so it passed the devices of the bottom row only. In the two smallest cells it then lay beside an A drain and beside no B drain, and the drain mismatch reached 2.47 % (``ccpair_nlvt_small``, ff_hot_high). The spine now runs the full height of the array.
 

@@ -243,7 +243,7 @@ Building and simulating the mirror primitive gave three more cases. They come fr
    * - M1
      - A steered mirror's reference cascode has its gate on the far rail, as the outputs' cascodes do, and its drain on the diode node. At ff, 85 C, 1.32 V the diode node of ``mirror_plvt_tx`` sits near 0.89 V, above the 0.55 V that the outputs' mirror drains take, so the reference cascode is in triode (-483.4 mV of margin in ``make headroom`` at commit 4da971b). The reference mirror device then sees about 0.40 V across it against 0.77 V in the branches, and every branch is 6.72% above its weight times the reference current (mirror bench at ff_hot_high, in the ``signoff run`` of ``.ci/run`` at commit 4da971b). The reference cascode is also below 50 mV at tt (-53.2 mV), ss_hot_low (11.1 mV), ff_cold_high (-149.5 mV) and ff, 85 C, 1.08 V (-295.3 mV), and holds only at ss_cold_low, with branch errors that grow from 0.02% there to 0.61% at tt. No cascode size helps, because the diode node always lies above the reference cascode's source. In schematic runs outside the benches (one reference stack and one output stack, an ideal 12 uA, the output at 0.3 V) a mirror of L 2 um and 4 um only cut the error to 2.8% and 1.5%. The other steered cases miss in the same way at ff_hot_high (4.3 to 7.7%).
      - medium
-     - None in the primitive. The error is common to every branch biased from such a reference, so it cancels to first order where the transmitter and the replica branches share it, which holds only if their PMOS bias stacks are the same cell (V4). A reference that holds its cascode's drain at the wire's level (an amplifier on the diode) would remove it, and belongs to the transmitter and bias design. ``primitives:spec:mirror_ratio*`` stays open, and so does the planted fault's entry, which signoff cannot judge on a row that already misses.
+     - None in the primitive. The error is common to every branch biased from such a reference, so it cancels to first order where the transmitter and the replica branches share it, which holds only if their PMOS bias stacks are the same cell (V4). A reference that holds its cascode's drain at the wire's level (an amplifier on the diode) would remove it, and belongs to the transmitter and bias design. Mended at commit 8f40592: the mirror generator draws a regulated reference whose drain is the port RD, the four PMOS cases use it, and the mirror bench holds RD at the outputs' level with the bias cell's amplifier, which takes ``mirror_plvt_tx`` to 0.0042% at ss_cold_low and every case within 0.37% at ff_hot_high (see Bias cell and regulated mirror below). signoff now judges the planted fault.
      - Mirror bench at ff_hot_high, ``make headroom`` (listed miss ``headroom/extracted_tx_at_both_corners``), ``toroid:cell:tx``
    * - M2
      - The threshold of a small pfet_01v8_lvt falls to 0.04 V at ff, 85 C (W 1 um, L 0.35 um), so a plain PMOS mirror with its diode at the cascode drain cannot keep both the reference cascode and the mirror device saturated, whatever the cascode bias. The first plain PMOS cases (commit d57bd91) gave 13 and 30% at ff_hot_high in ``signoff sim signoff/primitives.toml mirror --schematic``.
@@ -588,3 +588,73 @@ The three amplifiers were drawn from the library's parts (commit 7c7b4d2 and the
      - high
      - Not fixed. D1 and D10 are the levers.
      - The memory bench at every corner (``sa_memory``, printed), then ``symbol_errors`` (``toroid:bench:prbs``).
+
+Bias cell and regulated mirror
+------------------------------
+
+The bias cell ``toroid_bias`` and the mirror's regulated cases (commit 8f40592) were given to a fresh reviewer, who read the architecture's bias and ripple sections, the schematics, the layout script, the extracted cell and the benches, and ran its own ngspice decks on copies of the extracted netlist with the bias bench's fixture (one thread, the kit's combined models). B1 to B8 are its findings. N1 to N3 come from this project's own runs while the cell was sized and the mirror cases were moved to the regulated reference. The reviewer did not run DRC, LVS or resistance extraction, which ``signoff run`` and ``doc/bias.rst`` cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The reference stack is built from a W 2.5 um, L 1 um segment, while the primitive case ``mirror_plvt_tx`` is built from W 5 um segments, and W 5 um sits on the pfet_01v8_lvt model's bin edge between 3 to 5 and 5 to 7 um. A unit of four W 5 um segments on the cell's PG, the wire at 0.31 V, carried 11.6% (ss, -20 C, 1.08 V), 9.6% (ss, 85 C), 19.4% (ff, -20 C, 1.32 V), 15.3% (ff, 85 C) and 15.4% (tt) less than IREF, while eight W 2.5 um segments on the same PG read within 0.06%.
+     - high
+     - Fixed in the plan of the transmitter. The transmitter's and the replicas' segment is the bias stack's (W 2.5 um, L 1 um, cascode W 2 um, L 1 um, eight per unit), inside one model bin, and ``toroid:cell:tx`` in ``signoff/pending`` says so. The bias bench holds a unit of that segment on PG (B2). ``mirror_plvt_tx`` stays a primitive case and is not the transmitter's unit. The library's device table has no W bins for the lvt devices, so the generator does not refuse a segment on a bin edge.
+     - ``bias_copy_error`` (the transmitter unit's line); with a W 5 um unit in the bench the row reads 15.386% at tt on the extracted cell.
+   * - B2
+     - The reference stack's copy figure sums the cascode currents into RD, which equal MSINK's by construction, so a reference stack of the wrong size passed every bias row.
+     - medium
+     - Fixed: the bias bench puts a stand-in transmitter unit of eight W 2.5 um segments, sized in the bench and not read from the cell, on PG with its drain at 0.3 V and holds it against IREF under ``copy_error_pct``. It reads -0.050 to +0.040% on the extracted cell.
+     - ``bias_copy_error``; ``bias/failed_part_exits_non_zero`` (a log without the unit fails).
+   * - B3
+     - A 100 mV, 37 MHz square on VDD at ss, -20 C, 1.08 V moved a unit on PG by +8.3/-8.5% 1 ns after each edge, +7.1/-7.2% at 3 ns and +4.4/-4.8% late in the half period, against +3.5/-4.2%, +1.9/-2.5% and +1.9/-2.5% with an ideally tracking PG. About 59 fF of PG's extracted capacitance goes to VSS, mostly under the MIM bottom plates, and moving it to VDD brought the late error to 2.8 to 3.1%. Three times the line capacitor gave 3.3 to 3.5% late.
+     - medium
+     - Not fixed here. The received node's response to the step is measured with the real loop by the transmitter bench, and the levers of the architecture (a longer mirror, a slower loop with more line capacitance to VDD, cascode wells, matched replica lines) are joined by a VDD plane under the MIM bottom plates.
+     - ``toroid:bench:tx_supply`` (stretch row ``tx_supply_step``), then ``ripple_errors``.
+   * - B4
+     - The bench loads IRX with an nfet_01v8_lvt diode of the tail's own size (W 8.8 um, L 1 um), which would make 3 uA tails. A diode at the tail ratio (W 2.03 um) puts NB higher, and IRX then read -0.46% (tt), -0.71% (ss_cold_low), -0.98% (ss_hot_low), -0.30% (ff_cold_high) and -0.67% (ff_hot_high), and -1.99% at fs, -20 C, 1.08 V and -1.11% at ss, -20 C, 1.03 V. The IRX output cascode then has -143 mV of margin at ff, 85 C, 1.32 V, and -52 mV with the bench's diode.
+     - medium
+     - Not fixed. The NB diode is drawn with the receiver, which must keep NB low enough for IRX to hold 1% over the crossings (a lower current density in the NB diode and the tails, or a larger IRX into a full-size diode), and the bias bench then loads IRX with that diode.
+     - ``toroid:cell:rx``; ``bias_copy_error`` once the bench takes the receiver's diode.
+   * - B5
+     - The Miller capacitor's right-half-plane zero lies near gm/Cc, 34.5 uS over 2 pi times 3.77 pF, or 1.46 MHz, only 2.6 times the unity-gain frequency at ff_cold_high, and the gain margin is 8.2 to 10.4 dB at every corner. No row holds the gain margin. A 30 kOhm resistor in series with the Miller capacitor gave 76 to 80 degrees and 23 to 24 dB in the reviewer's runs.
+     - low
+     - Not fixed. A drawn nulling resistor (the library's resistor pair) is the lever if the transmitter's load or the ripple bench needs more margin; the bench does not print the gain margin.
+     - ``bias_phase_margin``.
+   * - B6
+     - From a supply that is already up with PG at VDD, PG slews at about 0.21 V/us, and IRX reaches 1% only after 5.55 us at ss, -20 C, 1.08 V with a 16% overshoot, and after up to 6.4 us at ff, 85 C, 1.32 V from PG at VSS and RD at VDD. The row's 1 us ramp passes, and no dead state was found from seven forced starting states at four corners.
+     - low
+     - Not fixed. The row asks for a 1 us ramp. A start-up pull on PG or a larger tail would be needed for a brown-out.
+     - ``bias_startup`` (1 us ramp only).
+   * - B7
+     - The amplifier's tail MT1 has -4 mV of saturation margin at ss, -20 C, 1.08 V and -25 mV at fs, -20 C (TAIL at 0.105 and 0.081 V), and the reference cascode MRC has 45 mV at ff, 85 C, 1.32 V, against the 50 mV rule for mirror and bias devices.
+     - low
+     - Not fixed. The tail sets only the loop's gain and bandwidth, which the margin row holds, and MRC is an output cascode at VSS at the fast corner, where the architecture allows triode if the current holds (0.005% there). A shorter tail would clear MT1.
+     - ``bias_phase_margin``, ``bias_copy_error``.
+   * - B8
+     - The steered NMOS mirror cases now switch their cascode gates between VSS and VC, so no row holds an NMOS mirror whose cascodes are driven to VDD, and the ff_hot_high miss of that mode left the pending list.
+     - low
+     - Stated in ``doc/checks.rst`` (Mirror bench). The lane has no NMOS steered mirror.
+     - Mirror bench at every corner.
+   * - N1
+     - With the review study's 1 pF Miller and 2 pF line capacitors (T3) the cell's schematic gave 33 to 42 degrees of phase margin, because the quarter-unit stack's small transconductance puts the Miller capacitor's right-half-plane zero near the unity-gain frequency.
+     - high
+     - The Miller capacitor is 4.07 pF (four MIM plates of 22.4 um) and the line capacitor 1.19 to 1.32 pF, which give 56.1 to 62.1 degrees after extraction.
+     - ``bias_phase_margin``.
+   * - N2
+     - The IREF diode and MSINK drawn in the schematic as single devices of W 8 um and W 2 um put MSINK 13.9% low at tt, because the kit's models treat the two widths differently, and about 2% stayed at ss and ff with ``nf`` set.
+     - medium
+     - The schematic repeats each W 1 um segment as the layout draws it (MDIODE1 to MDIODE8, MSINK1 and MSINK2), and the copies match within 0.042%.
+     - ``bias_copy_error`` on the extracted cell, LVS of ``toroid_bias``.
+   * - N3
+     - The steered NMOS cases with a diode-connected reference missed ``mirror_ratio`` at ff_hot_high by 4.3 and 5.7% (M1), and the regulated reference cannot serve them, because the bias amplifier's native pair cannot sense a drain near VDD.
+     - low
+     - Their bench switches the cascode gates between VSS and VC (0.263 and 0.369% at ff_hot_high), see B8.
+     - ``mirror_ratio``.

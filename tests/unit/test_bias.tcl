@@ -6,9 +6,10 @@ namespace eval bias_test {
     variable cases [file join $harness::root tests cases bias]
     variable schematic [file join $harness::root build spice toroid_bias.spice]
 
-    # a clean operating point: IREF 12 uA, so every copy aims at 3 uA
+    # a clean operating point: IREF 12 uA, so every copy aims at 3 uA and
+    # the transmitter unit at 12 uA
     variable clean {
-        iref 12e-6 irx 2.997e-6 vdd 7.4e-6
+        iref 12e-6 irx 2.997e-6 vdd 7.4e-6 unit 12.006e-6
         msink {x7 1.5006e-6 x17 1.5e-6}
         stack {x1 1.5e-6 x11 1.5003e-6}
         nodes {pg 0.627 iref 0.587 irx 0.486 rd 0.332}
@@ -59,7 +60,7 @@ proc bias_test::polar {values} {
 # start-up times
 proc bias_test::log {operating loop times} {
     set text "Circuit: bias bench: copies of IREF in toroid_bias\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
-    foreach name {iref irx vdd} {
+    foreach name {iref irx vdd unit} {
         append text "bias_current $name [dict get $operating $name]\n"
     }
     set final [dict create iref [dict get $operating iref] irx [dict get $operating irx]]
@@ -120,11 +121,12 @@ case bias/clean_log_figures {
     lassign [bias_test::score [bias_test::clean_log]] code output
     expect $code 0 "exit code: $output"
     set errors [figures $output copy_error_pct]
-    foreach error $errors expected {0.02 0.01 0.1} {
+    foreach error $errors expected {0.02 0.01 0.1 0.05} {
         expect_near $error $expected 1e-4 "copy error"
     }
     expect [regexp {MSINK, 2 segments: 3.0006 uA against IREF/4 3.0000 uA, error \+0.020 %} $output] 1 "msink line: $output"
     expect [regexp {IRX, into its load: 2.9970 uA against IREF/4 3.0000 uA, error -0.100 %} $output] 1 "irx line"
+    expect [regexp {transmitter unit, 8 segments on PG: 12.0060 uA against IREF 12.0000 uA, error \+0.050 %} $output] 1 "unit line"
     expect [regexp {largest copy error 0.100 % \(IRX\)} $output] 1 "largest"
     expect [figures $output supply_ua] 16.4030 "supply"
     expect [figures $output vdd_ua] 7.4000 "vdd"
@@ -203,7 +205,7 @@ case bias/saved_log_scores_again {
     set log [file join $bias_test::cases tt.log]
     lassign [run_bench $bias_test::bench {} --log $log] code output
     expect $code 0 "exit code: $output"
-    expect [figures $output copy_error_pct] {0.0311 0.0311 0.1278} "copies"
+    expect [figures $output copy_error_pct] {0.0311 0.0311 0.1278 0.2458} "copies"
     expect [figures $output phase_margin_deg] 56.615 "margin"
     expect [figures $output startup_us] {1.3406 1.1909 1.6903} "start-up"
     expect [figures $output supply_ua] 16.4273 "supply"
@@ -263,6 +265,7 @@ case bias/failed_part_exits_non_zero {
         positive [bias_test::log $bias_test::clean $positive $bias_test::times] "the loop's feedback is not negative" startup_us \
         no_case [join [lsearch -all -inline -not -glob [split $clean \n] "bias_start with irx*"] \n] "startup: IREF with VDD: no start-up of irx in the ngspice output" phase_margin_deg \
         no_segment [join [lsearch -all -inline -not -glob [split $clean \n] "bias_device stack*"] \n] "copy: no segment of stack in the ngspice output" phase_margin_deg \
+        no_unit [join [lsearch -all -inline -not -glob [split $clean \n] "bias_current unit*"] \n] "no current unit in the ngspice output" phase_margin_deg \
         moving [bias_test::edit $clean "bias_start before stack" [list "bias_start before stack 3.0003e-6 2.6e-6 0.0011 $stop"]] \
             "startup: IREF before VDD: stack moves 0.110 % in the last 3 us of the run, so it has not settled" copy_error_pct \
         dead [bias_test::edit $clean "bias_start after msink" [list "bias_start after msink 1.2e-9 2.6e-6 0 $stop"]] \

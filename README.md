@@ -2,7 +2,7 @@
 
 toroid-bus is a library of matched layout primitives for SKY130, written in Magic Tcl, and the first block built from it: a quaternary current-mode lane that sends two bits per symbol over one 500 um wire at 1.2 V. The lane follows *A Quaternary Current Mode Bus Driver and Receiver Circuits* (chapters 3, 4 and 6).
 
-The library holds five primitives: the two-dimensional common-centroid pair (with a common source or a source for each device), the binary-ratioed cascode mirror, the guard ring with its optional deep n-well tub, the shielded wire and the matched pair of poly resistors. The resistor pair has no parameter sets in the primitives library yet; it is signed off inside the amplifier. The lane itself is not built yet. Its first cell is the sense amplifier `toroid_sa`, a native preamplifier ahead of an isolated-pair latch. It is an xschem schematic, drawn from the library's parts in its own deep n-well tub by `layout/toroid_sa.tcl`, and held after extraction to the offset, decision and kickback rows of `signoff/lane.toml` by the benches in `benches/`. The thesis's isolated-pair latch and its conventional baseline are drawn beside it for the comparison rows (see `doc/sense_amplifier.rst`). `signoff/pending` lists every part, bench and row still open.
+The library holds six primitives: the two-dimensional common-centroid pair (with a common source or a source for each device), the binary-ratioed cascode mirror (diode-connected or with a regulated reference, with or without cascodes), the guard ring with its optional deep n-well tub, the shielded wire, the matched pair of poly resistors and the MIM capacitor. The resistor pair has no parameter sets in the primitives library yet; it is signed off inside the amplifier. The lane itself is not built yet. Its first cells are the sense amplifier `toroid_sa`, a native preamplifier ahead of an isolated-pair latch, and the bias cell `toroid_bias`, which makes the lane's one regulated PMOS gate line from IREF. Each is an xschem schematic, drawn from the library's parts in its own deep n-well tub by a script in `layout/`, and held after extraction to its rows of `signoff/lane.toml` by the benches in `benches/`. The thesis's isolated-pair latch and its conventional baseline are drawn beside the amplifier for the comparison rows (see `doc/sense_amplifier.rst`, and `doc/bias.rst` for the bias cell). `signoff/pending` lists every part, bench and row still open.
 
 ## Tools
 
@@ -132,7 +132,7 @@ The tap ring must hold its rows of contacts with 0.12 um of tap around them (0.4
 
 A strap pitch over 50 um is refused, because the specification allows at most 50 um of shield between straps. The lane's wire is the case shield_m3_lane: met3, 500 um by 1 um, shields of 1 um at 2 um, a strap every 49.9 um.
 
-The eight parameter sets of each generator in `tests/cases` are built into `build/gds` and `build/spice` by `make primitives`. The size-only ring cases hold no device, so signoff's lvs cannot judge them (see `signoff/pending`).
+The eight parameter sets of each of the first four generators and the two of the MIM capacitor in `tests/cases` are built into `build/gds` and `build/spice` by `make primitives`. The size-only ring cases hold no device, so signoff's lvs cannot judge them (see `signoff/pending`).
 
 ### MIM capacitor
 
@@ -169,7 +169,7 @@ The case mim_1p is the bias loop's 1 pF Miller capacitor and mim_small a single 
 | lib/toroid | the generator package and the netlister |
 | cells | xschem schematics and symbols of the lane's cells, and `cells/xschemrc` |
 | layout | Magic Tcl scripts that draw the lane's cells from the library's parts |
-| benches | every bench and study, named as signoff or make calls it: the primitives' pair, mirror and wire benches, the sense-amplifier benches (offset, decision, settling steps, kickback, memory, preamp, compare), the headroom and aspect studies, the stand-in receiver with decoupled references, and the shared ngspice runner (`spice.tcl`) |
+| benches | every bench and study, named as signoff or make calls it: the primitives' pair, mirror and wire benches, the sense-amplifier benches (offset, decision, settling steps, kickback, memory, preamp, compare), the bias bench, the headroom and aspect studies, the stand-in receiver with decoupled references, and the shared ngspice runner (`spice.tcl`) |
 | scripts | the build drivers of the primitive cases (layout and netlist) |
 | checks | the geometric check and the wire's resistance from the GDS |
 | signoff | sign-off configuration, the specification's limits and the open items |
