@@ -103,7 +103,7 @@ Bias bench
 Results
 -------
 
-Figures of ``signoff sim signoff/lane.toml bias`` on the extracted cell, on the tree of commit 8f40592, and for the transmitter unit on the following commit, which added it to the bench and moved no other figure.
+Figures of the ``signoff run signoff/lane.toml`` inside ``.ci/run`` on a clean clone of commit e14db0a, on the extracted cell. ``signoff sim signoff/lane.toml bias`` on the tree of commit 8f40592, before the bench held the transmitter unit, gave the same figures for everything else.
 
 .. list-table::
    :header-rows: 1

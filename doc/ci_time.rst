@@ -6,7 +6,7 @@ The CI run must end within 60 minutes on a machine with two cores, so every part
 Shares
 ------
 
-The measured times below come from ``.ci/run`` on a fresh clone of commit b5740f5 with ``../shared`` beside it and an empty HOME, every process pinned to two CPUs (``taskset -c 0,1``). The sense-amplifier rows run on the extracted amplifiers with wiring capacitance. Their time is the ``spec`` check of ``signoff run signoff/lane.toml`` (708 s) less the memory bench's share of it, from the CPU time of each bench's runs in that check (offset 342 s, kickback 277 s, compare 339 s, decision 35 s, memory 383 s, on two CPUs).
+The measured times below come from ``.ci/run`` on a fresh clone of commit e14db0a with ``../shared`` beside it and an empty HOME, every process pinned to two CPUs (``taskset -c 0,1``), on a machine that ran nothing else. The sense-amplifier rows run on the extracted amplifiers with wiring capacitance. Their time is the ``spec`` check of ``signoff run signoff/lane.toml`` (1286 s) less the bias and memory benches, taken from the span of each bench's run folders in that check (bias 35 s, memory 459 s).
 
 .. list-table::
    :header-rows: 1
@@ -14,23 +14,23 @@ The measured times below come from ``.ci/run`` on a fresh clone of commit b5740f
    * - part
      - measured
      - share
-   * - install check, build (``make clean``, ``make -j2 all``) and ``make test`` (257 cases)
-     - 367 s
+   * - install check, build (``make clean``, ``make -j2 all``) and ``make test`` (287 cases)
+     - 541 s (over)
      - 6 min
-   * - ``signoff run signoff/primitives.toml``, 32 cells with their five planted faults
-     - 124 s
+   * - ``signoff run signoff/primitives.toml``, 34 cells with their five planted faults
+     - 177 s
      - 3 min
    * - sense-amplifier rows (offset over 30 samples at tt, decision, kickback and compare at five corners)
-     - about 515 s
+     - about 792 s (over)
      - 10 min
    * - the narrowed-pair fault's rerun of the offset rows
-     - 171 s
+     - 273 s
      - 5 min
    * - the lane cells' drc, lvs and extraction, the layout check and its faults
-     - 18 s (drc, lvs and extraction of the three amplifiers)
+     - 79 s (drc, lvs and extraction of the three amplifiers and the bias cell)
      - 3 min
    * - bias, transmitter, timing and memory benches
-     - about 190 s (memory bench, five corners)
+     - about 494 s (over: bias 35 s, memory 459 s)
      - 4 min
    * - levels over five corners and 30 mismatch samples, and its fault
      - not built
@@ -45,8 +45,10 @@ The measured times below come from ``.ci/run`` on a fresh clone of commit b5740f
      -
      - 4 min
    * - whole run
-     - 1371 s
+     - 2277 s
      - 60 min
+
+This machine runs the same work about 1.6 times slower than the one of the earlier runs below. The narrowed-pair fault's rerun, whose bench and cell this change did not touch, took 273 s here against 171 s in the run of b5740f5, and the ``make test`` part 541 s against 341 s for a tree that differs by about 30 s of new cases (``test_bias`` 4 s, ``test_mim`` under 1 s, the new mirror and geometry cases a few seconds, and the build of the bias cell and the two MIM cases). The first run of this change, on a clean clone of commit 8f40592 while four other CPUs ran review simulations, took 509 s, 174 s and 1336 s for the three parts (2019 s in all). Three parts are now over their share: the ``make test`` part (181 s over), the sense-amplifier rows (about 192 s over) and the part of the bias and memory benches (about 254 s over, of which the bias bench adds 35 s to the memory bench's 459 s). The memory bench and the two bypass faults' make test cases are the first to be shortened, before the transmitter bench joins that part. The bias bench with resistance extracted took 228 s for five corners against 20 s with capacitance alone and moved no figure (``doc/bias.rst``), so the lane keeps capacitance only.
 
 The same run on a fresh clone of commit 89f71a0 took 341 s for the install, build and test part, 122 s for the primitives, 791 s for the lane (615 s of rows, 175 s for the fault) and 1254 s in all, with the same figures. In the run of b5740f5 the install, build and test part was 7 s over its share. The two bypass faults' make test cases build, extract and run the kickback bench on the patched amplifier, about a minute each, and ``make test`` has no other part of that size; the part is to be shortened before anything is added to it. The memory bench leaves about 50 s of its part's share for the bias, transmitter and timing benches, which are not built. The lane's own sign-off took 880 s in all.
 
