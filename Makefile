@@ -69,7 +69,7 @@ crossings: primitives lane
 	    for corner in ss_cold_low_cmin ff_hot_low_cmax; do signoff sim tests/crossings/primitives.toml $$bench --corner $$corner || exit 1; done; \
 	    signoff sim signoff/primitives.toml $$bench --corner ff_hot_high --at vdd=1.08 || exit 1; \
 	done
-	for bench in decision kickback; do \
+	for bench in decision kickback bias; do \
 	    for corner in ss_cold_low_rclow ff_hot_low_rchigh; do \
 	        signoff sim tests/crossings/lane.toml $$bench --corner $$corner --out build/crossings/lane/$$bench/$$corner || exit 1; \
 	    done; \

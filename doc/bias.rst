@@ -161,6 +161,8 @@ The rows bias_copy_error (at most 1%), bias_phase_margin (at least 45 degrees) a
 
 The lane is extracted with capacitance only. The same bench on the cell extracted with wiring resistance (``parasitics = "rc"`` in a scratch configuration, ``signoff sim``, same tree) moved no figure by more than 0.003 percentage points of copy error, 0.02 degrees of margin and 0.005 us of start-up, and took 228 s on two CPUs against 20 s.
 
+``make crossings`` also runs the bias bench at the crossings of the ranges. At ss, -20 C, 1.08 V with low resistance and capacitance and at ff, 85 C, 1.08 V with high, and in a further ``signoff sim signoff/lane.toml bias --corner ss_cold_low --at vdd=1.03`` at the ripple's trough, the worst copy error was 0.377, 0.424 and 0.567 %, the phase margin 59.5, 59.5 and 60.8 degrees and the latest start-up 2.23, 2.03 and 2.61 us (commit 8ac394b).
+
 Checks of the figures
 ---------------------
 
