@@ -168,7 +168,7 @@ Checks of the figures
 
 The copy error was compared by hand with the device currents of one run (the saved tt log ``tests/cases/bias/tt.log``, from ``signoff sim`` on the schematic). MSINK carried 2 times 1.48545 uA, or 2.97090 uA, against IREF/4 of 11.8799/4 = 2.969975 uA, which is +0.0311 % against 0.0311 % printed, and IRX gave -0.1278 % against 0.1278 %. The test ``bias/saved_log_scores_again`` holds both.
 
-The phase margin was compared with a closed-loop step, 1 mV injected in series at the same break point, on the schematic. The overshoot of RD follows the margin but lies well under what a two-pole loop with that margin would give.
+The phase margin was compared with a closed-loop step, 1 mV injected in series at the same break point, on the schematic of commit 8f40592 (a script run outside the repository; the test below repeats the tt point). The overshoot of RD follows the margin but lies well under what a two-pole loop with that margin would give.
 
 .. list-table::
    :header-rows: 1

@@ -151,7 +151,7 @@ The eight parameter sets of each of the first four generators and the two of the
 
 The schematic has one line `XCn B A sky130_fd_pr__cap_mim_m3_1 W=w L=l` per plate, top plate first and without m, as the kit's symbol writes it. The device has no body terminal in the kit's netlist, and LVS merges the parallel plates by area. A plate outside the generator's 2 to 30 um, or a spacing under the 1.2 um of capm.2b, stops the generator with an error naming the parameter, and nothing is drawn.
 
-The case mim_1p is the bias loop's 1 pF Miller capacitor and mim_small a single small plate. The hand value takes the kit's 2.0 fF/um2 of area and 0.19 fF/um of perimeter, and the model value is the kit's ngspice model, 2.0 fF/um2 over the plate grown by 0.15 um. The extracted value is ngspice's between A and B on signoff's extraction at tt. It holds the model's device and about 0.1 fF/um2 of metal4 to metal3 coupling that Magic adds over every plate, although the capm plate lies between them.
+The case mim_1p is the bias loop's 1 pF Miller capacitor and mim_small a single small plate. The hand value takes the kit's 2.0 fF/um2 of area and 0.19 fF/um of perimeter, and the model value is the kit's ngspice model, 2.0 fF/um2 over the plate grown by 0.15 um. The extracted value is ngspice's between A and B on signoff's extraction at tt, in a run on the tree of commit 7089ff1. It holds the model's device and about 0.1 fF/um2 of metal4 to metal3 coupling that Magic adds over every plate, although the capm plate lies between them.
 
 | case | plates (um) | hand | model | extracted |
 |---|---|---|---|---|
