@@ -10,7 +10,7 @@ namespace eval memory {
     # the extracted amplifier trips up to about 30 mV off centre after a
     # full-scale decision at the slow corners, so the window is twice that
     variable window 64.0
-    variable bisections 11
+    variable bisections 9
 
     # the lane's 100 MHz clock, with the input moving to the probe 7.5 ns
     # before the second rising edge, as after a launch. CLK then stays high,
@@ -21,9 +21,10 @@ namespace eval memory {
     variable settle 7.5e-9
     variable wait 6e-9
 
-    # halving the step moved no trip by more than 0.004 mV at ss_cold_low
-    # or ff_hot_high
-    variable max_step 10e-12
+    # doubling the step from 10 ps moved trips by up to 0.125 mV at
+    # ss_cold_low, 0.06 mV at ff_hot_high and not at all at tt, which is
+    # within half the resolution
+    variable max_step 20e-12
 }
 
 proc memory::resolution {} {

@@ -5,21 +5,33 @@ namespace eval offset {
 
     # search in mV of INP - INN. The narrowed-pair fault trips at up to 18 mV
     # on the schematic, and it must still be measured, not fail the range.
-    variable range 64.0
-    variable resolution 0.125
+    variable range 32.0
+    variable resolution 0.25
 
     # trial timing. The extracted amplifier regenerates slowly near its trip:
     # 1 mV from it, OUTP - OUTN is only about 0.2 V 4 ns after the edge. A
     # trial read short of half the supply is taken by its sign, and one whose
-    # outputs are still within 1 mV of each other lies on the trip.
+    # outputs are still within 1 mV of each other lies on the trip. The read
+    # comes 4.8 ns after the edge, just inside the 5 ns high phase of the
+    # lane's clock, because at ss_hot_low the extracted latch takes about
+    # 4.2 ns to decide 10 mV and probes 11 to 15 mV from the trip had not
+    # decided at 4 ns.
     variable reset 0.2e-9
-    variable wait 4e-9
-    variable max_step 10e-12
+    variable wait 4.8e-9
+    variable max_step 20e-12
     variable sign_floor 1e-3
     variable slow_span 10.0
+
+    # CLK from an ideal source at the pins, or from one driver shared by the
+    # three amplifiers: two lvt inverters (NMOS and PMOS W in um) from an
+    # ideal 100 ps edge
+    variable clocks {ideal driver}
+    variable driver {{2 4} {8 16}}
+    variable driver_length 0.35
+    variable driver_edge 100e-12
 }
 
-# bisections after the two end probes that bring the bracket within the resolution
+# bisections of the whole range that bring the bracket within the resolution
 proc offset::bisections {} {
     variable range
     variable resolution
@@ -71,18 +83,11 @@ proc offset::narrow {} {
     return $lines
 }
 
-# the range ends first, which must decide opposite ways, then a bisection
-# of the whole range
+# a bisection of the whole range, from 0 mV; the range ends are never probed
 proc offset::search {max_step} {
     variable amplifiers
     variable range
     set lines {}
-    foreach value [list $range [expr {-$range}]] {
-        foreach k $amplifiers {
-            lappend lines "let vd$k = $value"
-        }
-        lappend lines {*}[offset::trial $max_step]
-    }
     foreach k $amplifiers {
         lappend lines "let lo$k = [expr {-$range}]" "let hi$k = $range"
     }
@@ -94,16 +99,41 @@ proc offset::search {max_step} {
     return $lines
 }
 
+# lines that drive the net clk, low until the reset time
+proc offset::clock {clock vdd} {
+    variable reset
+    variable driver
+    variable driver_length
+    variable driver_edge
+    switch -- $clock {
+        ideal {
+            set rise $sense::clock_rise
+            return [list [format "vclk clk 0 pulse(0 %g %g %g %g 100n 200n)" $vdd $reset $rise $rise]]
+        }
+        driver {
+            set lines [list [format "vclk clk0 0 pulse(0 %g %g %g %g 100n 200n)" $vdd $reset $driver_edge $driver_edge]]
+            set nodes {clk0 clk1 clk}
+            foreach stage $driver input [lrange $nodes 0 1] output [lrange $nodes 1 2] {
+                lassign $stage nmos pmos
+                lappend lines "X${output}n $output $input 0 0 sky130_fd_pr__nfet_01v8_lvt w=$nmos l=$driver_length" \
+                    "X${output}p $output $input vdd vdd sky130_fd_pr__pfet_01v8_lvt w=$pmos l=$driver_length"
+            }
+            return $lines
+        }
+        default {
+            error "unknown clock $clock (allowed: [join $offset::clocks {, }])"
+        }
+    }
+}
+
 # three amplifiers, each with its own bias diode and its inputs split evenly
 # about a buffered copy of one reference
-proc offset::deck {cell netlist header vdd max_step} {
+proc offset::deck {cell netlist clock header vdd max_step} {
     variable amplifiers
     variable reset
-    set rise $sense::clock_rise
     set lines [list "offset bench: trip points of three [lindex $cell 0] at the threshold common modes" \
         ".include $header" {*}[sense::receiver] ".include $netlist" ".option method=gear noinit" \
-        "vdd vdd 0 dc $vdd" [format "vclk clk 0 pulse(0 %g %g %g %g 100n 200n)" $vdd $reset $rise $rise] \
-        "Xrx rx ref1 ref2 ref3 0 toroid_rx_standin level=1"]
+        "vdd vdd 0 dc $vdd" {*}[offset::clock $clock $vdd] "Xrx rx ref1 ref2 ref3 0 toroid_rx_standin level=1"]
     foreach k $amplifiers {
         lappend lines "Ecm$k cm$k 0 ref$k 0 1" "vpos$k inp$k cm$k dc 0" "vneg$k cm$k inn$k dc 0" \
             {*}[sense::bias nb$k nb$k vdd 0] [sense::instance xsa$k $cell \
@@ -210,29 +240,18 @@ proc offset::bracket {trials vdd} {
             lappend decided $trial
         }
     }
-    foreach trial [lrange $trials 0 1] {
-        lassign $trial probe split
-        if {abs($split) < $vdd / 2.0} {
-            error "the trial at $probe mV did not decide: OUTP - OUTN is $split V, less than half the supply"
-        }
-    }
-
-    set ends [list $range [expr {-$range}]]
-    foreach trial [lrange $trials 0 1] end $ends {
-        if {abs([lindex $trial 0] - $end) > 1e-6 * $range} {
-            error "the search does not start at [join $ends " and "] mV"
-        }
-    }
-    foreach trial [lrange $trials 0 1] end $ends {
-        lassign $trial probe split
-        if {($split > 0) != ($end > 0)} {
-            set side [expr {$split > 0 ? "INP > INN" : "INP < INN"}]
-            error "the search does not bracket the trip: it decided $side at $probe mV, so the trip lies outside +-$range mV"
-        }
-    }
     lassign [offset::sides $decided] lo hi
     if {$lo >= $hi} {
         error "the decisions are not monotonic: INP < INN at $lo mV, INP > INN at $hi mV"
+    }
+
+    # the range ends are never probed, so a trip beyond them shows only as
+    # every decision going the same way
+    if {![llength $on_trip] && $hi == Inf} {
+        error "every probe decided INP < INN, so the trip lies above $lo mV, at the top of the +-$range mV range or beyond it"
+    }
+    if {![llength $on_trip] && $lo == -Inf} {
+        error "every probe decided INP > INN, so the trip lies below $hi mV, at the bottom of the +-$range mV range or beyond it"
     }
 
     # a probe left undecided pins the trip closer than the resolution
@@ -243,7 +262,13 @@ proc offset::bracket {trials vdd} {
                 error "the trial at $probe mV did not decide, but the trip lies between $lo and $hi mV"
             }
         }
-        set middle [expr {[tcl::mathop::+ {*}$on_trip] / [llength $on_trip]}]
+        set low [tcl::mathfunc::min {*}$on_trip]
+        set high [tcl::mathfunc::max {*}$on_trip]
+        if {$high - $low > $resolution} {
+            error [format "the trials at %s and %s mV both lie on the trip, %.4f mV apart, more than the resolution of %s mV" \
+                $low $high [expr {$high - $low}] $resolution]
+        }
+        set middle [expr {double([tcl::mathop::+ {*}$on_trip]) / [llength $on_trip]}]
         set found [list $middle $middle]
     }
 
@@ -307,6 +332,15 @@ proc offset::report {found vdd} {
 
 proc offset::main {argv} {
     variable max_step
+    variable clocks
+    set clock ideal
+    if {[set at [lsearch -exact $argv --clock]] >= 0} {
+        set clock [lindex $argv $at+1]
+        if {$clock ni $clocks} {
+            error "--clock takes one of [join $clocks {, }]: '$clock'"
+        }
+        set argv [lreplace $argv $at $at+1]
+    }
     set options [sense::options $argv $max_step]
     set netlist [spice::setting SIGNOFF_NETLIST]
     set cell [sense::cell $netlist]
@@ -314,7 +348,7 @@ proc offset::main {argv} {
     if {![spice::finite $vdd] || $vdd <= 0} {
         error "SIGNOFF_VDD is not a supply voltage: $vdd"
     }
-    set text [sense::output $options offset [list offset::deck $cell [file normalize $netlist]]]
+    set text [sense::output $options offset [list offset::deck $cell [file normalize $netlist] $clock]]
     return [expr {[offset::report [offset::parse $text] $vdd] > 0}]
 }
 

@@ -52,7 +52,7 @@ This machine runs the same work about 1.6 times slower than the one of the earli
 
 The same run on a fresh clone of commit 89f71a0 took 341 s for the install, build and test part, 122 s for the primitives, 791 s for the lane (615 s of rows, 175 s for the fault) and 1254 s in all, with the same figures. In the run of b5740f5 the install, build and test part was 7 s over its share. The two bypass faults' make test cases build, extract and run the kickback bench on the patched amplifier, about a minute each, and ``make test`` has no other part of that size; the part is to be shortened before anything is added to it. The memory bench leaves about 50 s of its part's share for the bias, transmitter and timing benches, which are not built. The lane's own sign-off took 880 s in all.
 
-To fit the sense-amplifier rows on the extracted amplifier, the offset bench runs one search of 12 trials at a 10 ps step instead of two of 16 at 2.5 ps, and reads the trial 4 ns after the edge by sign (``doc/sense_amplifier.rst``, Offset bench). The decision row runs without the settling steps, which took nine tenths of the decision bench's time on the extracted cell and now run as the bench ``settle``. No sample, corner or amplifier was cut. On the schematic the offset change moved no trip by more than 0.069 mV over the same 30 samples (sigma by at most 0.009 mV), and the settling steps print the same figures as before when run on their own.
+To fit the sense-amplifier rows on the extracted amplifier, the offset bench runs one search of 8 trials at a 20 ps step, and reads the trial 4.8 ns after the edge by sign (``doc/sense_amplifier.rst``, Offset bench). The memory bench runs 9 bisections at 20 ps instead of 11 at 10 ps. The decision row runs without the settling steps, which took nine tenths of the decision bench's time on the extracted cell and now run as the bench ``settle``. No sample, corner or amplifier was cut. On the schematic the offset change moved no trip by more than 0.069 mV over the same 30 samples (sigma by at most 0.009 mV), and the settling steps print the same figures as before when run on their own.
 
 Parasitics
 ----------
@@ -133,9 +133,9 @@ Each bench was timed as it was built, on the design machine, with its processes 
    * - wire bench (``benches/wire.tcl``, one deck per cell), with ``signoff sim`` at tt on commit 9c77b43
      - three corners
      - 9.9 s for one corner, the extraction of the eight shielded cells included
-   * - offset bench (``benches/offset.tcl``, three ``toroid_sa``, 32 trials each)
-     - 30 samples at tt, and again under the planted fault
-     - 37.4 s for two samples
+   * - offset bench (``benches/offset.tcl``, three ``toroid_sa``, 8 trials each)
+     - 30 samples at each of the five corners, 30 more at ff_hot_high with the shared CLK driver, and 30 at tt under the planted fault
+     - 16 to 19 s of CPU a sample on the extracted amplifier (tt, ss_hot_low, ff_hot_high, one sample each while ``make test`` ran on four other CPUs)
    * - kickback bench (``benches/kickback.tcl``, twelve ``toroid_sa`` on four stand-in receivers)
      - five corners
      - 12.8 s at tt, 17.7 s at ss_hot_low

@@ -34,7 +34,7 @@ First review
      - The pair runs near triode while deciding, so the latch devices set most of the input offset (13 to 53 mV for a 10 mV latch shift).
      - high
      - The pair is kept in saturation by series segments at the same area, and the latch share is budgeted at 3.5 mV or less at each common mode.
-     - The offset bench (``benches/offset.tcl``) runs in ``signoff run signoff/lane.toml`` with 30 samples at tt at each threshold's common mode. The thesis latch gave 10.75, 12.75 and 23.39 mV of sigma, so the latch share is as R4 warned (``lane:spec:offset_sa1`` to ``lane:spec:offset_band_sa3``). On ``toroid_sa`` the three sigmas are 3.89, 3.14 and 3.80 mV (``signoff run`` on the tree of commit 25f426e). The run at ss_cold_low is not made, because neither cell decides within the bench's 4 ns near its trip point there (B2 and L7 below).
+     - The offset bench (``benches/offset.tcl``) runs in ``signoff run signoff/lane.toml`` with 30 samples at each threshold's common mode at all five corners (the locked rows at tt, ``offset_saK_corners`` and ``offset_band_saK_corners`` at the other four). The thesis latch gave 10.75, 12.75 and 23.39 mV of sigma at tt, so the latch share is as R4 warned. On the extracted ``toroid_sa`` the latch devices still set most of the sigma at the fast corners, where the rows miss (D12).
    * - R5
      - About 175 fF on the received node takes 5.3 to 6.8 ns to settle at ss, 85 C, which a falling-edge launch cannot give, and a rising-edge launch races the decision.
      - medium
@@ -380,13 +380,13 @@ Building the offset, decision and kickback benches on the thesis latch and its c
    * - B2
      - At ss, -20 C, 1.08 V the thesis latch regenerates slowly near its trip point (a time constant of about 0.6 ns), so offset trials there do not split the outputs by half the supply within 4 ns and the search fails.
      - medium
-     - Not fixed. The offset rows hold at tt only. The lane's amplifier regenerates faster (0.25 to 0.31 ns at ss_cold_low against about 0.6 ns), but its offset search at ss_cold_low still failed in all 30 runs (L7).
-     - R4's run at ss_cold_low is not made (L7).
+     - Not fixed for the thesis latch, which is searched at tt only. The lane's amplifier is searched at all five corners with the read 4.8 ns after the edge (L7).
+     - ``offset_saK_corners`` and ``offset_band_saK_corners`` at ss_cold_low and ss_hot_low.
    * - B3
      - The trip point depends on the clock edge. On one sample of the thesis latch at tt, sa3 tripped at 13.2 mV with a 20 ps edge, 16.1 mV with 50 ps and 23.5 mV with 100 ps. The benches use an ideal 50 ps edge.
      - medium
-     - Not fixed. The edge is checked against the lane's drawn clock driver once it exists.
-     - ``toroid:cell:lane``
+     - Not fixed. The offset bench also takes CLK from one driver shared by three amplifiers, and the lane amplifier's offset sigma rises with it (D12). The lane's drawn clock driver is checked the same way once it exists.
+     - ``offset_saK_driven`` and ``offset_band_saK_driven``; ``toroid:cell:lane``
 
 Lane sense amplifier
 --------------------
@@ -435,8 +435,8 @@ The lane's amplifier ``toroid_sa`` (native preamplifier, latch sized for its own
    * - L7
      - The offset bench reads the decision 4 ns after the edge. At ss_cold_low a probe within about 1 uV of the trip has not decided by then, so most searches there fail.
      - low
-     - Not fixed. ``signoff sim signoff/lane.toml offset --corner ss_cold_low --samples 30`` with the cells of commit 7a04409 (tail of W 2.2 um) failed in all 30 runs on trials that had not decided. The bench fails loudly, so it cannot pass a wrong design. A later read or a rule for undecided trials is needed before R4's run at ss_cold_low.
-     - R4 and B2 stay open. The offset rows hold at tt, as the lane table gives them.
+     - Fixed for the lane's amplifier. The bench reads 4.8 ns after the edge, just inside the lane's 5 ns high phase, takes a trial short of half the supply by its sign within 10 mV of the trip, and every search of the rows at ss_cold_low and ss_hot_low completes.
+     - ``offset_saK_corners`` and ``offset_band_saK_corners``.
    * - L8
      - The tail kept only 30 to 44 mV of saturation margin with RX at L1, against 50 mV for every mirror device.
      - low
@@ -541,8 +541,8 @@ The three amplifiers were drawn from the library's parts (commit 7c7b4d2 and the
    * - D2
      - The halves are not symmetric: without mismatch the extracted cell trips at +1.56 mV at tt on all three thresholds, against 0.06 mV on the schematic. XN lies beside the long VSSA track and XP beside TAIL (XN to VSSA 15.2 fF, XP to VSSA 12.0 fF), CLK couples 2.67 fF to LP and 1.72 fF to LN, and SP and SN see TAIL and XN unequally.
      - medium
-     - Not fixed. A track order that put NB beside XP and CLK between LP and LN was tried on the final floorplan with the upper row reversed, and its decisions differed by 0.3 ns between the two signs of input at tt, so it was not kept. The offset rows hold with the systematic part (bands within 13.3 mV in the run before this commit).
-     - The offset rows after extraction (``offset_band_sa*``), which include the systematic offset.
+     - Partly fixed. CLK now lies three empty track positions below OUTP, which takes its coupling to 2.10 fF on LP and 1.66 fF on LN and the trip without mismatch to +0.4 mV at tt and +0.9 mV at ff_hot_high. XN still carries 5.5 fF more than XP.
+     - The offset band rows at every corner (``offset_band_saK``, ``offset_band_saK_corners``), which include the systematic offset.
    * - D3
      - SP and SN carry about 42 fF each, because the isolation pair sits at the right end of the lower row and the cross-coupled NMOS and the equaliser at the left end of the upper row, and at the second edge of the memory deck SP - SN is still 9 to 10 mV with MEQ on.
      - medium
@@ -588,6 +588,11 @@ The three amplifiers were drawn from the library's parts (commit 7c7b4d2 and the
      - high
      - Not fixed. D1 and D10 are the levers.
      - The memory bench at every corner (``sa_memory``, printed), then ``symbol_errors`` (``toroid:bench:prbs``).
+   * - D12
+     - At ff_hot_high offset sigma reaches 5.17 mV, its band 16.8 mV, and 18.8 mV with a shared CLK driver.
+     - high
+     - Systematic part cut (D2). Sigma not mended: each lever slowed ``decision_delay`` over a tenth or gained nothing.
+     - ``offset_saK_corners``, ``offset_saK_driven`` (pending).
 
 Bias cell and regulated mirror
 ------------------------------

@@ -131,6 +131,7 @@ The sizes started from review study K12 (design review, review runs after the fi
 #. The latch's clock edge kicks XP and XN upward together (58 mV at ff_hot_high with isolation W 3 um), and the kick reaches the received node through the preamplifier. With XP and XN buffered by ideal sources the kickback fell to zero, and 1 pF on TAIL cut it by 30%, so about two thirds travels through the input pair's gate-drain capacitance and one third through its tail node. A narrower input pair (W 20 um) did not lower it. Isolation devices of W 3, 2, 1.5 and 1 um gave 11.3, 9.8, 8.8 and 7.3 mV at ff_hot_high, and W 1.5 um was kept as the narrowest that held the offset: it raised the sigma by up to 0.6 mV against W 3 um.
 #. A wider latch input pair (W 2.5 um) with a native pair of W 28 um took the time constant to 1.02 ns at ss_hot_low and was dropped.
 #. The tail started at W 2.2 um on an NB diode of W 2 um. With RX at L1 on sa1 its drain kept only 30 to 44 mV above its saturation voltage at the five corners, against the 50 mV that every mirror device must keep (design review L8). The NB diode was widened to W 8 um and the tail to W 8.8 um, which gave 105 to 134 mV in operating points at the five corners with the same current. The rows below were run with the wider tail, and the items above with the narrow one.
+#. On the extracted cell the offset sigma is largest at ff_hot_high, where the preamplifier's gain is lowest (4.15, preamplifier bench on the extracted cell) and the latch's devices reach the input least divided. Nominal runs of the offset bench with one device's gate moved by 10 mV through a series source showed how far each reaches the input there: 2.4 mV for a latch input device, 2.25 to 2.5 mV for an isolation device and 4.1 mV for a cross-coupled NMOS, against 2.0, 1.25 and 2.25 mV at tt. Loads of L 20 um raised that gain to 4.82 but slowed the decision at ss_hot_low from 4.19 to 5.83 ns, and a latch input pair of L 1 um slowed it to 5.45 ns. Loads of L 20 um with a latch input pair of W 3 um kept the decision at 4.12 ns and took the three sigmas at ff_hot_high from 5.17, 4.93 and 4.05 mV to 4.80, 4.57 and 3.63 mV over the same 30 samples, but on the layout drawn with them one amplifier of the 30 samples at each slow corner no longer decided a probe 10 to 15 mV from its trip within the 4.8 ns that the offset bench allows, so they were not kept. A latch input pair of W 4 um made the sigma larger with either load (5.66, 5.46 and 4.62 mV with L 20 um), and a tail of 0.6 times the current with loads 1.67 times as long raised the gain by only 4%. These runs used ``benches/offset.tcl`` with the sign-off's seeds on netlists extracted in the work folders of the change, some edited by hand.
 
 Three amplifiers draw 37.1 to 40.1 uA in reset and 50.6 to 66.7 uA averaged over a cycle, against the 40 uA that the energy table gives to the three preamplifiers (decision bench, ``supply_reset_ua`` and ``supply_cycle_ua``). The cycle average includes the latches' switching, which the table counts with the latches, decoder and flip-flops.
 
@@ -282,7 +283,7 @@ The ports of ``toroid_sa``, ``toroid_sa_isolated`` and ``toroid_sa_conventional`
      - reference
    * - CLK
      - input
-     - reset while low, decision on the rising edge
+     - reset while low, decision on the rising edge; the offset figures hold with CLK from a stiff source rising in 50 ps at the pins, and a shared driver raises the sigma (Offset at every corner)
    * - OUTP
      - output
      - high when INP is above INN
@@ -383,7 +384,7 @@ Layout
 
 The thesis cells use the same latch parts at their own sizes, a native pair of W 2.5 um segments and, in the conventional cell, a clocked tail of four W 0.75 um segments. The segment widths keep the native pair in the model bin of its schematic device (W above 4 um). The lvt segments of 0.5 to 3 um lie in other W bins than the schematic's single devices. Stripping every wiring capacitor from the extracted ``toroid_sa`` moved the decision at tt from 0.553 ns (schematic) to 0.592 ns, so the bins themselves cost about 7%. The output inverters' NMOS is W 1 um in the schematic, because W 0.5 um cannot be split into two segments.
 
-The tracks of the two halves mirror each other about VDD (INP INN NB TAIL XP DP SP VDD SN DN XN VSSA CLK OUTP LP LN OUTN, bottom up), so each half's nets have the same neighbours. INP and INN are the lowest tracks, on the preamplifier's pair alone at the left end, and CLK lies twelve tracks above INP and reaches only the isolation, equaliser and reset parts on the right. The first, single-row assembly put LN beside CLK, and its extracted ``toroid_sa`` decided every input 10 mV below its threshold the wrong way.
+The tracks run bottom up as INP INN NB TAIL XP DP SP VDD SN DN XN VSSA CLK, three empty track positions, then OUTP LP LN OUTN. The lower nets of the two halves mirror each other about VDD, and LP and LN lie next to the upper row, between OUTP and OUTN. INP and INN are the lowest tracks, on the preamplifier's pair alone at the left end, and CLK reaches only the isolation, equaliser and reset parts on the right. The halves' nets do not all have the same neighbours, so the extracted cell has a systematic offset (design review D2). CLK matters most, because its edge lands on the latch nodes just as they start to part. With CLK one track below OUTP, LP took 2.67 fF from CLK against 1.72 fF for LN, and the cell tripped at +1.7 to +1.8 mV at tt and +4.3 to +4.4 mV at ff_hot_high without mismatch. The three empty positions bring the two to 2.10 and 1.66 fF and the trips to the figures of the table below. XN still carries 5.5 fF more than XP, 3.6 fF of it to VSSA, beside whose track it runs, and this pulls the trip the other way. The first, single-row assembly put LN beside CLK, and its extracted ``toroid_sa`` decided every input 10 mV below its threshold the wrong way.
 
 ``make lane`` writes ``build/gds/CELL.parts`` beside each GDS, one part per line with its case, which the geometry check reads (``doc/checks.rst``). The three cells pass both DRC decks, LVS against the xschem netlists and extraction in ``signoff run signoff/lane.toml``.
 
@@ -399,11 +400,13 @@ Offset bench
 
 ``benches/offset.tcl`` finds the trip point of three amplifiers, the differential input INP - INN at which the decision changes, and prints it in mV with its sign as ``sa1_mv``, ``sa2_mv`` and ``sa3_mv``. Amplifier k has its inputs split evenly about a buffered copy of reference k of the stand-in receiver (``benches/receiver.sp``), taken from the operating point of the same ngspice run, so the common mode follows the corner and the sample's mismatch in the replica diodes. Each amplifier has its own NB diode and its own mismatch, as the three amplifiers of the lane have.
 
-Each trial is one transient that starts from a DC operating point with CLK low, so the latch is fully reset and keeps no memory of earlier trials (design review K9); the memory bench measures that memory on its own. CLK rises at 0.2 ns, and OUTP - OUTN is read at the end of the run, 4 ns after the edge. The three amplifiers take their own probes in the same transient.
+Each trial is one transient that starts from a DC operating point with CLK low, so the latch is fully reset and keeps no memory of earlier trials (design review K9); the memory bench measures that memory on its own. CLK rises at 0.2 ns, and OUTP - OUTN is read at the end of the run, 4.8 ns after the edge, just inside the 5 ns high phase of the lane's clock. The three amplifiers take their own probes in the same transient.
 
-The search runs in a loop of the control section, because a run keeps its mismatch sample only within one ngspice process. One binary search is made: it probes +64 mV and -64 mV and then bisects 10 times, to a bracket of 0.125 mV, and the trip point is the middle of that bracket.
+CLK rises at the pins of the three amplifiers with an ideal 50 ps edge. With ``--clock driver`` it comes instead from one driver shared by the three, two lvt inverters (NMOS and PMOS W 2 and 4 um, then 8 and 16 um, L 0.35 um) on an ideal 100 ps edge that starts at the same 0.2 ns. The read time is still counted from that start, so the driver's delay comes out of the 4.8 ns.
 
-The extracted amplifier regenerates slowly near its trip. 1 mV from it, OUTP - OUTN is only about 0.2 V 4 ns after the edge at tt. A trial read short of half the supply is therefore taken by its sign, and a trial whose outputs are still within 1 mV of each other is taken to lie on the trip, which its probe then gives (the mean of such probes when there are several). Because regeneration grows the split in proportion to the input's distance from the trip, such a probe lies within about 0.005 mV of it. The two end probes must still decide beyond half the supply.
+The search runs in a loop of the control section, because a run keeps its mismatch sample only within one ngspice process. It is one bisection of plus or minus 32 mV that starts at 0 mV and halves the bracket 8 times, to 0.25 mV, and the trip point is the middle of the final bracket. The range ends are never probed. The outermost probes are therefore plus and minus 31.75 mV, and a trip beyond them shows only as every probe deciding the same way.
+
+The extracted amplifier regenerates slowly near its trip. 1 mV from it, OUTP - OUTN is only about 0.2 V 4 ns after the edge at tt. A trial read short of half the supply is therefore taken by its sign, and a trial whose outputs are still within 1 mV of each other is taken to lie on the trip, which its probe then gives (the mean of such probes when there are several). Because regeneration grows the split in proportion to the input's distance from the trip, such a probe lies within about 0.005 mV of it. A trial more than 10 mV from the trip, the overdrive of the decision row, must still decide beyond half the supply (design review D6).
 
 .. list-table::
    :header-rows: 1
@@ -411,23 +414,44 @@ The extracted amplifier regenerates slowly near its trip. 1 mV from it, OUTP - O
    * - setting
      - value
    * - search range
-     - plus or minus 64 mV
+     - plus or minus 32 mV, outermost probes at plus or minus 31.75 mV
    * - final bracket
-     - 0.125 mV or less
+     - 0.25 mV or less
    * - trials in a run
-     - 12, each on all three amplifiers
+     - 8, each on all three amplifiers
    * - integration
-     - gear, maximum step 10 ps
+     - gear, maximum step 20 ps
    * - clock edge
-     - 50 ps, shared with the decision and kickback benches
+     - 50 ps, shared with the decision and kickback benches, or 100 ps ahead of the driver with ``--clock driver``
    * - read time
-     - 4 ns after the clock edge
+     - 4.8 ns after the clock edge
    * - sign floor
      - 1 mV of OUTP - OUTN
 
-The scorer rebuilds the bracket from the decisions printed in the log rather than trusting the loop. An amplifier gets no figure, and the run fails, when a trial ended before the read time or gave outputs beyond the supply, when the search does not start at its two range ends or decides the wrong way at one of them (the trip lies outside the range), when the decisions are not monotonic in the input, when a trial on the trip lies outside the bracket of the decided ones, or when the bracket is wider than 0.125 mV. A marked line that cannot be read voids the whole log. ``--log FILE`` scores a saved log again, and ``--max-step SECONDS`` runs with another step.
+The scorer rebuilds the bracket from the decisions printed in the log rather than trusting the loop. An amplifier gets no figure, and the run fails, when a trial ended before the read time or gave outputs beyond the supply, when every probe decided the same way (the trip lies beyond the outermost probe on that side), when the decisions are not monotonic in the input, when a trial on the trip lies outside the bracket of the decided ones, when two trials on the trip lie more than 0.25 mV apart, when a trial more than 10 mV from the trip did not decide, or when the bracket is wider than 0.25 mV. The rule for two trials on the trip fails an amplifier whose outputs never part, which would otherwise put every probe on the trip and print their mean. A marked line that cannot be read voids the whole log. ``--log FILE`` scores a saved log again, including one of the earlier search described below, and ``--max-step SECONDS`` runs with another step.
 
-Until commit 9cccf7f the bench made two searches of 16 trials each, from +-250 mV to 0.05 mV at a 2.5 ps step, and took the mean. On the same 30 schematic samples at tt the present search moved no trip by more than 0.069 mV, sigma by at most 0.009 mV and the mean by at most 0.009 mV, and it took 2.7 s of CPU a sample against 25.6 s. Against 2.5 ps, steps of 5, 10 and 20 ps moved the trips of six samples by at most 0.008, 0.023 and 0.078 mV. The narrowed-pair fault tripped at up to 18.3 mV on the schematic over 30 samples, so the range holds it 3.5 times over. These runs are in the work folders of the change and are not repeated by ``make test``. The sign floor and the trial on the trip were added when the amplifier was extracted, and the 4 ns read then failed samples whose probes landed within about 1 mV of the trip. The test ``offset/slow_and_undecided_trials`` holds the rule on both sides of the floor.
+Until commit 9cccf7f the bench made two searches of 16 trials each, from +-250 mV to 0.05 mV at a 2.5 ps step, and took the mean. They were replaced by one search of 12 trials at a 10 ps step, which probed +64 mV and -64 mV first (both had to decide beyond half the supply) and then bisected 10 times to 0.125 mV. On the same 30 schematic samples at tt that search moved no trip by more than 0.069 mV, sigma by at most 0.009 mV and the mean by at most 0.009 mV, and it took 2.7 s of CPU a sample against 25.6 s. Against 2.5 ps, steps of 5, 10 and 20 ps moved the trips of six samples by at most 0.008, 0.023 and 0.078 mV. These runs are in the work folders of the change and are not repeated by ``make test``. The sign floor and the trial on the trip were added when the amplifier was extracted, and the 4 ns read then failed samples whose probes landed within about 1 mV of the trip. The test ``offset/slow_and_undecided_trials`` holds the rule on both sides of the floor.
+
+The present search of 8 trials at a 20 ps step replaced the search of 12 trials so that the offset rows can run at all five corners of the lane. The narrowed-pair fault tripped at up to 18.3 mV on the schematic over 30 samples, so the outermost probes hold it 1.7 times over. A run of the old and new bench on samples 1 to 6 at tt and ff_hot_high of the extracted amplifier gave the figures below, each sample run twice with the same trips. Of the 36 trips, 34 moved by 0.0625 mV, the distance from the middle of a 0.125 mV bracket to the middle of the 0.25 mV bracket that contains it. The other two moved by 0.1875 mV because a probe that both searches made decided the other way at 20 ps (tt sample 4, sa2 at -2.25 mV, and ff_hot_high sample 1, sa3 at 6.25 mV). The CPU time is the mean of 12 runs of each bench, run on a machine that was busy with other simulations, and single samples varied from 31 to 55 s with the old bench and from 13 to 24 s with the new one. Both benches of that comparison read the trials 4 ns after the edge. The same comparison at ss_hot_low failed 3 of the 18 amplifiers with both benches, each on a probe 11 to 15 mV from its trip that had not decided by then, because the extracted latch takes about 4.2 ns to decide 10 mV there (``decision_delay``). The read was therefore moved to 4.8 ns, which costs a fifth more simulated time, and with it every search of 30 samples at ss_hot_low completed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest move of a trip
+     - mean move, new less old
+     - CPU a sample, old bench
+     - CPU a sample, new bench
+   * - tt
+     - 0.1875 mV
+     - -0.007 mV
+     - 38.6 s
+     - 18.0 s
+   * - ff_hot_high
+     - 0.1875 mV
+     - -0.021 mV
+     - 46.0 s
+     - 19.5 s
 
 The test ``offset/known_shift_moves_the_trip`` checks the figure against a known offset. It wraps the cell with a source in series with INP, which lowers the input device's gate, and so shifts its threshold as seen from the input, by exactly the source voltage, and requires a move of 10 mV within 0.5 mV.
 
@@ -508,11 +532,45 @@ The launch delay that the decision allows is the slowest decision plus the wire'
 Memory bench
 ~~~~~~~~~~~~
 
-``benches/memory.tcl`` measures the latch's memory of its last decision (design review L2), the figure of the stretch row ``sa_memory``. It places the offset bench's three amplifiers twice in one deck. On the lane's 100 MHz clock each set first decides a full-scale input of +250 mV or -250 mV, then the input moves to the probe 7.5 ns before the second rising edge, and OUTP - OUTN is read 6 ns after that edge. A bisection over plus or minus 64 mV in 11 steps (0.0625 mV) finds the trip after a positive and after a negative decision, with the offset bench's sign floor. Every trial must show the right full-scale decision and a reset at the second edge. The bench prints each amplifier's two trips, their signed difference as ``saK_shift_signed_mv`` and its magnitude as ``shift_mv``.
+``benches/memory.tcl`` measures the latch's memory of its last decision (design review L2), the figure of the stretch row ``sa_memory``. It places the offset bench's three amplifiers twice in one deck. On the lane's 100 MHz clock each set first decides a full-scale input of +250 mV or -250 mV, then the input moves to the probe 7.5 ns before the second rising edge, and OUTP - OUTN is read 6 ns after that edge. A bisection over plus or minus 64 mV in 9 steps (0.25 mV), with trials at a maximum step of 20 ps, finds the trip after a positive and after a negative decision, with the offset bench's sign floor. Every trial must show the right full-scale decision and a reset at the second edge. The bench prints each amplifier's two trips, their signed difference as ``saK_shift_signed_mv`` and its magnitude as ``shift_mv``.
 
 On the schematic without the equaliser the shift was 1.31 mV at tt, 0.56 at ss_cold_low, 1.06 at ss_hot_low, 1.31 at ff_cold_high and 2.44 mV at ff_hot_high, the same for all three amplifiers. SP and SN were still about 4 mV apart at the end of the 5 ns reset, and the latch leaned against its last decision. A pfet_01v8_lvt MEQ between SP and SN with its gate on CLK, on while CLK is low, cut the shift to 0.06 mV at four corners and 0.19 mV at ss_cold_low with W 2 um, and to 0.31 mV at ss_cold_low with W 0.84 um, where SP and SN sit near 0.55 V and the PMOS is barely on. On the schematic it added 19 to 44 ps to the decision at ss_cold_low (1.185 ns before, 1.205 and 1.230 ns after), moved kickback by at most 0.12 mV and left the offset unchanged within the bench's resolution against a control whose MEQ is always off. It is kept at W 1.68 um, four 0.42 um segments in the drawn pair. These runs were made with ``signoff sim --schematic`` on copies of the tree and are not repeated by ``make test``.
 
 The independent check ``memory/decisions_flip_at_the_trip`` runs a hand-written two-cycle deck (``tests/cases/memory/flip.sp``) on the latch without MEQ, whose shift is large enough to test, at 0.8 and 0.5 mV after a positive decision and at -0.5 and -0.8 mV after a negative one. The decisions flip between the pairs, where the bench put the trips (+0.66 and -0.66 mV), so a factor of 2 or a swapped sign fails it.
+
+The search of 9 trials at 20 ps replaced one of 11 trials at 10 ps to bring the bench within its share of the CI run. The bench of commit 908fb86 and the present one were run on the extracted amplifier without mismatch, with the figures below. The two searches probe the same inputs in their first 9 trials, and every such trial decided the same way in both at tt and ff_hot_high. At ss_cold_low three probes within 0.13 mV of a trip decided the other way. The step alone, tried with the old search and ``--max-step 2e-11``, moved trips by up to 0.125 mV at ss_cold_low and 0.0625 mV at ff_hot_high and left tt unchanged. At ss_cold_low it made the shift of every amplifier 0.1875 mV smaller. The CPU time was measured while other simulations shared the machine, and each trial took 844 time points against 1,655 before. These runs are not repeated by ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``shift_mv`` of sa1, sa2, sa3, 11 trials at 10 ps
+     - ``shift_mv`` of sa1, sa2, sa3, 9 trials at 20 ps
+     - largest move of a trip
+     - largest move of a signed shift
+     - CPU, old bench
+     - CPU, present bench
+   * - tt
+     - 7.1875, 6.9375, 6.6875
+     - 7.2500, 6.7500, 6.7500
+     - 0.0938 mV
+     - 0.1875 mV
+     - 284 s
+     - 137 s
+   * - ss_cold_low
+     - 55.8125, 56.1875, 56.6875
+     - 55.5000, 56.0000, 56.5000
+     - 0.2188 mV
+     - 0.3125 mV
+     - 278 s
+     - 136 s
+   * - ff_hot_high
+     - 12.8125, 12.6250, 12.4375
+     - 12.7500, 12.7500, 12.5000
+     - 0.0938 mV
+     - 0.1250 mV
+     - 311 s
+     - 137 s
 
 Preamplifier bench
 ~~~~~~~~~~~~~~~~~~
@@ -539,6 +597,68 @@ The delay figure is checked by a second simulation, in the test ``decision/latch
 
 Results
 -------
+
+Offset at every corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+The lane table gives the offset rows no corner, so they hold at every corner. The locked rows run their 30 samples at tt, the rows ``offset_saK_corners`` and ``offset_band_saK_corners`` of ``signoff/lane.toml`` run the same seeds at the other four corners, and ``offset_saK_driven`` and ``offset_band_saK_driven`` run them at ff_hot_high with CLK from the driver that the three amplifiers share (``--clock driver``, Offset bench). The figures below come from ``benches/offset.tcl`` run with the sign-off's seeds and corner headers on the netlist that ``signoff extract signoff/lane.toml toroid_sa`` gave for the layout of this change. Two samples of it at tt and at ff_cold_high, run again with ``signoff sim``, gave the same trips. The last column is the trip of all three amplifiers without mismatch.
+
+.. list-table:: Offset over 30 samples, mean / sigma (mV)
+   :header-rows: 1
+
+   * - corner
+     - CLK
+     - sa1
+     - sa2
+     - sa3
+     - largest band edge
+     - without mismatch
+   * - tt
+     - ideal
+     - 0.19 / 3.83
+     - 1.01 / 3.62
+     - -0.12 / 2.79
+     - 11.87
+     - +0.125
+   * - ss_cold_low
+     - ideal
+     - -0.30 / 3.22
+     - 0.48 / 3.20
+     - -0.18 / 2.64
+     - 10.09
+     - -0.125 to -0.25
+   * - ss_hot_low
+     - ideal
+     - -0.30 / 3.40
+     - 0.54 / 3.37
+     - -0.30 / 2.70
+     - 10.64
+     - -0.25 to -0.375
+   * - ff_cold_high
+     - ideal
+     - 1.09 / 4.70
+     - 1.85 / 4.37
+     - 0.48 / 3.62
+     - 15.18
+     - +0.875
+   * - ff_hot_high
+     - ideal
+     - 1.09 / 5.17
+     - 2.05 / 4.93
+     - 0.53 / 4.05
+     - 16.84
+     - +0.875
+   * - ff_hot_high
+     - shared driver
+     - 0.95 / 5.96
+     - 3.07 / 4.76
+     - 1.10 / 5.87
+     - 18.82
+     -
+
+The rows miss at the fast corners. At ff_hot_high sa1's sigma is 5.17 mV against 5 mV, and the bands of sa1 and sa2 reach 16.59 and 16.84 mV against 15 mV; at ff_cold_high sa1's band reaches 15.18 mV. The latch's devices set most of the sigma there (Sizing). The systematic part, the trip without mismatch, is under 1 mV at every corner.
+
+These offsets hold with CLK from a stiff source rising in 50 ps at the pins of each amplifier, the clock of every sense-amplifier bench. From the shared driver (two lvt inverters of NMOS and PMOS W 2 and 4 um, then 8 and 16 um, from an ideal 100 ps edge) the sigma at ff_hot_high rises to 5.96 mV. A driver of W 6 and 12 um, then 24 and 48 um, gave 5.52, 6.06 and 5.34 mV on an earlier layout of the same cell, and two inverters inside each amplifier between its CLK pin and the latch (W 1 and 2 um, then 2 and 4 um, or W 4 and 8 um, then 8 and 16 um) did not bring it back either. With the shared driver a 10 mV shift of one isolation device's threshold moves the trip by 3.25 mV against 2.25 mV with the stiff source, because that threshold sets when its side of the latch starts to discharge. The lane's clock distribution has to be checked against these rows once it is drawn.
 
 Schematic against extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -33,13 +33,20 @@ proc assemble::place {order widths x0 {right ""}} {
 }
 
 # plan: a track for each net, bottom up in the order given, spanning every
-# x it must reach
+# x it must reach; a "-" in the order leaves that track position empty
 proc assemble::tracks {order taps base} {
     variable track_pitch
     variable track_half
     set tracks {}
     set index 0
     foreach net $order {
+        if {$net eq "-"} {
+            incr index
+            continue
+        }
+        if {[dict exists $tracks $net]} {
+            error "net $net has two tracks"
+        }
         # a port that reaches no device keeps a short track of its own
         set xs {0.25 0.75}
         if {[dict exists $taps $net]} {

@@ -22,7 +22,10 @@ namespace eval sense_layout {
 # the schematic's devices into the pairs' segments. The preamplifier and the
 # latch's lower devices face up into the channel, the rest of the latch faces
 # down into it. The tracks of the two halves mirror each other about VDD, and
-# LP and LN lie next to the upper row, between OUTP and OUTN.
+# LP and LN lie next to the upper row, between OUTP and OUTN. In the lane
+# amplifier three empty track positions keep CLK away from LP and LN: one track
+# nearer LP than LN put 0.94 fF more of CLK on LP, 4.4 mV of systematic
+# offset at ff_hot_high.
 proc sense_layout::description {cell} {
     variable upper
     variable outputs
@@ -52,7 +55,7 @@ proc sense_layout::description {cell} {
             }
             set lower {tail pre load input isolation}
             set upper [linsert $upper 0 equaliser]
-            set tracks {INP INN NB TAIL XP DP SP VDD SN DN XN VSSA CLK OUTP LP LN OUTN}
+            set tracks {INP INN NB TAIL XP DP SP VDD SN DN XN VSSA CLK - - - OUTP LP LN OUTN}
         }
         toroid_sa_isolated {
             set parts {

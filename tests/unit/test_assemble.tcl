@@ -21,6 +21,16 @@ case assemble/tracks_span_their_taps {
     expect_error {assemble::tracks {X} $taps 20.0} "net Y reaches a part but has no track"
 }
 
+# an empty position moves the tracks above it up one pitch; a net given twice fails
+case assemble/empty_track_positions {
+    set taps {X {{1.0 0 strap 1}} Y {{3.0 0 strap 1}}}
+    set tracks [assemble::tracks {X - - Y} $taps 20.0]
+    expect [dict keys $tracks] {X Y} "no track at an empty position"
+    expect [lindex [dict get $tracks Y] 0] 23.6 "Y three pitches above X"
+    expect [lindex [dict get [assemble::tracks {X - Y} $taps 20.0] Y] 0] 22.4 "one empty position"
+    expect_error {assemble::tracks {X Y X} $taps 20.0} "net X has two tracks"
+}
+
 # risers of the two rows clash within metal3 spacing unless one net shares a line
 case assemble/clashes_just_past_spacing {
     # the up riser reaches the higher track, so the two overlap in y

@@ -114,7 +114,7 @@ case memory/trips_after_both_signs {
     foreach shift $shifts expected {1.32 3.5 0.0} {
         expect_near $shift $expected [memory::resolution] "shift"
     }
-    expect [regexp {sa2 at 311.00 mV common mode, trip after a positive decision (\S+) mV, after a negative one (\S+) mV, 22 trials} $output] 1 "summary line"
+    expect [regexp {sa2 at 311.00 mV common mode, trip after a positive decision (\S+) mV, after a negative one (\S+) mV, 18 trials} $output] 1 "summary line"
 }
 
 # a saved ngspice log of toroid_sa at tt, from signoff sim on the schematic
@@ -132,7 +132,7 @@ case memory/saved_log_scores_again {
 
 case memory/just_past_the_window {
     set past [expr {$memory::window + 0.01}]
-    set inside [expr {$memory::window - 0.1}]
+    set inside [expr {$memory::window - [memory::resolution] - 0.1}]
     foreach {name pairs k message} [list \
         above [list [list $past 0] {0 0} {0 0}] 1 "no trial after a positive decision gave INP > INN, so the trip lies near or above +$memory::window mV" \
         below [list {0 0} {0 0} [list 0 -$past]] 3 "no trial after a negative decision gave INP < INN, so the trip lies near or below -$memory::window mV"] {
@@ -149,7 +149,7 @@ case memory/just_past_the_window {
     }
 }
 
-# half the 1.2 V supply is 0.6 V; the second trial of sa2 after a negative
+# half the 1.2 V supply is 0.6 V; the fifth trial of sa2 after a negative
 # decision is at -4 mV
 proc memory_test::trial {first reset split {reached ""}} {
     if {$reached eq ""} {
@@ -230,7 +230,7 @@ case memory/garbled_output_fails_without_a_figure {
     set text [join [lrange $lines 0 [lindex $cut end-1]] \n]
     lassign [memory_test::score [memory_test::write cut.log $text]] code output
     expect [expr {$code != 0}] 1 "cut exit code"
-    expect [regexp {error: sa1: the search after a positive decision ended with a bracket of 0.1250 mV, wider than 0.0625 mV} $output] 1 "cut message: $output"
+    expect [regexp {error: sa1: the search after a positive decision ended with a bracket of 0.5000 mV, wider than 0.2500 mV} $output] 1 "cut message: $output"
 
     # a decision against the rest of its own search
     set text [memory_test::edit $clean "memory_trial 3 positive 4 " 0 [list "memory_trial 3 positive 4 1.2 0 -1.2 $stop"]]
@@ -261,9 +261,9 @@ case memory/deck_settings {
 
     # one bisection loop for all six amplifiers
     set runs [lsearch -all -inline -regexp $lines {^tran }]
-    expect $runs [list [format "tran 4e-11 %g 0 1e-11" [memory::stop]]] "transient"
+    expect $runs [list [format "tran 8e-11 %g 0 2e-11" [memory::stop]]] "transient"
     expect [lsearch -all -inline -regexp $lines {^repeat }] [list "repeat $memory::bisections"] "loop"
-    expect [memory::resolution] 0.0625 "resolution"
+    expect [memory::resolution] 0.25 "resolution"
     expect [llength [lsearch -all -regexp $lines {^xsa_}]] 6 "amplifiers"
 
     # the lane's clock up to the second rising edge, with the probe applied
