@@ -88,7 +88,7 @@ The preamplifier is a resistively loaded differential pair. Its native pair (MPA
      - 1
      - 0.35
 
-The NB line of the benches is an nfet_01v8_lvt diode of W 8 um and L 1 um on 12 uA, so MTAIL carries 12.1 to 12.5 uA and NB sits at 0.52 to 0.61 V. The lane's bias block is not drawn yet, and its NB diode must have the same device and size, because the tail's saturation margin rests on the diode's low overdrive.
+The NB line of the benches is an nfet_01v8_lvt diode of W 8 um and L 1 um on 12 uA, so MTAIL carries 12.1 to 12.5 uA and NB sits at 0.52 to 0.61 V. The bias cell ``toroid_bias`` sends IRX (IREF/4, 3 uA) to the receiver, whose NB diode is not drawn yet. That diode must work on IRX at this diode's current density, so that each tail carries 12 uA, because the tail's saturation margin rests on the diode's low overdrive. The same W 8 um, L 1 um diode on IRX would set about 3.3 uA in each tail (W 8.8 against 8 um, by the ratio).
 
 .. list-table:: Preamplifier on the schematic, three threshold common modes
    :header-rows: 1
@@ -283,7 +283,7 @@ The ports of ``toroid_sa``, ``toroid_sa_isolated`` and ``toroid_sa_conventional`
      - reference
    * - CLK
      - input
-     - reset while low, decision on the rising edge; the offset figures hold with CLK from a stiff source rising in 50 ps at the pins, and a shared driver raises the sigma (Offset at every corner)
+     - reset while low, decision on the rising edge; the figures of this document were taken with CLK from an ideal source rising in 50 ps at the pins, and a slower or weaker shared drive moves the trip point and raises the offset sigma (Offset at every corner)
    * - OUTP
      - output
      - high when INP is above INN

@@ -55,7 +55,7 @@ The lvt devices take L of 0.35 um or more. The native device takes L between 0.6
 
 `toroid::mirror NAME PARAMS` draws a diode-connected reference and binary branches of 1, 2, 4 and so on units. Every unit is split into segments, and each segment is a mirror device beside its cascode. The segments of every group are placed in pairs that are point-symmetric about the centre of one two-dimensional array, so the centroid of every branch coincides with that of the reference (thesis section 6.2), and every row has dummy segments at both ends. The reference's cascode drains into G, the mirror gates' line, so the reference and the branches have the same stack. A row of body taps runs under every row of devices.
 
-With `steered 1` every unit of a branch has a second cascode to the DUMP port. The mirror gates stay on G and the branch is steered by its two cascode gates (GOk to the output, GDk to the dump), which are driven to the far rail (on) or to the mirror's own rail (off) in antiphase.
+With `steered 1` every unit of a branch has a second cascode to the DUMP port. The mirror gates stay on G and the branch is steered by its two cascode gates (GOk to the output, GDk to the dump), which are driven to VC (on) with a diode-connected reference, or to the far rail (on) with a regulated one, and to the mirror's own rail (off) in antiphase.
 
 | parameter | meaning |
 |---|---|
