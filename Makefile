@@ -29,10 +29,12 @@ build/spice/%.spice: tests/cases/%.case $(LIBRARY) scripts/netlist_case.tcl
 	@mkdir -p build/spice
 	$(TCLSH) scripts/netlist_case.tcl $< $@
 
-# xschem reads only cells/xschemrc, never an rc file under HOME
+# xschem reads only cells/xschemrc, never an rc file under HOME. It still
+# writes ~/.xschem, and two calls under make -j2 creating it at once made one
+# fail with no message, so each call gets a HOME of its own under build/.
 $(SENSE:%=build/spice/%.spice) $(BIAS:%=build/spice/%.spice): build/spice/%.spice: cells/%.sch cells/%.sym cells/xschemrc
-	@mkdir -p build/spice
-	$(XSCHEM) -q -x -n -s --rcfile cells/xschemrc -o build/spice -N $*.spice $< < /dev/null
+	@mkdir -p build/spice build/home/$*
+	HOME=$(CURDIR)/build/home/$* $(XSCHEM) -q -x -n -s --rcfile cells/xschemrc -o build/spice -N $*.spice $< < /dev/null
 	@test -s $@
 
 # the lane amplifier's netlist holds its latch too
