@@ -131,7 +131,7 @@ The sizes started from review study K12 (design review, review runs after the fi
 #. The latch's clock edge kicks XP and XN upward together (58 mV at ff_hot_high with isolation W 3 um), and the kick reaches the received node through the preamplifier. With XP and XN buffered by ideal sources the kickback fell to zero, and 1 pF on TAIL cut it by 30%, so about two thirds travels through the input pair's gate-drain capacitance and one third through its tail node. A narrower input pair (W 20 um) did not lower it. Isolation devices of W 3, 2, 1.5 and 1 um gave 11.3, 9.8, 8.8 and 7.3 mV at ff_hot_high, and W 1.5 um was kept as the narrowest that held the offset: it raised the sigma by up to 0.6 mV against W 3 um.
 #. A wider latch input pair (W 2.5 um) with a native pair of W 28 um took the time constant to 1.02 ns at ss_hot_low and was dropped.
 #. The tail started at W 2.2 um on an NB diode of W 2 um. With RX at L1 on sa1 its drain kept only 30 to 44 mV above its saturation voltage at the five corners, against the 50 mV that every mirror device must keep (design review L8). The NB diode was widened to W 8 um and the tail to W 8.8 um, which gave 105 to 134 mV in operating points at the five corners with the same current. The rows below were run with the wider tail, and the items above with the narrow one.
-#. On the extracted cell the offset sigma is largest at ff_hot_high, where the preamplifier's gain is lowest (4.15, preamplifier bench on the extracted cell) and the latch's devices reach the input least divided. Nominal runs of the offset bench with one device's gate moved by 10 mV through a series source showed how far each reaches the input there: 2.4 mV for a latch input device, 2.25 to 2.5 mV for an isolation device and 4.1 mV for a cross-coupled NMOS, against 2.0, 1.25 and 2.25 mV at tt. Loads of L 20 um raised that gain to 4.82 but slowed the decision at ss_hot_low from 4.19 to 5.83 ns, and a latch input pair of L 1 um slowed it to 5.45 ns. Loads of L 20 um with a latch input pair of W 3 um kept the decision at 4.12 ns and took the three sigmas at ff_hot_high from 5.17, 4.93 and 4.05 mV to 4.80, 4.57 and 3.63 mV over the same 30 samples, but on the layout drawn with them one amplifier of the 30 samples at each slow corner no longer decided a probe 10 to 15 mV from its trip within the 4.8 ns that the offset bench allows, so they were not kept. A latch input pair of W 4 um made the sigma larger with either load (5.66, 5.46 and 4.62 mV with L 20 um), and a tail of 0.6 times the current with loads 1.67 times as long raised the gain by only 4%. These runs used ``benches/offset.tcl`` with the sign-off's seeds on netlists extracted in the work folders of the change, some edited by hand.
+#. On the extracted cell the offset sigma is largest at ff_hot_high, where the preamplifier's gain is lowest (4.15, preamplifier bench on the extracted cell) and the latch's devices reach the input least divided. Nominal runs of the offset bench with one device's gate moved by 10 mV through a series source gave these moves of the trip there: 2.4 mV for a latch input device, 2.25 to 2.5 mV for an isolation device, 4.1 mV for a cross-coupled NMOS and 1.6 mV for a cross-coupled PMOS, against 2.0, 1.25, 2.25 and 0.5 mV at tt, and none for a reset device or the equaliser. Longer loads raise that gain but lower the latch's input common mode at the slow corners, where the decision is already slow (``decision_delay``), so the loads stay at L 16 um and the offset rows miss at the fast corners (Offset at every corner).
 
 Three amplifiers draw 37.1 to 40.1 uA in reset and 50.6 to 66.7 uA averaged over a cycle, against the 40 uA that the energy table gives to the three preamplifiers (decision bench, ``supply_reset_ua`` and ``supply_cycle_ua``). The cycle average includes the latches' switching, which the table counts with the latches, decoder and flip-flops.
 
