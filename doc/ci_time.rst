@@ -6,7 +6,7 @@ The CI run must end within 60 minutes on a machine with two cores, so every part
 Shares
 ------
 
-The measured times below come from ``.ci/run`` on a fresh clone of commit e14db0a with ``../shared`` beside it and an empty HOME, every process pinned to two CPUs (``taskset -c 0,1``), on a machine that ran nothing else. The sense-amplifier rows run on the extracted amplifiers with wiring capacitance. Their time is the ``spec`` check of ``signoff run signoff/lane.toml`` (1286 s) less the bias and memory benches, taken from the span of each bench's run folders in that check (bias 35 s, memory 459 s).
+The measured times below come from ``.ci/run`` on a fresh clone of commit 6f0670a with ``../shared`` beside it and an empty HOME, every process pinned to two CPUs (``taskset -c 0,1``), on a machine that ran other simulations on its remaining CPUs for the first minutes only. The sense-amplifier rows run on the extracted amplifiers with wiring capacitance. Their time is the ``spec`` check of ``signoff run signoff/lane.toml`` (1777 s) less the bias and memory benches, taken from the span of each bench's run folders in that check (bias 24 s, memory 171 s).
 
 .. list-table::
    :header-rows: 1
@@ -14,23 +14,23 @@ The measured times below come from ``.ci/run`` on a fresh clone of commit e14db0
    * - part
      - measured
      - share
-   * - install check, build (``make clean``, ``make -j2 all``) and ``make test`` (287 cases)
-     - 541 s (over)
+   * - install check, build (``make clean``, ``make -j2 all``) and ``make test`` (290 cases)
+     - 726 s (over)
      - 6 min
    * - ``signoff run signoff/primitives.toml``, 34 cells with their five planted faults
-     - 177 s
+     - 216 s (over)
      - 3 min
-   * - sense-amplifier rows (offset over 30 samples at tt, decision, kickback and compare at five corners)
-     - about 792 s (over)
+   * - sense-amplifier rows (offset over 30 samples at five corners and at ff_hot_high with the shared CLK driver, decision, kickback and compare at five corners)
+     - about 1582 s (over)
      - 10 min
    * - the narrowed-pair fault's rerun of the offset rows
-     - 273 s
+     - 206 s
      - 5 min
    * - the lane cells' drc, lvs and extraction, the layout check and its faults
-     - 79 s (drc, lvs and extraction of the three amplifiers and the bias cell)
+     - 41 s (drc, lvs and extraction of the three amplifiers and the bias cell)
      - 3 min
    * - bias, transmitter, timing and memory benches
-     - about 494 s (over: bias 35 s, memory 459 s)
+     - about 195 s (bias 24 s, memory 171 s)
      - 4 min
    * - levels over five corners and 30 mismatch samples, and its fault
      - not built
@@ -45,10 +45,10 @@ The measured times below come from ``.ci/run`` on a fresh clone of commit e14db0
      -
      - 4 min
    * - whole run
-     - 2277 s
+     - 2926 s
      - 60 min
 
-This machine runs the same work about 1.6 times slower than the one of the earlier runs below. The narrowed-pair fault's rerun, whose bench and cell this change did not touch, took 273 s here against 171 s in the run of b5740f5, and the ``make test`` part 541 s against 341 s for a tree that differs by about 30 s of new cases (``test_bias`` 4 s, ``test_mim`` under 1 s, the new mirror and geometry cases a few seconds, and the build of the bias cell and the two MIM cases). The first run of this change, on a clean clone of commit 8f40592 while four other CPUs ran review simulations, took 509 s, 174 s and 1336 s for the three parts (2019 s in all). Three parts are now over their share: the ``make test`` part (181 s over), the sense-amplifier rows (about 192 s over) and the part of the bias and memory benches (about 254 s over, of which the bias bench adds 35 s to the memory bench's 459 s). The memory bench and the two bypass faults' make test cases are the first to be shortened, before the transmitter bench joins that part. The bias bench with resistance extracted took 228 s for five corners against 20 s with capacitance alone and moved no figure (``doc/bias.rst``), so the lane keeps capacitance only.
+The offset rows now run 180 samples (30 at each of the five corners and 30 with the shared driver) where they ran 30, because the lane table gives them no corner. Before they were added, the offset bench was cut to about 0.45 of its CPU time a sample (8 trials at 20 ps against 12 at 10 ps) and the memory bench to about 0.47 (459 s in the run of e14db0a, 171 s here), but the sense-amplifier rows still take about 26 minutes against their 10, and the whole run 49 minutes of its 60 with the levels, prbs and ripple benches still to come. The driven rows run at ff_hot_high alone for that reason. The ``make test`` part took 726 s against 490 s in the run of bee587b. The tests of the offset bench run the known-shift case on the schematic, which the new search did not lengthen, and the rest of that difference was not traced. The primitives took 216 s against 161 s for the same cells and faults, so this machine was slower during that part. The earlier runs follow.
 
 The same run on a fresh clone of commit 89f71a0 took 341 s for the install, build and test part, 122 s for the primitives, 791 s for the lane (615 s of rows, 175 s for the fault) and 1254 s in all, with the same figures. In the run of b5740f5 the install, build and test part was 7 s over its share. The two bypass faults' make test cases build, extract and run the kickback bench on the patched amplifier, about a minute each, and ``make test`` has no other part of that size; the part is to be shortened before anything is added to it. The memory bench leaves about 50 s of its part's share for the bias, transmitter and timing benches, which are not built. The lane's own sign-off took 880 s in all.
 

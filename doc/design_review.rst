@@ -586,7 +586,7 @@ The three amplifiers were drawn from the library's parts (commit 7c7b4d2 and the
    * - D11
      - After a full-scale decision the extracted cell's trip moves by 52 to 57 mV at ss_hot_low and by about 54 mV at ss_cold_low, because its 4 ns decisions and slow preamplifier leave the latch and XP, XN far from rest when the next symbol is decided. In the lane this would decide symbols wrongly at the slow corners.
      - high
-     - Not fixed. D1 and D10 are the levers.
+     - Not fixed. D1 and D10 are the levers. In the CI run of commit 6f0670a, after D2's three empty track positions, the shifts are 58.75 to 66 mV at ss_hot_low and 57.75 to 58.75 mV at ss_cold_low; the same bench gave 55.5 to 56.5 mV at ss_cold_low on the layout before them.
      - The memory bench at every corner (``sa_memory``, printed), then ``symbol_errors`` (``toroid:bench:prbs``).
    * - D12
      - At ff_hot_high offset sigma reaches 5.17 mV, its band 16.8 mV, and 18.8 mV with a shared CLK driver.

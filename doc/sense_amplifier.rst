@@ -527,7 +527,7 @@ The residual is taken on the amplifier next to the new level (sa1 at L1, sa3 at 
    * - ``supply_reset_ua``, ``supply_cycle_ua``
      - supply current of three amplifiers in reset, and averaged over the cycle before the sampling edge
 
-The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. On the schematic, with the equaliser, the slowest decision of ``toroid_sa`` is 1.223 ns (ss_cold_low), so the launch delay of 1.2 ns that leaves 8.8 ns of settling no longer clears it, and after extraction the slowest decision is 4.19 ns (ss_hot_low). The launch delay therefore waits on the drawn latch (design review D10). The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough, and the delay chain of the transmitter, when drawn, must give at least the slowest decision at ss_cold_low and track it at the other corners.
+The launch delay that the decision allows is the slowest decision plus the wire's delay to the latch inputs, with margin. On the schematic, with the equaliser, the slowest decision of ``toroid_sa`` is 1.223 ns (ss_cold_low), so the launch delay of 1.2 ns that leaves 8.8 ns of settling no longer clears it, and after extraction the slowest decision is 4.15 ns (ss_hot_low, CI run of commit 6f0670a). The launch delay therefore waits on the drawn latch (design review D10). The decision slows quickly below the corner's supply (design review L1), so the delay chain must be sized at the ripple's trough, and the delay chain of the transmitter, when drawn, must give at least the slowest decision at ss_cold_low and track it at the other corners.
 
 Memory bench
 ~~~~~~~~~~~~
@@ -601,7 +601,7 @@ Results
 Offset at every corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The lane table gives the offset rows no corner, so they hold at every corner. The locked rows run their 30 samples at tt, the rows ``offset_saK_corners`` and ``offset_band_saK_corners`` of ``signoff/lane.toml`` run the same seeds at the other four corners, and ``offset_saK_driven`` and ``offset_band_saK_driven`` run them at ff_hot_high with CLK from the driver that the three amplifiers share (``--clock driver``, Offset bench). The figures below come from ``benches/offset.tcl`` run with the sign-off's seeds and corner headers on the netlist that ``signoff extract signoff/lane.toml toroid_sa`` gave for the layout of this change. Two samples of it at tt and at ff_cold_high, run again with ``signoff sim``, gave the same trips. The last column is the trip of all three amplifiers without mismatch.
+The lane table gives the offset rows no corner, so they hold at every corner. The locked rows run their 30 samples at tt, the rows ``offset_saK_corners`` and ``offset_band_saK_corners`` of ``signoff/lane.toml`` run the same seeds at the other four corners, and ``offset_saK_driven`` and ``offset_band_saK_driven`` run them at ff_hot_high with CLK from the driver that the three amplifiers share (``--clock driver``, Offset bench). The figures below come from ``benches/offset.tcl`` run with the sign-off's seeds and corner headers on the netlist that ``signoff extract signoff/lane.toml toroid_sa`` gave for the layout of this change. ``signoff run signoff/lane.toml`` in the CI run of commit 6f0670a printed the same figures for every row. The last column is the trip of all three amplifiers without mismatch.
 
 .. list-table:: Offset over 30 samples, mean / sigma (mV)
    :header-rows: 1
@@ -658,7 +658,7 @@ The lane table gives the offset rows no corner, so they hold at every corner. Th
 
 The rows miss at the fast corners. At ff_hot_high sa1's sigma is 5.17 mV against 5 mV, and the bands of sa1 and sa2 reach 16.59 and 16.84 mV against 15 mV; at ff_cold_high sa1's band reaches 15.18 mV. The latch's devices set most of the sigma there (Sizing). The systematic part, the trip without mismatch, is under 1 mV at every corner.
 
-These offsets hold with CLK from a stiff source rising in 50 ps at the pins of each amplifier, the clock of every sense-amplifier bench. From the shared driver (two lvt inverters of NMOS and PMOS W 2 and 4 um, then 8 and 16 um, from an ideal 100 ps edge) the sigma at ff_hot_high rises to 5.96 mV. A driver of W 6 and 12 um, then 24 and 48 um, gave 5.52, 6.06 and 5.34 mV on an earlier layout of the same cell, and two inverters inside each amplifier between its CLK pin and the latch (W 1 and 2 um, then 2 and 4 um, or W 4 and 8 um, then 8 and 16 um) did not bring it back either. With the shared driver a 10 mV shift of one isolation device's threshold moves the trip by 3.25 mV against 2.25 mV with the stiff source, because that threshold sets when its side of the latch starts to discharge. The lane's clock distribution has to be checked against these rows once it is drawn.
+These offsets hold with CLK from a stiff source rising in 50 ps at the pins of each amplifier, the clock of every sense-amplifier bench. From the shared driver (two lvt inverters of NMOS and PMOS W 2 and 4 um, then 8 and 16 um, from an ideal 100 ps edge) the sigma at ff_hot_high rises to 5.96 mV. The same runs at the other corners, made once outside CI with the same seeds, gave 4.35, 3.35 and 4.13 mV at tt and 5.53, 4.27 and 5.32 mV at ff_cold_high. At ss_cold_low and ss_hot_low 8 and 9 of the 30 samples failed, each on a probe 10 to 11 mV from its trip that had not decided when it was read, because the driver's delay comes out of the 4.8 ns. A driver of W 6 and 12 um, then 24 and 48 um, gave 5.52, 6.06 and 5.34 mV on an earlier layout of the same cell, and two inverters inside each amplifier between its CLK pin and the latch (W 1 and 2 um, then 2 and 4 um, or W 4 and 8 um, then 8 and 16 um) did not bring it back either. With the shared driver a 10 mV shift of one isolation device's threshold moves the trip by 3.25 mV against 2.25 mV with the stiff source, because that threshold sets when its side of the latch starts to discharge. The lane's clock distribution has to be checked against these rows once it is drawn.
 
 Schematic against extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
