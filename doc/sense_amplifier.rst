@@ -131,7 +131,7 @@ The sizes started from review study K12 (design review, review runs after the fi
 #. The latch's clock edge kicks XP and XN upward together (58 mV at ff_hot_high with isolation W 3 um), and the kick reaches the received node through the preamplifier. With XP and XN buffered by ideal sources the kickback fell to zero, and 1 pF on TAIL cut it by 30%, so about two thirds travels through the input pair's gate-drain capacitance and one third through its tail node. A narrower input pair (W 20 um) did not lower it. Isolation devices of W 3, 2, 1.5 and 1 um gave 11.3, 9.8, 8.8 and 7.3 mV at ff_hot_high, and W 1.5 um was kept as the narrowest that held the offset: it raised the sigma by up to 0.6 mV against W 3 um.
 #. A wider latch input pair (W 2.5 um) with a native pair of W 28 um took the time constant to 1.02 ns at ss_hot_low and was dropped.
 #. The tail started at W 2.2 um on an NB diode of W 2 um. With RX at L1 on sa1 its drain kept only 30 to 44 mV above its saturation voltage at the five corners, against the 50 mV that every mirror device must keep (design review L8). The NB diode was widened to W 8 um and the tail to W 8.8 um, which gave 105 to 134 mV in operating points at the five corners with the same current. The rows below were run with the wider tail, and the items above with the narrow one.
-#. On the extracted cell the offset sigma is largest at ff_hot_high, where the preamplifier's gain is lowest (4.15, preamplifier bench on the extracted cell) and the latch's devices reach the input least divided. Nominal runs of the offset bench with one device's gate moved by 10 mV through a series source gave these moves of the trip there: 2.4 mV for a latch input device, 2.25 to 2.5 mV for an isolation device, 4.1 mV for a cross-coupled NMOS and 1.6 mV for a cross-coupled PMOS, against 2.0, 1.25, 2.25 and 0.5 mV at tt, and none for a reset device or the equaliser. Longer loads raise that gain but lower the latch's input common mode at the slow corners, where the decision is already slow (``decision_delay``), so the loads stay at L 16 um and the offset rows miss at the fast corners (Offset at every corner).
+#. On the extracted cell the offset sigma is largest at ff_hot_high, where the preamplifier's gain is lowest (4.15, a harness run of the preamplifier bench on the extracted cell of commit 6f0670a) and the latch's devices reach the input least divided. Nominal runs of the offset bench with one device's gate moved by 10 mV through a series source, on the extracted cell of commit 908fb86, gave these moves of the trip there: 2.4 mV for a latch input device, 2.25 to 2.5 mV for an isolation device, 4.1 mV for a cross-coupled NMOS and 1.6 mV for a cross-coupled PMOS, against 2.0, 1.25, 2.25 and 0.5 mV at tt, and none for a reset device or the equaliser. Longer loads raise that gain but lower the latch's input common mode at the slow corners, where the decision is already slow (``decision_delay``), so the loads stay at L 16 um and the offset rows miss at the fast corners (Offset at every corner).
 
 Three amplifiers draw 37.1 to 40.1 uA in reset and 50.6 to 66.7 uA averaged over a cycle, against the 40 uA that the energy table gives to the three preamplifiers (decision bench, ``supply_reset_ua`` and ``supply_cycle_ua``). The cycle average includes the latches' switching, which the table counts with the latches, decoder and flip-flops.
 
@@ -658,7 +658,7 @@ The lane table gives the offset rows no corner, so they hold at every corner. Th
 
 The rows miss at the fast corners. At ff_hot_high sa1's sigma is 5.17 mV against 5 mV, and the bands of sa1 and sa2 reach 16.59 and 16.84 mV against 15 mV; at ff_cold_high sa1's band reaches 15.18 mV. The latch's devices set most of the sigma there (Sizing). The systematic part, the trip without mismatch, is under 1 mV at every corner.
 
-These offsets hold with CLK from a stiff source rising in 50 ps at the pins of each amplifier, the clock of every sense-amplifier bench. From the shared driver (two lvt inverters of NMOS and PMOS W 2 and 4 um, then 8 and 16 um, from an ideal 100 ps edge) the sigma at ff_hot_high rises to 5.96 mV. The same runs at the other corners, made once outside CI with the same seeds, gave 4.35, 3.35 and 4.13 mV at tt and 5.53, 4.27 and 5.32 mV at ff_cold_high. At ss_cold_low and ss_hot_low 8 and 9 of the 30 samples failed, each on a probe 10 to 11 mV from its trip that had not decided when it was read, because the driver's delay comes out of the 4.8 ns. A driver of W 6 and 12 um, then 24 and 48 um, gave 5.52, 6.06 and 5.34 mV on an earlier layout of the same cell, and two inverters inside each amplifier between its CLK pin and the latch (W 1 and 2 um, then 2 and 4 um, or W 4 and 8 um, then 8 and 16 um) did not bring it back either. With the shared driver a 10 mV shift of one isolation device's threshold moves the trip by 3.25 mV against 2.25 mV with the stiff source, because that threshold sets when its side of the latch starts to discharge. The lane's clock distribution has to be checked against these rows once it is drawn.
+These offsets hold with CLK from a stiff source rising in 50 ps at the pins of each amplifier, the clock of every sense-amplifier bench. From the shared driver (two lvt inverters of NMOS and PMOS W 2 and 4 um, then 8 and 16 um, from an ideal 100 ps edge) the sigma at ff_hot_high rises to 5.96 mV. The same runs at the other corners, made once outside CI with the same seeds, gave 4.35, 3.35 and 4.13 mV at tt and 5.53, 4.27 and 5.32 mV at ff_cold_high. At ss_cold_low and ss_hot_low 8 and 9 of the 30 samples failed, each on a probe 10 to 11 mV from its trip that had not decided when it was read, because the driver's delay comes out of the 4.8 ns. A driver of W 6 and 12 um, then 24 and 48 um, gave 5.52, 6.06 and 5.34 mV on an earlier layout of the same cell, and two inverters inside each amplifier between its CLK pin and the latch (W 1 and 2 um, then 2 and 4 um, or W 4 and 8 um, then 8 and 16 um) did not bring it back either. With the shared driver a 10 mV shift of one isolation device's threshold moved the trip by 3.25 mV against 2.25 mV with the stiff source (nominal runs on an extracted layout with two empty track positions, a step before this one), because that threshold sets when its side of the latch starts to discharge. The lane's clock distribution has to be checked against these rows once it is drawn.
 
 Schematic against extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
